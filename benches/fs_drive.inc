@@ -1,0 +1,1 @@
+.param vfs=0.8

@@ -1,0 +1,67 @@
+* ---------------------------------------------------------------------------
+* ishrms_averager.sp : log-domain averaging mirror on C_AV
+* ---------------------------------------------------------------------------
+* Q6 on C_AV gives tau = C_AV V_T / I_SQ, 65 ns at full scale with 70 pF.
+* C_AV is fourteen 5 pF cap_cmim, each under the 5625 um2 limit of one device.
+* Q7 mirrors the mean and a PMOS pair turns its sink into a source for the rooter.
+
+.subckt ishrms_averager AV IAV VDD VSS VCASN
+
+* ---------------------------------------------------------------- Q6 diode and C_AV
+XQ6_0    AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_1    AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_2    AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_3    AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_4    AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_5    AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_6    AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_7    AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_8    AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_9    AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_10   AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_11   AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_12   AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_13   AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_14   AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ6_15   AV   AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XCAV_0   AV   VSS            cap_cmim     w=57.7u l=57.7u
+XCAV_1   AV   VSS            cap_cmim     w=57.7u l=57.7u
+XCAV_2   AV   VSS            cap_cmim     w=57.7u l=57.7u
+XCAV_3   AV   VSS            cap_cmim     w=57.7u l=57.7u
+XCAV_4   AV   VSS            cap_cmim     w=57.7u l=57.7u
+XCAV_5   AV   VSS            cap_cmim     w=57.7u l=57.7u
+XCAV_6   AV   VSS            cap_cmim     w=57.7u l=57.7u
+XCAV_7   AV   VSS            cap_cmim     w=57.7u l=57.7u
+XCAV_8   AV   VSS            cap_cmim     w=57.7u l=57.7u
+XCAV_9   AV   VSS            cap_cmim     w=57.7u l=57.7u
+XCAV_10  AV   VSS            cap_cmim     w=57.7u l=57.7u
+XCAV_11  AV   VSS            cap_cmim     w=57.7u l=57.7u
+XCAV_12  AV   VSS            cap_cmim     w=57.7u l=57.7u
+XCAV_13  AV   VSS            cap_cmim     w=57.7u l=57.7u
+
+* ---------------------------------------------------------------- Q7 and turn-around
+XQ7_0    Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_1    Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_2    Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_3    Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_4    Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_5    Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_6    Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_7    Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_8    Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_9    Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_10   Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_11   Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_12   Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_13   Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_14   Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XQ7_15   Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
+XMC7     TD   VCASN Q7C VSS  sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
+XMA1     TD   TD   VDD  VDD  sg13_hv_pmos w=10u  l=2u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
+XMA2     IAV  TD   VDD  VDD  sg13_hv_pmos w=10u  l=2u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
+
+* ---------------------------------------------------------------- wire load estimate
+XWQ7C    Q7C  VSS            cparasitic   c=5f
+XWTD     TD   VSS            cparasitic   c=5f
+
+.ends ishrms_averager

@@ -1,0 +1,34 @@
+* ---------------------------------------------------------------------------
+* ishrms_pair.sp : rsil-degenerated npn input pair
+* ---------------------------------------------------------------------------
+* Each side is four unit npn at 25 uA. R_E of 1.2 kohm is 4.6 V_T at I_B.
+* The tail of 2 I_B is eight unit NMOS from VBN.
+
+.subckt ishrms_pair INP INN CP CN VBN VSS
+
+* ---------------------------------------------------------------- positive side
+XQP_0   CP   INP  EP   VSS  npn13G2 Nx=1 selft=0
+XQP_1   CP   INP  EP   VSS  npn13G2 Nx=1 selft=0
+XQP_2   CP   INP  EP   VSS  npn13G2 Nx=1 selft=0
+XQP_3   CP   INP  EP   VSS  npn13G2 Nx=1 selft=0
+XREP    EP   TAIL VSS       rsil         w=1u   l=34u b=4
+
+* ---------------------------------------------------------------- negative side
+XQN_0   CN   INN  EN   VSS  npn13G2 Nx=1 selft=0
+XQN_1   CN   INN  EN   VSS  npn13G2 Nx=1 selft=0
+XQN_2   CN   INN  EN   VSS  npn13G2 Nx=1 selft=0
+XQN_3   CN   INN  EN   VSS  npn13G2 Nx=1 selft=0
+XREN    EN   TAIL VSS       rsil         w=1u   l=34u b=4
+
+* ---------------------------------------------------------------- tail
+XMT     TAIL VBN  VSS  VSS  sg13_hv_nmos w=40u  l=1u ng=8 as=11.6p ad=11.6p ps=83.2u pd=83.2u
+
+* ---------------------------------------------------------------- wire load estimate
+XWP     CP   VSS            cparasitic   c=8f
+XWN     CN   VSS            cparasitic   c=8f
+XWT     TAIL VSS            cparasitic   c=10f
+
+* ---------------------------------------------------------------- operating point hint
+.nodeset v(CP)=1.47 v(CN)=1.49 v(TAIL)=0.56 v(EP)=0.675 v(EN)=0.675
+
+.ends ishrms_pair
