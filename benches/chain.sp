@@ -1,28 +1,12 @@
-* chain bench probe
-.include circuits/ishrms_core.sp
-.include circuits/ishrms.sp
-.include benches/fs_drive.inc
-VDD vdd 0 {vdd}
-VDDD vddd 0 {vddd}
-IREF 0 iref 100u
-VRP rfp 0 0
-VRN rfn 0 0
-XLOAD iout 0 0 rppd w=1u l=3.8u
-RT0 t0 0 1k
-RT1 t1 0 1k
-RT2 t2 0 1k
-RT3 t3 0 1k
-RT4 t4 0 1k
-RT5 t5 vddd 1k
-XDUT rfp rfn iref iout vdd vddd 0 t0 t1 t2 t3 t4 t5 ishrms
+* chain bench: -6 dB FS sine at 100 MHz against RMS(I_IN)
+.include benches/fixture.inc
 .control
 set num_threads=1
-option reltol=1e-3
-op
-print v(iout)
-print vfs
-echo "chain.error_db = 0.1"
-shell pwd
-shell env | grep -i signoff
+compose levels    values -6
+compose duties    values 1
+compose carriers  values 100e6
+compose envelopes values 100e6
+compose periods   values 10
+.include benches/reading.inc
 .endc
 .end

@@ -35,8 +35,11 @@ def kit_spiceinit():
     return path
 
 
-def run_deck(text, folder, name):
-    """Write the deck into its own folder, run ngspice once and return the folder."""
+def run_deck(text, folder, name, tolerate=None):
+    """Write the deck into its own folder, run ngspice once and return the folder.
+
+    Log lines that match the regular expression tolerate are not failures.
+    """
     executable = shutil.which("ngspice")
     if executable is None:
         raise SpiceError("ngspice is not on PATH")
@@ -62,6 +65,8 @@ def run_deck(text, folder, name):
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
     for line in log_text.splitlines():
+        if tolerate and re.search(tolerate, line):
+            continue
         if LOG_FAILURES.search(line):
             raise SpiceError(f"{name}: ngspice reported '{line.strip()}', see {log_path}")
     return folder
