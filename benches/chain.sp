@@ -2,7 +2,7 @@
 .include benches/fixture.inc
 .control
 set num_threads=1
-compose levels    values -6
+compose below     values 6
 compose duties    values 1
 compose carriers  values 100e6
 compose envelopes values 100e6

@@ -4,6 +4,7 @@
 .include circuits/ishrms_core.sp
 .include circuits/ishrms.sp
 .include benches/fs_drive.inc
+.include benches/trim_code.inc
 
 * ---------------------------------------------------------------- drive settings
 .param amp    = 0.1
@@ -13,7 +14,6 @@
 .param tstep  = 1
 .param astep  = 0
 .param edge   = 100p
-.param code   = 32
 .param vpre   = 0.6
 .csparam vfs  = {vfs}
 .param glow   = {duty > 0.999 ? 1 : 0}

@@ -1,49 +1,51 @@
 * ---------------------------------------------------------------------------
 * reading.inc : preset, settle and record each drive case
 * ---------------------------------------------------------------------------
-* Expects vectors levels, duties, carriers, envelopes and periods, one entry
+* Expects vectors below (dB below full scale), duties, carriers, envelopes and periods, one entry
 * per case, and writes the files case<k> and meta<k> for the post script.
 * C_AV is preset by shooting until the mean current into it over a window is
-* under 1% of the mean square input current, so that slow averaging at low
-* levels cannot pass for a settled reading.
+* under 1% of the averager's own current, so that slow averaging at low levels
+* cannot pass for a settled reading.
 
 set wr_singlescale
 set wr_vecnames
 let cav      = 70e-12
-let shots    = 8
+let shots    = 12
 
-* ---------------------------------------------------------------- thermal voltage
-* Vectors made after an analysis live in its plot, so every result is carried
-* back to the const plot through a shell variable before the plot is destroyed.
-option reltol=1e-3
-op
-set carry_vt = "$&@rsp[temp]"
-set carry_v0 = "$&v(xdut.xcore.av)"
-destroy all
-let vt    = 8.617333e-5*($carry_vt + 273.15)
-let vzero = $carry_v0
+* ---------------------------------------------------------------- first preset
+* A typical mid-range C_AV voltage. The operating point of the whole chain is
+* only solved with C_AV held, so every run is a transient from a preset.
+let vzero = 0.62
+let ibn   = 100e-6
 
 let k = 0
-while k < length(levels)
+while k < length(below)
 
   * ---------------------------------------------------------- case settings
-  * ngspice refuses to index a vector of one element
-  if length(levels) = 1
-    let lev   = levels
+  * ngspice refuses to index a vector of one element. Levels are given as
+  * positive dB below full scale because compose reads '0 -6' as 0-6.
+  if length(below) = 1
+    let lev   = -below
     let dt    = duties
     let fcar  = carriers
     let fen   = envelopes
     let np    = periods
   else
-    let lev   = levels[k]
-    let dt    = duties[k]
-    let fcar  = carriers[k]
-    let fen   = envelopes[k]
-    let np    = periods[k]
+    let lev   = -below[$&k]
+    let dt    = duties[$&k]
+    let fcar  = carriers[$&k]
+    let fen   = envelopes[$&k]
+    let np    = periods[$&k]
   end
   let tw    = np/fen
   let tmx   = 1/(40*fcar)
-  let a     = vfs*exp(ln(10)*lev/20)/sqrt(dt)
+  * a duty of zero asks for zero input
+  if dt > 0
+    let a   = vfs*exp(ln(10)*lev/20)/sqrt(dt)
+  else
+    let a   = 0
+    let dt  = 1
+  end
   alterparam amp=$&a
   alterparam fc=$&fcar
   alterparam fenv=$&fen
@@ -51,51 +53,41 @@ while k < length(levels)
   option reltol=1e-4
 
   * ---------------------------------------------------------- shooting on C_AV
+  * Newton in the log domain. The diode current is estimated from the mean
+  * output as I_OUT^2/I_B, and the drift of C_AV over one window gives the
+  * mean current into it, so the next preset is vp + V_T ln(1 + balance).
   let vp     = vzero
-  let vold   = 0
-  let gold   = 0
   let shot   = 0
   let bal    = 1
   while shot < shots
     alterparam vpre=$&vp
     reset
-    save v(xdut.xcore.av) @q.xdut.xpair.xqp_0.qnpn13g2[ic] @q.xdut.xpair.xqp_1.qnpn13g2[ic] @q.xdut.xpair.xqp_2.qnpn13g2[ic] @q.xdut.xpair.xqp_3.qnpn13g2[ic] @q.xdut.xpair.xqn_0.qnpn13g2[ic] @q.xdut.xpair.xqn_1.qnpn13g2[ic] @q.xdut.xpair.xqn_2.qnpn13g2[ic] @q.xdut.xpair.xqn_3.qnpn13g2[ic]
+    save v(xdut.xcore.av) i(vmo)
     tran $&tmx $&tw 0 $&tmx
-    let icp  = @q.xdut.xpair.xqp_0.qnpn13g2[ic]+@q.xdut.xpair.xqp_1.qnpn13g2[ic]+@q.xdut.xpair.xqp_2.qnpn13g2[ic]+@q.xdut.xpair.xqp_3.qnpn13g2[ic]
-    let icn  = @q.xdut.xpair.xqn_0.qnpn13g2[ic]+@q.xdut.xpair.xqn_1.qnpn13g2[ic]+@q.xdut.xpair.xqn_2.qnpn13g2[ic]+@q.xdut.xpair.xqn_3.qnpn13g2[ic]
-    let isqi = (icp-icn)*(icp-icn)/(2*(icp+icn))
-    meas tran msq avg isqi from=0 to=$&tw
+    meas tran iom avg i(vmo) from=0 to=$&tw
     meas tran va0 find v(xdut.xcore.av) at=0
     meas tran va1 find v(xdut.xcore.av) at=$&tw
+    set carry_vt = "$&@rsp[temp]"
     set carry_g = "$&va1"
     set carry_h = "$&va0"
-    set carry_m = "$&msq"
+    set carry_m = "$&iom"
     destroy all
+    let vt  = 8.617333e-5*($carry_vt + 273.15)
     let g   = $carry_g - $carry_h
-    let msq = $carry_m
-    let bal = cav*g/tw/msq
+    let i6  = $carry_m*$carry_m/ibn
+    let bal = cav*g/tw/i6
     echo "shot $&shot of case $&k: preset $&vp V, balance $&bal"
     if abs(bal) < 0.01
       break
     end
-    if shot = 0
-      let i6 = msq - cav*g/tw
-      if i6 < msq/50
-        let i6 = msq/50
-      end
-      let vnew = vp + vt*ln(msq/i6)
-    else
-      let unow = exp((vp - vzero)/vt)
-      let uold = exp((vold - vzero)/vt)
-      let unew = unow - g*(unow - uold)/(g - gold)
-      if unew < unow/20
-        let unew = unow/20
-      end
-      let vnew = vzero + vt*ln(unew)
+    let step = 1 + bal
+    if step < 0.01
+      let step = 0.01
     end
-    let vold = vp
-    let gold = g
-    let vp   = vnew
+    if step > 100
+      let step = 100
+    end
+    let vp   = vp + vt*ln(step)
     let shot = shot + 1
   end
   if abs(bal) >= 0.01

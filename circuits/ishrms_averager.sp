@@ -56,12 +56,15 @@ XQ7_12   Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
 XQ7_13   Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
 XQ7_14   Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
 XQ7_15   Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
-XMC7     TD   VCASN Q7C VSS  sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
+XMC7     TD   VCASN Q7C VSS  sg13_hv_nmos w=2u   l=1u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
 XMA1     TD   TD   VDD  VDD  sg13_hv_pmos w=10u  l=2u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
 XMA2     IAV  TD   VDD  VDD  sg13_hv_pmos w=10u  l=2u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
 
 * ---------------------------------------------------------------- wire load estimate
 XWQ7C    Q7C  VSS            cparasitic   c=5f
 XWTD     TD   VSS            cparasitic   c=5f
+
+* ---------------------------------------------------------------- operating point hint
+.nodeset v(Q7C)=0.997 v(TD)=2.293
 
 .ends ishrms_averager

@@ -20,11 +20,11 @@ XCP     VDD  VBP            cap_cmim     w=20u  l=20u
 
 * ---------------------------------------------------------------- pmos cascode line
 * quarter-width diode sets about 0.3 V across the mirror devices
-XMN2    VBPC VBN  VSS  VSS  sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
-XMP2    VBPC VBPC VDD  VDD  sg13_hv_pmos w=2.5u l=1u ng=1 as=0.73p ad=0.73p ps=6.1u  pd=6.1u
+XMN2    VBPC VBN  VSS  VSS  sg13_hv_nmos w=2u   l=1u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
+XMP2    VBPC VBPC VDD  VDD  sg13_hv_pmos w=1u   l=1u ng=1 as=0.29p ad=0.29p ps=2.6u  pd=2.6u
 
 * ---------------------------------------------------------------- pair base and npn cascode line
-XMP3    VB   VBP  VDD  VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
+XMP3    VB   VBP  VDD  VDD  sg13_hv_pmos w=4u   l=1u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
 XQB1_0  VB   VB   NB1  VSS  npn13G2 Nx=1 selft=0
 XQB1_1  VB   VB   NB1  VSS  npn13G2 Nx=1 selft=0
 XQB1_2  VB   VB   NB1  VSS  npn13G2 Nx=1 selft=0
@@ -37,16 +37,16 @@ XCB     VB   VSS            cap_cmim     w=30u  l=30u
 
 * ---------------------------------------------------------------- nmos cascode line
 * one V_BE plus one V_GS keeps a cascoded collector near one V_BE
-XMP4    VCASN VBP VDD  VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
-XMN4    VCASN VCASN NC1 VSS sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
+XMP4    VCASN VBP VDD  VDD  sg13_hv_pmos w=4u   l=1u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
+XMN4    VCASN VCASN NC1 VSS sg13_hv_nmos w=20u  l=1u ng=4 as=5.8p  ad=5.8p  ps=41.2u pd=41.2u
 XQC_0   NC1  NC1  VSS  VSS  npn13G2 Nx=1 selft=0
 XQC_1   NC1  NC1  VSS  VSS  npn13G2 Nx=1 selft=0
 XCC     VCASN VSS           cap_cmim     w=20u  l=20u
 
 * ---------------------------------------------------------------- collector rail
-XMP5    VGCOL VBP VDD  VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
-XMN5    VGCOL VGCOL NG2 VSS sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
-XRG     NG2  NG1  VSS       rppd         w=1u   l=30u b=3
+XMP5    VGCOL VBP VDD  VDD  sg13_hv_pmos w=4u   l=1u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
+XMN5    VGCOL VGCOL NG2 VSS sg13_hv_nmos w=2u   l=1u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
+XRG     NG2  NG1  VSS       rppd         w=1u   l=77u b=3
 XQG_0   NG1  NG1  VSS  VSS  npn13G2 Nx=1 selft=0
 XCG     VGCOL VSS           cap_cmim     w=20u  l=20u
 XMF     VDD  VGCOL VCOL VSS sg13_hv_nmos w=80u  l=1u ng=16 as=23.2p ad=23.2p ps=166u pd=166u
@@ -55,6 +55,7 @@ XCL     VCOL VSS            cap_cmim     w=40u  l=40u
 * ---------------------------------------------------------------- operating point hint
 * Typical-corner voltages. The operating point of the whole chain fails to
 * converge from zero without them, so every bench starts from these.
-.nodeset v(VB)=1.43 v(NB1)=0.72 v(VCASN)=1.85 v(VCOL)=1.55 v(VGCOL)=2.77 v(VBP)=1.94 v(VBPC)=1.53 v(VBN)=0.93
+.nodeset v(VB)=1.431 v(NB1)=0.715 v(VCASN)=1.851 v(NC1)=0.734 v(VCOL)=1.555 v(VGCOL)=2.767
+.nodeset v(NG1)=0.750 v(NG2)=1.513 v(VBP)=1.940 v(VBPC)=1.532 v(VBN)=0.927
 
 .ends ishrms_bias

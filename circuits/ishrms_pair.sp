@@ -29,6 +29,6 @@ XWN     CN   VSS            cparasitic   c=8f
 XWT     TAIL VSS            cparasitic   c=10f
 
 * ---------------------------------------------------------------- operating point hint
-.nodeset v(CP)=1.47 v(CN)=1.49 v(TAIL)=0.56 v(EP)=0.675 v(EN)=0.675
+.nodeset v(CP)=1.474 v(CN)=1.490 v(TAIL)=0.558 v(EP)=0.675 v(EN)=0.675
 
 .ends ishrms_pair

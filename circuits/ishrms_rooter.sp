@@ -31,8 +31,12 @@ XQC8_1   IAV  VB   C8   VSS  npn13G2 Nx=1 selft=0
 XQ8F_0   VCOL IAV  A8   VSS  npn13G2 Nx=1 selft=0
 XQ8F_1   VCOL IAV  A8   VSS  npn13G2 Nx=1 selft=0
 * 2 pF makes IAV the dominant pole of the Q8 loop at every I_AV
+* A keep-alive of some tens of nA stops A8 collapsing when the averager is
+* off, which would leave Q8F with 1.42 V. It adds a fraction of an LSB to
+* the pedestal, which the trim takes out.
+XMKA     IAV  VBP  VDD  VDD  sg13_hv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
 XCK8     IAV  VSS            cap_cmim     w=36.5u l=36.5u
-XMS8     A8   VBN  VSS  VSS  sg13_hv_nmos w=15u  l=1u ng=3 as=4.35p ad=4.35p ps=31.8u pd=31.8u
+XMS8     A8   VBN  VSS  VSS  sg13_hv_nmos w=10u  l=1u ng=2 as=2.9p  ad=2.9p  ps=21.6u pd=21.6u
 
 * ---------------------------------------------------------------- Q9 at I_B/4
 XMP9     P9   VBP  VDD  VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
@@ -89,7 +93,7 @@ XQ11_14  Y10  Y10  VSS  VSS  npn13G2 Nx=1 selft=0
 XQ11_15  Y10  Y10  VSS  VSS  npn13G2 Nx=1 selft=0
 
 * ---------------------------------------------------------------- Q10 cascode gate from A8
-XMPG     VG10 VBP  VDD  VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
+XMPG     VG10 VBP  VDD  VDD  sg13_hv_pmos w=4u   l=1u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
 XMNG     VG10 VG10 NG10 VSS  sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
 XQG_0    NG10 NG10 A8   VSS  npn13G2 Nx=1 selft=0
 XMC10    OD   VG10 C10  VSS  sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
@@ -109,6 +113,7 @@ XWY10    Y10  VSS            cparasitic   c=4f
 XWOD     OD   VSS            cparasitic   c=5f
 
 * ---------------------------------------------------------------- operating point hint
-.nodeset v(IAV)=1.31 v(A8)=0.58 v(X9)=1.26 v(Y10)=0.63
+.nodeset v(IAV)=1.308 v(A8)=0.580 v(C10)=1.505 v(C8)=0.796 v(NG10)=1.333 v(OD)=2.218
+.nodeset v(OS1)=2.525 v(OS2)=2.522 v(P9)=2.711 v(VG10)=2.567 v(X9)=1.257 v(Y10)=0.629
 
 .ends ishrms_rooter

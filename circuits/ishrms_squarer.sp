@@ -43,8 +43,8 @@ XQ2_4    X    X    A    VSS  npn13G2 Nx=1 selft=0
 XQ2_5    X    X    A    VSS  npn13G2 Nx=1 selft=0
 XQ2_6    X    X    A    VSS  npn13G2 Nx=1 selft=0
 XQ2_7    X    X    A    VSS  npn13G2 Nx=1 selft=0
-* Q2 and Q3 emitters; 225 uA keeps Q3 above 50 uA at the input peak
-XMSA    A    VBN  VSS  VSS  sg13_hv_nmos w=45u  l=1u ng=9 as=13.1p ad=13.1p ps=93.6u pd=93.6u
+* 2 I_B keeps Q3 above 25 uA at the input peak
+XMSA    A    VBN  VSS  VSS  sg13_hv_nmos w=40u  l=1u ng=8 as=11.6p ad=11.6p ps=83.2u pd=83.2u
 
 * ---------------------------------------------------------------- Q4 at I_B, Q5 output
 XQ4_0    VCOL X    Y    VSS  npn13G2 Nx=1 selft=0
@@ -84,7 +84,7 @@ XQRC1_0  RK   VB   RC1  VSS  npn13G2 Nx=1 selft=0
 XQR3_0   VCOL RK   RA   VSS  npn13G2 Nx=1 selft=0
 XQR2_0   RX   RX   RA   VSS  npn13G2 Nx=1 selft=0
 XQR2_1   RX   RX   RA   VSS  npn13G2 Nx=1 selft=0
-XMRSA   RA   VBN  VSS  VSS  sg13_hv_nmos w=11.25u l=1u ng=2 as=3.3p ad=3.3p ps=24.1u pd=24.1u
+XMRSA   RA   VBN  VSS  VSS  sg13_hv_nmos w=10u  l=1u ng=2 as=2.9p  ad=2.9p  ps=21.6u pd=21.6u
 XQR4_0   VCOL RX   RY   VSS  npn13G2 Nx=1 selft=0
 XQR4_1   VCOL RX   RY   VSS  npn13G2 Nx=1 selft=0
 XMRSY   RY   VBN  VSS  VSS  sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
@@ -105,8 +105,10 @@ XMPOC   AV   VBPC PS   VDD  sg13_hv_pmos w=40u  l=1u ng=4 as=11.6p ad=11.6p ps=8
 * fixed 32 LSB source
 XMTP    TS   VBP  VDD  VDD  sg13_hv_pmos w=1.6u l=1u ng=1 as=0.46p ad=0.46p ps=3.8u  pd=3.8u
 XMTPC   AV   VBPC TS   VDD  sg13_hv_pmos w=1.6u l=1u ng=1 as=0.46p ad=0.46p ps=3.8u  pd=3.8u
-* 4 uA reference for the sink array
-XMTR    TG   VBP  VDD  VDD  sg13_hv_pmos w=1.6u l=1u ng=1 as=0.46p ad=0.46p ps=3.8u  pd=3.8u
+* 4 uA reference for the sink array, cascoded like the fixed source so that
+* code 32 nets to zero
+XMTR    TR   VBP  VDD  VDD  sg13_hv_pmos w=1.6u l=1u ng=1 as=0.46p ad=0.46p ps=3.8u  pd=3.8u
+XMTRC   TG   VBPC TR   VDD  sg13_hv_pmos w=1.6u l=1u ng=1 as=0.46p ad=0.46p ps=3.8u  pd=3.8u
 XMTD    TG   TG   VSS  VSS  sg13_hv_nmos w=16u  l=4u ng=2 as=4.6p  ad=4.6p  ps=33.2u pd=33.2u
 * binary sink, switches at VSS
 XMB0    AV   TG   TB0  VSS  sg13_hv_nmos w=0.5u  l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -133,6 +135,9 @@ XWRX    RX   VSS            cparasitic   c=3f
 XWRK    RK   VSS            cparasitic   c=3f
 
 * ---------------------------------------------------------------- operating point hint
-.nodeset v(A)=0.74 v(C1)=0.675 v(Y)=0.74 v(AV)=0.58 v(RX)=1.47 v(RK)=1.49 v(RA)=0.74 v(RY)=0.74
+.nodeset v(A)=0.737 v(C1)=0.675 v(Y)=0.741 v(AV)=0.581 v(PS)=2.760 v(RA)=0.737
+.nodeset v(RC1)=0.675 v(RD)=1.839 v(REN)=0.675 v(REP)=0.675 v(RIN)=1.426 v(RIP)=1.426
+.nodeset v(RK)=1.489 v(RO)=0.699 v(RS)=2.762 v(RTL)=0.558 v(RX)=1.474 v(RY)=0.741
+.nodeset v(TG)=0.722 v(TS)=2.711 v(TR)=2.711
 
 .ends ishrms_squarer

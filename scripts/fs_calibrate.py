@@ -3,57 +3,30 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import re
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts" / "tables"))
-sys.path.insert(0, str(ROOT / "python"))
-
-from ngspice_run import run_deck  # noqa: E402
-from ishrms import measure, wrdata  # noqa: E402
-
-CELLS = ["ishrms_bias", "ishrms_atten", "ishrms_pair", "ishrms_squarer",
-         "ishrms_averager", "ishrms_rooter", "ishrms_core", "ishrms"]
-
-TYPICAL = """.lib cornerMOShv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.option method=gear reltol=1e-4
-.param vdd=3.0 vddd=1.2
-"""
+from decks import STEPPING, cells, header, run_deck, without_includes
+from ishrms import measure, wrdata
 
 CARRIER_HZ  = 100e6
 CYCLES      = 20
 MEASURED    = 10
 PASSES      = 3
-
-# The chain's operating point finds its way by source stepping after gmin
-# stepping gives up, which the log reports in these lines.
-STEPPING    = r"(Starting dynamic gmin stepping|Dynamic gmin stepping failed|Starting true gmin stepping|True gmin stepping failed|Starting source stepping|source stepping failed|Transient op started|Transient op finished successfully)$"
 START_V     = 0.4
 
 
-def fixture():
-    text = (ROOT / "benches" / "fixture.inc").read_text()
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
-
-
 def deck(amplitude):
-    cells = "\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in CELLS)
     stop = CYCLES / CARRIER_HZ
     step = 1 / (40 * CARRIER_HZ)
     probes = [f"@q.xdut.xpair.xq{side}_{k}.qnpn13g2[ic]" for side in "pn" for k in range(4)]
     icp = "+".join(probes[:4])
     icn = "+".join(probes[4:])
     return f"""* full-scale calibration at the typical corner
-{TYPICAL}
-{cells}
+{header()}
+{cells()}
 .param vfs = {amplitude}
-{fixture()}
+.param code = 32
+{without_includes("benches/fixture.inc")}
 .control
 set num_threads=1
 set wr_singlescale

@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 
-from ishrms import measure, wrdata  # noqa: E402
+from ishrms import measure, wrdata  # noqa: E402,F401
 
 BALANCE_LIMIT     = 0.01
 CONVERGENCE_DB    = 0.05
@@ -63,9 +63,10 @@ def reading(folder, case):
     start = stop - window
     ideal = measure.rms_over(t, data["iin"], start, stop)
     bias = measure.mean_over(t, data["ib"], start, stop)
-    mean_isq = ideal**2 / bias
 
-    # C_AV drift over the window against the mean square input
+    # C_AV drift over the window against the averager's own current, which
+    # the output gives as I_OUT^2/I_B
+    mean_isq = means[-1] ** 2 / bias
     v_start = float(_value_at(t, data["vav"], start))
     v_stop = float(_value_at(t, data["vav"], stop))
     balance = measure.averager_balance(c_av, v_start, v_stop, window, mean_isq)

@@ -1,0 +1,276 @@
+# ---------------------------------------------------------------------------
+# trim_bench.py : trim one die at 27 C, then read its gain
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+from ishrms import trim                 # noqa: E402
+from readings import reading, report    # noqa: E402
+
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+
+CONFIG          = ROOT / "signoff" / "ishrms.toml"
+FIXTURE         = ROOT / "benches" / "fixture.inc"
+READING         = ROOT / "benches" / "reading.inc"
+TRIM_TEMP       = 27
+TRIM_VDD        = 3.0
+TRIM_BELOW_DB   = -trim.LEVEL_DB
+GAIN_BELOW_DB   = 6
+CARRIER_HZ      = 100e6
+PERIODS         = 10
+MAX_DEPTH       = 8
+
+INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))\s*$", re.IGNORECASE)
+SUBCKT  = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+BENIGN  = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
+TROUBLE = re.compile(r"error|failed|aborted|not available|did not balance", re.IGNORECASE)
+METHODS = [("Transient op finished successfully", "transient op"),
+           ("Source stepping completed", "source stepping"),
+           ("gmin stepping completed", "gmin stepping")]
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def _reading(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name} = {value!r} is not a number")
+    value = float(value)
+    if not math.isfinite(value) or value < 0:
+        raise ValueError(f"{name} = {value} is not a finite non-negative reading")
+    return value
+
+
+def below_range_bound(r0, r14, lsb=trim.LSB, ib=trim.IB, ms=None):
+    r0 = _reading("r0", r0)
+    r14 = _reading("r14", r14)
+    ms = trim.nominal_ms(ib) if ms is None else ms
+
+    # Each reading caps the code 0 pedestal 32 + epsilon at unit gain, R0
+    # through its clipped square and R14 through the square less the input's.
+    from_zero = r0**2 / (ib * lsb)
+    from_level = (r14**2 / ib - ms) / lsb
+    return min(from_zero, from_level)
+
+
+def choose(r0, r16, r14):
+    floor = 0.5 * math.sqrt(trim.IB * trim.LSB)
+    try:
+        return trim.solve(r0, r16, r14), None
+    except ValueError as error:
+
+        # A die far below the range clips R14 as well as R0, which the
+        # procedure takes for a garbled pair. It gets the below-range answer.
+        if r0 < floor and r14 < floor:
+            result = trim.Trim(code=0, epsilon_lsb=None, gain_db=None, margin_lsb=None,
+                               method="below_range")
+            return result, f"R0 and R14 are both under the floor, where the procedure says: {error}"
+        raise
+
+
+# ---------------------------------------------------------------------------
+# Deck text
+# ---------------------------------------------------------------------------
+
+def inline(path, depth=0):
+    if depth > MAX_DEPTH:
+        raise BenchError(f"{path}: includes nest deeper than {MAX_DEPTH}")
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match is None:
+            lines.append(line)
+            continue
+        name = Path(next(group for group in match.groups() if group))
+        lines += inline(name if name.is_absolute() else ROOT / name, depth + 1)
+    return lines
+
+
+def leaf_cells(netlist):
+    if not netlist.is_file():
+        raise BenchError(f"{netlist}: missing")
+    defined = {name.lower() for name in SUBCKT.findall(netlist.read_text())}
+    if not defined:
+        raise BenchError(f"{netlist}: defines no subcircuit")
+    library = tomllib.loads(CONFIG.read_text())["library"]
+
+    # Cells that the bench does not name come from their schematics
+    lines = []
+    for cell in library["cells"]:
+        if cell.lower() not in defined:
+            lines += inline(ROOT / library["schematic"].format(cell=cell))
+    return lines
+
+
+def drive(below_db):
+    return [f"compose below     values {below_db:g}",
+            "compose duties    values 1",
+            f"compose carriers  values {CARRIER_HZ:g}",
+            f"compose envelopes values {CARRIER_HZ:g}",
+            f"compose periods   values {PERIODS}"]
+
+
+def zero_input(name, code):
+    return [f"alterparam code={code}",
+            "reset",
+            "option reltol=1e-3",
+            f"echo \"bench step {name}\"",
+            "op",
+            f"print i(vmo) > {name}",
+            "destroy all"]
+
+
+def deck(title, header, netlist, overrides, steps):
+    lines = [f"* {title}", f".include {header}"] + overrides + [f".include {netlist}"]
+    lines += leaf_cells(netlist) + inline(FIXTURE)
+    lines += [".control", "set num_threads=1", "set numdgt=10"] + steps
+    lines += inline(READING) + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Simulation
+# ---------------------------------------------------------------------------
+
+def log_failures(text):
+    return [line.strip() for line in text.splitlines()
+            if TROUBLE.search(line) and not BENIGN.search(line)]
+
+
+def op_methods(text):
+    methods = {}
+    for name, segment in re.findall(r"^bench step (\w+)$(.*?)(?=^bench step |\Z)", text, re.MULTILINE | re.DOTALL):
+        methods[name] = next((method for marker, method in METHODS if marker in segment), "newton")
+    return methods
+
+
+def printed_value(path, name):
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 1:
+        raise BenchError(f"{path}: {len(lines)} lines, one expected")
+    match = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*(\S+)\s*", lines[0])
+    if match is None:
+        raise BenchError(f"{path}: '{lines[0]}' does not give {name}")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise BenchError(f"{path}: '{match.group(1)}' is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{path}: {name} = {value}")
+    return value
+
+
+def simulate(folder, text):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(kit, folder / ".spiceinit")
+    deck_path = folder / f"{folder.name}.sp"
+    log_path = folder / f"{folder.name}.log"
+    deck_path.write_text(text)
+
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    with open(log_path, "w") as log:
+        run = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck_path.name], cwd=folder,
+                             stdout=log, stderr=subprocess.STDOUT, env=environment)
+    log_text = log_path.read_text(errors="replace")
+    problems = log_failures(log_text)
+    if run.returncode != 0:
+        problems.insert(0, f"ngspice exited with {run.returncode}")
+    if problems:
+        raise BenchError(f"{log_path}: " + " | ".join(problems[:4]))
+    return log_text
+
+
+# ---------------------------------------------------------------------------
+# Procedure
+# ---------------------------------------------------------------------------
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def figure(value):
+    return "none" if value is None else f"{value:.4g}"
+
+
+def main():
+    folder = Path(setting("SIGNOFF_DIR"))
+    header = Path(setting("SIGNOFF_HEADER"))
+    netlist = Path(setting("SIGNOFF_NETLIST"))
+    corner = setting("SIGNOFF_CORNER")
+    if not header.is_file():
+        raise BenchError(f"{header}: missing")
+    print(f"# corner {corner}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}, "
+          f"gain read at {setting('SIGNOFF_TEMP')} C and {setting('SIGNOFF_VDD')} V")
+
+    # Trim readings at 27 C and 3.0 V
+    steps = (["alterparam amp=0"] + zero_input("r0", 0) + zero_input("r16", trim.CODE_RATIO)
+             + ["alterparam code=0", "reset", "echo \"bench step r14\""] + drive(TRIM_BELOW_DB))
+    overrides = [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}"]
+    log = simulate(folder / "trim", deck("trim readings at 27 C and 3.0 V", header, netlist, overrides, steps))
+    methods = op_methods(log)
+    r0 = printed_value(folder / "trim" / "r0", "i(vmo)")
+    r16 = printed_value(folder / "trim" / "r16", "i(vmo)")
+    level = reading(folder / "trim", 0)
+    report(level, "r14")
+    r14 = level.reading
+    print(f"# R0 {r0 * 1e6:.4f} uA by {methods.get('r0')}, R16 {r16 * 1e6:.4f} uA by {methods.get('r16')}, "
+          f"R14 {r14 * 1e6:.4f} uA")
+
+    # Code and margin
+    result, note = choose(r0, r16, r14)
+    print(f"# code {result.code}, epsilon {figure(result.epsilon_lsb)} LSB, method {result.method}, "
+          f"trim gain {figure(result.gain_db)} dB")
+    if note:
+        print(f"# {note}")
+    if result.margin_lsb is None:
+        margin = below_range_bound(r0, r14)
+        print("# below range: margin_lsb is an upper bound on 32 + epsilon at unit gain "
+              "from R0 and R14, not the procedure's margin")
+    else:
+        margin = result.margin_lsb
+    print(f"margin_lsb = {margin:.4f}")
+
+    # Gain at the corner's temperature and supply
+    steps = [f"alterparam code={result.code}", "reset", "echo \"bench step gain\""] + drive(GAIN_BELOW_DB)
+    simulate(folder / "gain", deck(f"gain at code {result.code}", header, netlist, [], steps))
+    gain = reading(folder / "gain", 0)
+    report(gain, "gain")
+    print(f"gain_error_db = {gain.error_db:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, OSError, KeyError) as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        sys.exit(1)

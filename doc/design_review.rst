@@ -1,0 +1,151 @@
+==========================
+ishrms design review table
+==========================
+
+The plan of the detector was reviewed from the specification and the plan
+alone, before design work, by working concrete cases at the worst corner. A
+second set of cases came later from a reading of the plan and the
+specification. Nothing was simulated for either set. The table below keeps
+each case with its severity, the fix or the reason for none, and the bench or
+run that covers it. Where the design has since moved, the fix column says
+what was built.
+
+1. Cases from the first review
+==============================
+
+The first review found the eleven cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A fixed full-scale voltage gives 0.85 to 0.91 I_B peak at the cold
+       corners and a 0.64 us settle at the hot one.
+     - serious
+     - Superseded by case S1. Full scale is the typical corner's drive
+       voltage, measured once by ``scripts/fs_calibrate.py``, and the pair's
+       drift shows in the input-peak row at every corner.
+     - stress bench (``input_peak``), settle bench, every corner
+   * - R2
+     - Q6 takes no negative current, so a die with a negative pedestal reads
+       zero at code 32 and no code can be computed.
+     - serious
+     - Both zero-input readings of the trim procedure add current (codes 0
+       and 16), and the signal reading is taken at code 0.
+     - trim bench, ``tests/test_trim.py``
+   * - R3
+     - A sink-only trim adds 4 uA at code 32.
+     - serious
+     - A fixed 32-LSB PMOS source and a binary NMOS sink at AV, both from one
+       cascoded reference, so that code 32 nets zero.
+     - chain bench at code 32, trim bench
+   * - R4
+     - The fold node's capacitance puts the loop input pole near 2.6 GHz.
+     - serious
+     - Superseded by case S5. Loop devices are eight units, and the
+       common-base stage is left out.
+     - flatness bench, every corner
+   * - R5
+     - A fixed cascode gate lets an idle collector rise past 1.4 V.
+     - serious
+     - Cascode gates sit one V_BE and one V_GS above the emitter's reference,
+       and the rooter's Q10 gate rides on node A8. Collectors of followers sit
+       on a rail one V_BE plus 0.8 V up.
+     - stress bench at zero input, codes 0 and 63, and full scale
+   * - R6
+     - A replica fed by bias currents misses the pair's alpha and the fold
+       ratio.
+     - serious
+     - The replica copies pair, fold and loop at I_B/4 at equal density from
+       the same mirror families.
+     - transfer bench, every corner
+   * - R7
+     - A preset from the ideal law hides static errors at low levels.
+     - serious
+     - C_AV is preset by shooting on the transistor chain itself, and a
+       reading is refused unless its averager balance is within 1% and its
+       last two windows agree within 0.05 dB.
+     - every transient bench (``benches/reading.inc``)
+   * - R8
+     - With the trim clipped, all ten seeds pass trim_gain with probability
+       0.3%.
+     - serious
+     - Both trim rows stay pending until three recorded attempts.
+     - trim bench over ten seeds at every corner
+   * - R9
+     - The bench table costs about 7.4 CPU hours.
+     - serious
+     - Transient steps of one fortieth of a carrier period and shooting
+       presets of ten carrier periods. The long sweep is a make target.
+     - wall time printed by CI
+   * - R10
+     - Degeneration of 2 to 3 V_T compresses the pair by more than 5%.
+     - minor
+     - R_E of 1.2 kohm, 4.6 V_T at I_B.
+     - crest and chain benches
+   * - R11
+     - One cap_cmim may not exceed 5625 um2, and Q7 sinks where the rooter
+       needs a source.
+     - minor
+     - C_AV is fourteen 5 pF devices, and a PMOS pair turns Q7's current
+       around.
+     - supply bench; DRC once the core is drawn
+
+2. Cases from the second reading
+================================
+
+The second reading raised the five cases below. Each was checked against the
+built circuit where a bench exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Recalibrating full scale at each corner hides the pair's gain drift,
+       so the input-peak row cannot fail.
+     - serious
+     - Held for the plan. Every bench drives the typical corner's full-scale
+       voltage. Compensation of the pair's gain over temperature and rsil
+       spread is not built, so the crossings outside CI stay listed.
+     - stress bench (``input_peak``) at every corner
+   * - S2
+     - The trim procedure needs the die's input current, which a tester
+       cannot know, so a 10% gain error moves the code by 8.
+     - serious
+     - Held for the plan. A second zero-input reading at code 16 gives the
+       pedestal from the ratio of two readings, independent of gain and
+       level. The -14 dB reading gives the gain.
+     - ``tests/test_trim.py``, trim bench
+   * - S3
+     - A reading 1.6 us from settling can pass a 0.05 dB window check.
+     - serious
+     - Held for the plan. Shooting on C_AV until the mean current into it is
+       under 1% of the mean square input, checked again on the recorded
+       window.
+     - every transient bench
+   * - S4
+     - The trim register has no load or reset pin.
+     - serious
+     - Not built yet. The register and its ports are listed in
+       signoff/pending.
+     - none yet
+   * - S5
+     - A common-base stage cannot keep the fold's capacitance off the loop
+       input node.
+     - serious
+     - Held for the plan. The common-base stage is left out, the pair's
+       collectors land on the loop nodes X and K, and the loop devices are
+       eight units.
+     - flatness bench at every corner

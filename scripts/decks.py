@@ -1,0 +1,46 @@
+# ---------------------------------------------------------------------------
+# decks.py : whole-chain decks for the generators, outside signoff
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts" / "tables"))
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+sys.path.insert(0, str(ROOT / "python"))
+
+from ngspice_run import run_deck  # noqa: E402,F401
+
+CELLS = ["ishrms_bias", "ishrms_atten", "ishrms_pair", "ishrms_squarer",
+         "ishrms_averager", "ishrms_rooter", "ishrms_core", "ishrms"]
+
+# Process and passives of each corner, at the trim's 27 C and 3.0 V
+PROCESSES = {
+    "tt": ("mos_tt", "hbt_typ", "res_typ", "cap_typ"),
+    "ss": ("mos_ss", "hbt_wcs", "res_wcs", "cap_wcs"),
+    "ff": ("mos_ff", "hbt_bcs", "res_bcs", "cap_bcs"),
+}
+
+# The chain's operating point finds its way by source stepping or a
+# transient after gmin stepping gives up, which the log reports in these lines.
+STEPPING = (r"(Starting dynamic gmin stepping|Dynamic gmin stepping failed|Starting true gmin stepping"
+            r"|True gmin stepping failed|True gmin stepping completed|Starting source stepping|source stepping failed|Source stepping completed"
+            r"|Transient op started|Transient op finished successfully)$")
+
+
+def header(process="tt", temperature=27, vdd=3.0, vddd=1.2):
+    mos, hbt, res, cap = PROCESSES[process]
+    return (f".lib cornerMOShv.lib {mos}\n.lib cornerHBT.lib {hbt}\n"
+            f".lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n"
+            f".temp {temperature}\n.option method=gear reltol=1e-4\n"
+            f".param vdd={vdd} vddd={vddd}\n")
+
+
+def cells():
+    return "\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in CELLS)
+
+
+def without_includes(path):
+    text = (ROOT / path).read_text()
+    return "\n".join(line for line in text.splitlines() if not line.strip().lower().startswith(".include"))

@@ -1,0 +1,204 @@
+# ---------------------------------------------------------------------------
+# test_stability.py : phase margin arithmetic of the stability bench
+# ---------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "post"))
+
+import stability  # noqa: E402
+
+FREQUENCY = np.logspace(3, 11, 321)
+NODES     = ("k", "a", "rk", "ra", "iav", "a8")
+
+
+# ---------------------------------------------------------------------------
+# Two-pole loop between two nodes
+# ---------------------------------------------------------------------------
+
+def two_pole(gain, pole1, pole2, frequency=FREQUENCY):
+    """Impedance matrix of y11 = g1 (1 + s/w1), y22 = g2 (1 + s/w2), y12 = gf, y21 = -gr."""
+    s = 2j * math.pi * frequency
+    g1, g2, forward = 2e-6, 1.5e-3, 1e-3
+    feedback = gain * g1 * g2 / forward
+    y11 = g1 * (1 + s / (2 * math.pi * pole1))
+    y22 = g2 * (1 + s / (2 * math.pi * pole2))
+    y12 = feedback
+    y21 = -forward
+    det = y11 * y22 - y12 * y21
+    return y22 / det, -y21 / det, -y12 / det, y11 / det
+
+
+def closed_form(gain, pole1, pole2):
+    a = 1 / (pole1 * pole2) ** 2
+    b = 1 / pole1**2 + 1 / pole2**2
+    crossover = math.sqrt((-b + math.sqrt(b * b + 4 * a * (gain**2 - 1))) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossover / pole1) + math.atan(crossover / pole2))
+    return crossover, margin
+
+
+LOW  = (500.0, 1e5, 3e7)
+HIGH = (500.0, 1e5, 2e8)
+
+
+@pytest.mark.parametrize("loop", [LOW, HIGH])
+def test_two_pole_margin(loop):
+    ratio = stability.return_ratio(*two_pole(*loop))
+    crossover, margin = stability.least_margin(FREQUENCY, ratio)
+    expected_crossover, expected_margin = closed_form(*loop)
+    assert crossover == pytest.approx(expected_crossover, rel=5e-3)
+    assert margin == pytest.approx(expected_margin, abs=0.05)
+
+
+def test_known_margins_differ():
+    assert closed_form(*LOW)[1] == pytest.approx(42.10, abs=0.01)
+    assert closed_form(*HIGH)[1] == pytest.approx(76.46, abs=0.01)
+
+
+def test_node_order_gives_same_ratio():
+    z11, z21, z12, z22 = two_pole(*LOW)
+    assert np.allclose(stability.return_ratio(z11, z21, z12, z22),
+                       stability.return_ratio(z22, z12, z21, z11), rtol=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# Several crossings, worst picked in both orders
+# ---------------------------------------------------------------------------
+
+def shaped_ratio(phases):
+    x = np.log10(FREQUENCY)
+    level = np.interp(x, [3, 4, 5, 6], np.log([10, 0.5, 2, 0.1]))
+    phase = np.interp(x, [3, 3.3, 4.8, 5.0, 11], phases)
+    return np.exp(level) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("phases, margins", [
+    ([-5, -110, -110, -140, -140], [70, 70, 40]),
+    ([-5, -140, -140, -110, -110], [40, 40, 70]),
+])
+def test_every_crossing_and_least(phases, margins):
+    found = stability.crossings(FREQUENCY, shaped_ratio(phases))
+    assert [margin for _, margin in found] == pytest.approx(margins, abs=1e-6)
+    assert stability.least_margin(FREQUENCY, shaped_ratio(phases))[1] == pytest.approx(40, abs=1e-6)
+
+
+@pytest.mark.parametrize("values", [(31.0, 62.0), (62.0, 31.0)])
+def test_least_over_loops(values):
+    items = [stability.Margin(name, 0.0, 1e-4, 1e9, value) for name, value in zip(("squarer", "rooter"), values)]
+    assert stability.least(items).margin_deg == 31.0
+
+
+# ---------------------------------------------------------------------------
+# Loops that cannot be judged
+# ---------------------------------------------------------------------------
+
+def test_positive_feedback_raises():
+    ratio = -stability.return_ratio(*two_pole(*LOW))
+    with pytest.raises(ValueError, match="not negative feedback"):
+        stability.crossings(FREQUENCY, ratio)
+
+
+def test_sweep_ending_above_unity_raises():
+    ratio = stability.return_ratio(*two_pole(*LOW))
+    with pytest.raises(ValueError, match="ends before the crossover"):
+        stability.crossings(FREQUENCY[:150], ratio[:150])
+
+
+def test_gain_below_one_raises():
+    ratio = stability.return_ratio(*two_pole(0.5, 1e5, 3e7))
+    with pytest.raises(ValueError, match="not above one"):
+        stability.crossings(FREQUENCY, ratio)
+
+
+def test_non_finite_ratio_raises():
+    ratio = stability.return_ratio(*two_pole(*LOW))
+    ratio[40] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        stability.crossings(FREQUENCY, ratio)
+
+
+# ---------------------------------------------------------------------------
+# Run folder
+# ---------------------------------------------------------------------------
+
+def write_sweep(path, columns, frequency=FREQUENCY):
+    names = [f"{node}_{part}" for node in NODES for part in ("re", "im")]
+    rows = [" frequency " + " ".join(names)]
+    for index, value in enumerate(frequency):
+        fields = [value]
+        for node in NODES:
+            fields += [columns[node][index].real, columns[node][index].imag] if node in columns else [0.0, 0.0]
+        rows.append(" ".join(f"{field:.10e}" for field in fields))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_folder(folder, loops, bias=1e-4):
+    (folder / "bias").write_text(f"{bias:.6e}\n")
+    for index, point in enumerate(stability.POINTS):
+        iin = point * bias
+        (folder / f"point{index}").write_text(f"{iin:.8e} {1.2e-4 + iin:.8e} 2.9e-05 2.6e-05\n")
+        for loop in stability.LOOPS:
+            z11, z21, z12, z22 = two_pole(*loops[loop.name])
+            first, second = loop.nodes
+            write_sweep(folder / f"{loop.probes[0]}{index}", {first: z11, second: z21})
+            write_sweep(folder / f"{loop.probes[1]}{index}", {first: z12, second: z22})
+
+
+@pytest.mark.parametrize("worst", ["squarer", "rooter"])
+def test_folder_least_loop(tmp_path, worst):
+    loops = {name: HIGH for name in ("squarer", "replica", "rooter")}
+    loops[worst] = LOW
+    write_folder(tmp_path, loops)
+    found = stability.margins(tmp_path)
+    least = stability.least(found)
+    assert least.loop == worst
+    assert least.margin_deg == pytest.approx(closed_form(*LOW)[1], abs=0.05)
+    assert len(found) == len(stability.LOOPS) * len(stability.POINTS)
+
+
+def test_missing_sweep_raises(tmp_path):
+    write_folder(tmp_path, {name: HIGH for name in ("squarer", "replica", "rooter")})
+    (tmp_path / "ipa82").unlink()
+    with pytest.raises(ValueError, match="ipa82"):
+        stability.margins(tmp_path)
+
+
+def test_garbled_sweep_raises(tmp_path):
+    write_folder(tmp_path, {name: HIGH for name in ("squarer", "replica", "rooter")})
+    path = tmp_path / "ipk1"
+    lines = path.read_text().splitlines()
+    lines[7] = lines[7].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="non-numeric"):
+        stability.margins(tmp_path)
+
+
+def test_short_sweep_raises(tmp_path):
+    z11, z21, _, _ = two_pole(*HIGH)
+    write_sweep(tmp_path / "ipk0", {"k": z11[:300], "a": z21[:300]}, FREQUENCY[:300])
+    with pytest.raises(ValueError, match="300 frequencies, expected 321"):
+        stability.read_sweep(tmp_path / "ipk0", ("k", "a"))
+
+
+def test_injection_not_taken_up_raises(tmp_path):
+    write_folder(tmp_path, {name: HIGH for name in ("squarer", "replica", "rooter")})
+    (tmp_path / "point3").write_text("7.5e-05 1.2e-04 2.9e-05 2.6e-05\n")
+    with pytest.raises(ValueError, match="Q1 moved"):
+        stability.read_points(tmp_path)
+
+
+def test_point_off_its_input_raises(tmp_path):
+    write_folder(tmp_path, {name: HIGH for name in ("squarer", "replica", "rooter")})
+    (tmp_path / "point2").write_text("7.5e-05 1.95e-04 2.9e-05 2.6e-05\n")
+    with pytest.raises(ValueError, match="expected 0.53 I_B"):
+        stability.read_points(tmp_path)
+
+
+def test_missing_bias_raises(tmp_path):
+    with pytest.raises(ValueError, match="bias: missing"):
+        stability.read_points(tmp_path)
