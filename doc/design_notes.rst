@@ -1,0 +1,93 @@
+====================
+ishrms design notes
+====================
+
+These notes keep each failure met while the first transistor cut was built,
+with its cause and the fix that was made. Figures come from schematic runs at
+the typical corner unless a note says otherwise.
+
+1. Operating point with self-heating
+====================================
+
+The operating point of the chain did not converge with the kit's npn13G2
+self-heating enabled. ngspice reported that the temperature limiter received
+NaN, and gmin stepping, source stepping and the transient operating point all
+failed. A power-up transient did converge. Every npn instance now carries
+``selft=0``. The largest dissipation of a unit device is about 30 uW (Q1 at
+the input peak), which is 0.35 K at the kit's 11 K/mW, so the static error
+left out is a fraction of a millivolt of V_BE. Its pedestal share is inside
+the trim, and the thermal time constant of about 5 ns filters it at the
+carrier. A run with self-heating is still owed once the operating point can be
+reached that way.
+
+2. Operating point of the averaging node
+========================================
+
+With ``reltol=1e-4`` the operating point failed even without self-heating. The
+node AV carries a diode current that can be nanoamperes and 70 pF, and the
+homotopy lost its way there. Two changes fixed it. Every transient now starts
+from an operating point with AV held by ``.ic``, and each cell carries
+``.nodeset`` hints at its typical-corner voltages. Operating points that are
+not held were dropped from the benches, because they still failed at the slow
+corner with AV far from its hint.
+
+3. Relaxation in the rooter
+===========================
+
+The first transient showed I_OUT swinging between 1 and 18 uA with a period
+near 80 ns, before any input was applied. The Q8 loop (IAV, follower Q8F, node
+A8, Q8) had its two poles within a factor of two at a few microamperes, where
+Q8's transconductance is small and the follower runs at 25 uA into node A8. A
+2 pF cap_cmim at IAV now sets the dominant pole. The rooter only follows the
+averaged current, so its bandwidth of a few megahertz costs no settling.
+
+4. Cascode gates with the kit's threshold
+=========================================
+
+The plan holds each cascode gate at most 1.2 V above its npn's emitter. The
+sg13_hv NMOS threshold is about 0.75 V (0.93 V of V_GS at 25 uA for 5/1 um),
+so such a gate would hold the collector near 0.3 V and saturate the npn. The
+cascode line VCASN is one V_BE plus one V_GS instead, and the collectors of
+followers sit on a rail VCOL one V_BE plus 0.8 V up. Q10's cascode gate rides
+one V_BE and one V_GS above node A8, so that it follows the loop down.
+
+5. Collector stress when the averager is off
+============================================
+
+At zero input and code 63 the pedestal is negative, Q6 turns off and I_AV
+falls to leakage. Node A8 then dropped to about 0.13 V and Q8F saw 1.42 V
+from VCOL. A PMOS keep-alive of some tens of nanoamperes into IAV now keeps
+A8 at a few hundred millivolts, and the largest V_CE fell to 1.06 V. The
+keep-alive adds a fraction of an LSB to the pedestal, which the trim takes
+out. The first attempt, a wider VCASN diode and a narrower Q7 cascode, did
+not move the figure because Q7 was not the device at the limit.
+
+6. Supply current
+=================
+
+The first cut drew 1303 uA at full scale against the specification's
+1200 uA. The node A sink went from 225 to 200 uA (Q3 still carries 25 uA at
+the input peak), the A8 sink from 75 to 50 uA, and the VB, VCASN, VCOL and
+VBPC branches from 25 to 10 uA. The full-scale figure fell to 1189 uA.
+
+7. Pedestal at code 32
+======================
+
+At code 32 the nominal die read 4.8 LSB high at the typical corner, which
+puts the -14 dB reading 1.8 dB high. About 0.35 uA comes from the
+four-times PMOS mirror of the replica and 0.23 uA came from the trim's fixed
+source against its sink reference. The reference PMOS now has its own
+cascode, like the fixed source. What is left is taken out by the trim: the
+benches without mismatch run at the code that the trim procedure picks for
+the nominal die of each process at 27 C and 3.0 V
+(``benches/trim_code.inc``, made by ``scripts/nominal_trim.py``).
+
+8. Bench control code
+=====================
+
+Three faults in the ngspice control code were found on the way. ``compose``
+reads ``0 -6 -10`` as one expression, so levels are given as positive dB below
+full scale. Indexing a vector with a vector variable returned the whole
+vector, so indices are substituted with ``$&``. A trim word driven through
+1 kohm made the operating point fail where ideal sources did not, which the
+full set of node hints cured.
