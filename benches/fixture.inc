@@ -6,6 +6,10 @@
 .include benches/fs_drive.inc
 .include benches/trim_code.inc
 
+* The chain's operating point with C_AV held converges at the typical corner
+* only with the node voltage tolerance at 10 uV.
+.option vntol=1e-5
+
 * ---------------------------------------------------------------- drive settings
 .param amp    = 0.1
 .param fc     = 100meg

@@ -13,9 +13,12 @@ let cav      = 70e-12
 let shots    = 12
 
 * ---------------------------------------------------------------- first preset
-* A typical mid-range C_AV voltage. The operating point of the whole chain is
-* only solved with C_AV held, so every run is a transient from a preset.
-let vzero = 0.62
+* A mid-range C_AV voltage that follows V_BE with temperature. The operating
+* point of the whole chain is only solved with C_AV held, and it fails to
+* converge when the held voltage is far from the diode's own, so every run is
+* a transient from a preset near it.
+let tc    = $temp
+let vzero = 0.62 - 1.7e-3*(tc - 27)
 let ibn   = 100e-6
 
 let k = 0

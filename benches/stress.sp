@@ -25,11 +25,11 @@ while condition < 3
     alterparam amp=0
     if condition = 1
       alterparam code=0
-      alterparam vpre=0.62
+      alterparam vpre=$&vzero
     else
       * the pedestal goes negative at code 63 and C_AV runs down
       alterparam code=63
-      alterparam vpre=0.2
+      alterparam vpre=$&vzero-0.3
     end
   end
   reset

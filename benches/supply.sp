@@ -17,7 +17,7 @@ let condition = 0
 while condition < 2
   if condition = 0
     alterparam amp=0
-    alterparam vpre=0.62
+    alterparam vpre=$&vzero
   else
     alterparam amp=$&vfs
     alterparam vpre=$&vp

@@ -83,7 +83,7 @@ def choose(r0, r16, r14):
         if r0 < floor and r14 < floor:
             result = trim.Trim(code=0, epsilon_lsb=None, gain_db=None, margin_lsb=None,
                                method="below_range")
-            return result, f"R0 and R14 are both under the floor, where the procedure says: {error}"
+            return result, f"R0 and R14 are both under the floor and the procedure refuses them ({error})"
         raise
 
 
@@ -161,7 +161,7 @@ def log_failures(text):
 def op_methods(text):
     methods = {}
     for name, segment in re.findall(r"^bench step (\w+)$(.*?)(?=^bench step |\Z)", text, re.MULTILINE | re.DOTALL):
-        methods[name] = next((method for marker, method in METHODS if marker in segment), "newton")
+        methods[name] = next((method for marker, method in METHODS if marker in segment), "Newton")
     return methods
 
 
@@ -253,7 +253,7 @@ def main():
         print(f"# {note}")
     if result.margin_lsb is None:
         margin = below_range_bound(r0, r14)
-        print("# below range: margin_lsb is an upper bound on 32 + epsilon at unit gain "
+        print("# below range, so margin_lsb is an upper bound on 32 + epsilon at unit gain "
               "from R0 and R14, not the procedure's margin")
     else:
         margin = result.margin_lsb

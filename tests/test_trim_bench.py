@@ -105,4 +105,4 @@ def test_log_failures():
 def test_op_methods():
     text = ("bench step r0\nNote: Source stepping completed\nbench step r16\n"
             "Note: Transient op finished successfully\nbench step r14\nshot 0\n")
-    assert bench.op_methods(text) == {"r0": "source stepping", "r16": "transient op", "r14": "newton"}
+    assert bench.op_methods(text) == {"r0": "source stepping", "r16": "transient op", "r14": "Newton"}
