@@ -29,7 +29,8 @@ while condition < 3
     else
       * the pedestal goes negative at code 63 and C_AV runs down
       alterparam code=63
-      alterparam vpre=$&vzero-0.3
+      let vlow = vzero - 0.3
+      alterparam vpre=$&vlow
     end
   end
   reset

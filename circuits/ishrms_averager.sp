@@ -65,7 +65,7 @@ XWQ7C    Q7C  VSS            cparasitic   c=5f
 XWTD     TD   VSS            cparasitic   c=5f
 
 * ---------------------------------------------------------------- operating point hint
-.nodeset v(Q7C)={sg13g2_hv_nmos_toxo > 1.02 ? 1.047 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.731 : 0.997)}
-.nodeset v(TD)={sg13g2_hv_nmos_toxo > 1.02 ? 2.183 : (sg13g2_hv_nmos_toxo < 0.98 ? 2.754 : 2.293)}
+.nodeset v(Q7C)=0.997
+.nodeset v(TD)=2.293
 
 .ends ishrms_averager

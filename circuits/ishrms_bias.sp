@@ -53,19 +53,18 @@ XMF     VDD  VGCOL VCOL VSS sg13_hv_nmos w=80u  l=1u ng=16 as=23.2p ad=23.2p ps=
 XCL     VCOL VSS            cap_cmim     w=40u  l=40u
 
 * ---------------------------------------------------------------- operating point hint
-* Zero-input voltages of the typical, slow and fast corners, chosen by the
-* kit's oxide factor. The operating point of the whole chain fails to converge
-* from zero without them.
-.nodeset v(VB)={sg13g2_hv_nmos_toxo > 1.02 ? 1.514 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.254 : 1.431)}
-.nodeset v(NB1)={sg13g2_hv_nmos_toxo > 1.02 ? 0.757 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.627 : 0.715)}
-.nodeset v(VCASN)={sg13g2_hv_nmos_toxo > 1.02 ? 1.734 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.432 : 1.851)}
-.nodeset v(NC1)={sg13g2_hv_nmos_toxo > 1.02 ? 0.774 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.649 : 0.734)}
-.nodeset v(VCOL)={sg13g2_hv_nmos_toxo > 1.02 ? 1.363 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.540 : 1.555)}
-.nodeset v(VGCOL)={sg13g2_hv_nmos_toxo > 1.02 ? 2.589 : (sg13g2_hv_nmos_toxo < 0.98 ? 2.650 : 2.767)}
-.nodeset v(NG1)={sg13g2_hv_nmos_toxo > 1.02 ? 0.779 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.670 : 0.750)}
-.nodeset v(NG2)={sg13g2_hv_nmos_toxo > 1.02 ? 1.369 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.466 : 1.513)}
-.nodeset v(VBP)={sg13g2_hv_nmos_toxo > 1.02 ? 1.569 : (sg13g2_hv_nmos_toxo < 0.98 ? 2.314 : 1.940)}
-.nodeset v(VBPC)={sg13g2_hv_nmos_toxo > 1.02 ? 1.149 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.862 : 1.532)}
-.nodeset v(VBN)={sg13g2_hv_nmos_toxo > 1.02 ? 0.989 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.863 : 0.927)}
+* Typical-corner voltages. The operating point of the whole chain fails to
+* converge from zero without them, at the fast corner too.
+.nodeset v(VB)=1.431
+.nodeset v(NB1)=0.715
+.nodeset v(VCASN)=1.851
+.nodeset v(NC1)=0.734
+.nodeset v(VCOL)=1.555
+.nodeset v(VGCOL)=2.767
+.nodeset v(NG1)=0.750
+.nodeset v(NG2)=1.513
+.nodeset v(VBP)=1.940
+.nodeset v(VBPC)=1.532
+.nodeset v(VBN)=0.927
 
 .ends ishrms_bias

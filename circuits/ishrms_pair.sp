@@ -29,10 +29,10 @@ XWN     CN   VSS            cparasitic   c=8f
 XWT     TAIL VSS            cparasitic   c=10f
 
 * ---------------------------------------------------------------- operating point hint
-.nodeset v(CP)={sg13g2_hv_nmos_toxo > 1.02 ? 1.591 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.361 : 1.474)}
-.nodeset v(CN)={sg13g2_hv_nmos_toxo > 1.02 ? 1.602 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.367 : 1.490)}
-.nodeset v(TAIL)={sg13g2_hv_nmos_toxo > 1.02 ? 0.586 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.444 : 0.558)}
-.nodeset v(EP)={sg13g2_hv_nmos_toxo > 1.02 ? 0.700 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.557 : 0.675)}
-.nodeset v(EN)={sg13g2_hv_nmos_toxo > 1.02 ? 0.700 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.557 : 0.675)}
+.nodeset v(CP)=1.474
+.nodeset v(CN)=1.490
+.nodeset v(TAIL)=0.558
+.nodeset v(EP)=0.675
+.nodeset v(EN)=0.675
 
 .ends ishrms_pair

@@ -113,17 +113,17 @@ XWY10    Y10  VSS            cparasitic   c=4f
 XWOD     OD   VSS            cparasitic   c=5f
 
 * ---------------------------------------------------------------- operating point hint
-.nodeset v(IAV)={sg13g2_hv_nmos_toxo > 1.02 ? 0.983 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.127 : 1.308)}
-.nodeset v(A8)={sg13g2_hv_nmos_toxo > 1.02 ? 0.215 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.477 : 0.580)}
-.nodeset v(C10)={sg13g2_hv_nmos_toxo > 1.02 ? 1.295 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.255 : 1.505)}
-.nodeset v(C8)={sg13g2_hv_nmos_toxo > 1.02 ? 0.959 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.714 : 0.796)}
-.nodeset v(NG10)={sg13g2_hv_nmos_toxo > 1.02 ? 1.005 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.147 : 1.333)}
-.nodeset v(OD)={sg13g2_hv_nmos_toxo > 1.02 ? 2.168 : (sg13g2_hv_nmos_toxo < 0.98 ? 2.647 : 2.218)}
-.nodeset v(OS1)={sg13g2_hv_nmos_toxo > 1.02 ? 2.168 : (sg13g2_hv_nmos_toxo < 0.98 ? 2.761 : 2.525)}
-.nodeset v(OS2)={sg13g2_hv_nmos_toxo > 1.02 ? 1.995 : (sg13g2_hv_nmos_toxo < 0.98 ? 2.752 : 2.522)}
-.nodeset v(P9)={sg13g2_hv_nmos_toxo > 1.02 ? 2.407 : (sg13g2_hv_nmos_toxo < 0.98 ? 2.980 : 2.711)}
-.nodeset v(VG10)={sg13g2_hv_nmos_toxo > 1.02 ? 2.123 : (sg13g2_hv_nmos_toxo < 0.98 ? 2.160 : 2.567)}
-.nodeset v(X9)={sg13g2_hv_nmos_toxo > 1.02 ? 0.962 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.088 : 1.257)}
-.nodeset v(Y10)={sg13g2_hv_nmos_toxo > 1.02 ? 0.435 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.544 : 0.629)}
+.nodeset v(IAV)=1.308
+.nodeset v(A8)=0.580
+.nodeset v(C10)=1.505
+.nodeset v(C8)=0.796
+.nodeset v(NG10)=1.333
+.nodeset v(OD)=2.218
+.nodeset v(OS1)=2.525
+.nodeset v(OS2)=2.522
+.nodeset v(P9)=2.711
+.nodeset v(VG10)=2.567
+.nodeset v(X9)=1.257
+.nodeset v(Y10)=0.629
 
 .ends ishrms_rooter

@@ -135,26 +135,26 @@ XWRX    RX   VSS            cparasitic   c=3f
 XWRK    RK   VSS            cparasitic   c=3f
 
 * ---------------------------------------------------------------- operating point hint
-.nodeset v(A)={sg13g2_hv_nmos_toxo > 1.02 ? 0.796 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.680 : 0.737)}
-.nodeset v(C1)={sg13g2_hv_nmos_toxo > 1.02 ? 0.703 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.552 : 0.675)}
-.nodeset v(Y)={sg13g2_hv_nmos_toxo > 1.02 ? 0.798 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.687 : 0.741)}
-.nodeset v(AV)={sg13g2_hv_nmos_toxo > 1.02 ? 0.206 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.472 : 0.581)}
-.nodeset v(PS)={sg13g2_hv_nmos_toxo > 1.02 ? 2.439 : (sg13g2_hv_nmos_toxo < 0.98 ? 3.047 : 2.760)}
-.nodeset v(RA)={sg13g2_hv_nmos_toxo > 1.02 ? 0.796 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.680 : 0.737)}
-.nodeset v(RC1)={sg13g2_hv_nmos_toxo > 1.02 ? 0.703 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.552 : 0.675)}
-.nodeset v(RD)={sg13g2_hv_nmos_toxo > 1.02 ? 1.511 : (sg13g2_hv_nmos_toxo < 0.98 ? 2.174 : 1.839)}
-.nodeset v(REN)={sg13g2_hv_nmos_toxo > 1.02 ? 0.700 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.557 : 0.675)}
-.nodeset v(REP)={sg13g2_hv_nmos_toxo > 1.02 ? 0.700 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.557 : 0.675)}
-.nodeset v(RIN)={sg13g2_hv_nmos_toxo > 1.02 ? 1.508 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.251 : 1.426)}
-.nodeset v(RIP)={sg13g2_hv_nmos_toxo > 1.02 ? 1.508 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.251 : 1.426)}
-.nodeset v(RK)={sg13g2_hv_nmos_toxo > 1.02 ? 1.602 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.367 : 1.489)}
-.nodeset v(RO)={sg13g2_hv_nmos_toxo > 1.02 ? 0.565 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.397 : 0.699)}
-.nodeset v(RS)={sg13g2_hv_nmos_toxo > 1.02 ? 2.441 : (sg13g2_hv_nmos_toxo < 0.98 ? 3.049 : 2.762)}
-.nodeset v(RTL)={sg13g2_hv_nmos_toxo > 1.02 ? 0.586 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.444 : 0.558)}
-.nodeset v(RX)={sg13g2_hv_nmos_toxo > 1.02 ? 1.591 : (sg13g2_hv_nmos_toxo < 0.98 ? 1.361 : 1.474)}
-.nodeset v(RY)={sg13g2_hv_nmos_toxo > 1.02 ? 0.798 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.687 : 0.741)}
-.nodeset v(TG)={sg13g2_hv_nmos_toxo > 1.02 ? 0.795 : (sg13g2_hv_nmos_toxo < 0.98 ? 0.636 : 0.722)}
-.nodeset v(TS)={sg13g2_hv_nmos_toxo > 1.02 ? 2.407 : (sg13g2_hv_nmos_toxo < 0.98 ? 2.980 : 2.711)}
-.nodeset v(TR)={sg13g2_hv_nmos_toxo > 1.02 ? 2.407 : (sg13g2_hv_nmos_toxo < 0.98 ? 2.980 : 2.711)}
+.nodeset v(A)=0.737
+.nodeset v(C1)=0.675
+.nodeset v(Y)=0.741
+.nodeset v(AV)=0.581
+.nodeset v(PS)=2.760
+.nodeset v(RA)=0.737
+.nodeset v(RC1)=0.675
+.nodeset v(RD)=1.839
+.nodeset v(REN)=0.675
+.nodeset v(REP)=0.675
+.nodeset v(RIN)=1.426
+.nodeset v(RIP)=1.426
+.nodeset v(RK)=1.489
+.nodeset v(RO)=0.699
+.nodeset v(RS)=2.762
+.nodeset v(RTL)=0.558
+.nodeset v(RX)=1.474
+.nodeset v(RY)=0.741
+.nodeset v(TG)=0.722
+.nodeset v(TS)=2.711
+.nodeset v(TR)=2.711
 
 .ends ishrms_squarer

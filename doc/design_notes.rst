@@ -25,11 +25,22 @@ reached that way.
 
 With ``reltol=1e-4`` the operating point failed even without self-heating. The
 node AV carries a diode current that can be nanoamperes and 70 pF, and the
-homotopy lost its way there. Two changes fixed it. Every transient now starts
-from an operating point with AV held by ``.ic``, and each cell carries
-``.nodeset`` hints at its typical-corner voltages. Operating points that are
-not held were dropped from the benches, because they still failed at the slow
-corner with AV far from its hint.
+homotopy lost its way there and in the kit's r3_cmc resistors, whose voltage
+limit warnings fill the logs. Every transient now starts from an operating
+point with AV held by ``.ic`` at a preset that follows V_BE with temperature
+(``benches/reading.inc``). Each cell carries ``.nodeset`` hints at its
+typical-corner voltages, and the fixture sets the node voltage tolerance to
+10 uV. Any one of these left out made the typical corner fail for some
+presets. With all three, the typical and fast_hot corners converge. Hints
+taken from each corner's own zero-input state, chosen by the kit's oxide
+factor, made fast_hot fail again and were dropped.
+
+The slow_cold corner still fails: the operating point with AV held does not
+converge for any preset from 0.2 to 0.7 V, and when it does, the first time
+step fails at the input pair. Without the hold the chain converges, and its
+zero-input AV sits at 0.21 V, so the nominal die's pedestal at code 36 is
+negative there. The slow_cold figures are therefore not measured, and each
+row stands in signoff/pending with this reason.
 
 3. Relaxation in the rooter
 ===========================

@@ -187,16 +187,32 @@ def test_short_sweep_raises(tmp_path):
 
 def test_injection_not_taken_up_raises(tmp_path):
     write_folder(tmp_path, {name: HIGH for name in ("squarer", "replica", "rooter")})
-    (tmp_path / "point3").write_text("7.5e-05 1.2e-04 2.9e-05 2.6e-05\n")
-    with pytest.raises(ValueError, match="Q1 moved"):
+    (tmp_path / "point4").write_text("7.5e-05 1.2e-04 2.9e-05 2.6e-05\n")
+    with pytest.raises(ValueError, match="point 4: Q1 moved"):
         stability.read_points(tmp_path)
 
 
-def test_point_off_its_input_raises(tmp_path):
+def test_point_off_the_list_raises(tmp_path):
     write_folder(tmp_path, {name: HIGH for name in ("squarer", "replica", "rooter")})
-    (tmp_path / "point2").write_text("7.5e-05 1.95e-04 2.9e-05 2.6e-05\n")
-    with pytest.raises(ValueError, match="expected 0.53 I_B"):
+    (tmp_path / "point3").write_text("6.0e-05 1.8e-04 2.9e-05 2.6e-05\n")
+    with pytest.raises(ValueError, match="point 3: I_IN 6e-05 A is none of"):
         stability.read_points(tmp_path)
+
+
+def test_point_measured_twice_raises(tmp_path):
+    write_folder(tmp_path, {name: HIGH for name in ("squarer", "replica", "rooter")})
+    (tmp_path / "point4").write_text("5.3e-05 1.73e-04 2.9e-05 2.6e-05\n")
+    with pytest.raises(ValueError, match="0.53 I_B measured twice"):
+        stability.read_points(tmp_path)
+
+
+def test_points_in_walk_order(tmp_path):
+    write_folder(tmp_path, {name: HIGH for name in ("squarer", "replica", "rooter")})
+    first = (tmp_path / "point0").read_text()
+    (tmp_path / "point0").write_text((tmp_path / "point2").read_text())
+    (tmp_path / "point2").write_text(first)
+    _, points = stability.read_points(tmp_path)
+    assert [points[index]["target"] for index in range(5)] == [0.0, -0.5, -0.75, 0.53, 0.75]
 
 
 def test_missing_bias_raises(tmp_path):

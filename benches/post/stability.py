@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 
 from ishrms import wrdata  # noqa: E402
 
-POINTS              = (-0.75, 0.0, 0.53, 0.75)
+POINTS              = (-0.75, -0.5, 0.0, 0.53, 0.75)
 SWEEP_START_HZ      = 1e3
 SWEEP_STOP_HZ       = 1e11
 SWEEP_PER_DECADE    = 40
@@ -157,17 +157,24 @@ def loop_ratio(folder, loop, index):
 
 
 def read_points(folder):
+    """Measured points by file index, each matched to its entry in POINTS."""
     (bias,) = read_numbers(folder / "bias", 1)
     if bias <= 0:
         raise ValueError(f"bias current {bias} is not positive")
-    points = [dict(zip(POINT_FIELDS, read_numbers(folder / f"point{index}", len(POINT_FIELDS))))
-              for index in range(len(POINTS))]
+    points = {}
+    for index in range(len(POINTS)):
+        point = dict(zip(POINT_FIELDS, read_numbers(folder / f"point{index}", len(POINT_FIELDS))))
+        matches = [target for target in POINTS
+                   if math.isclose(point["iin"], target * bias, rel_tol=1e-4, abs_tol=1e-12)]
+        if len(matches) != 1:
+            raise ValueError(f"point {index}: I_IN {point['iin']:.4g} A is none of {POINTS} I_B")
+        if matches[0] in [item["target"] for item in points.values()]:
+            raise ValueError(f"point {index}: I_IN {matches[0]} I_B measured twice")
+        points[index] = dict(point, target=matches[0])
 
-    # Each point must carry its DC input, and Q1 must take it up
-    zero = points[POINTS.index(0.0)]
-    for index, (target, point) in enumerate(zip(POINTS, points)):
-        if not math.isclose(point["iin"], target * bias, rel_tol=1e-4, abs_tol=1e-12):
-            raise ValueError(f"point {index}: I_IN {point['iin']:.4g} A, expected {target} I_B")
+    # Q1 must take up the DC input
+    zero = next(point for point in points.values() if point["target"] == 0.0)
+    for index, point in points.items():
         shift = point["q1"] - zero["q1"]
         if abs(shift - point["iin"]) > INJECTION_TOLERANCE * bias:
             raise ValueError(f"point {index}: Q1 moved by {shift:.4g} A for I_IN {point['iin']:.4g} A")
@@ -180,12 +187,14 @@ def read_points(folder):
 
 def margins(folder):
     _, points = read_points(folder)
+    order = sorted(points, key=lambda index: points[index]["target"])
     found = []
     for loop in LOOPS:
-        for index, (target, point) in enumerate(zip(POINTS, points)):
+        for index in order:
             frequency, ratio = loop_ratio(folder, loop, index)
             crossover, margin = least_margin(frequency, ratio)
-            found.append(Margin(loop.name, target, point[loop.device], crossover, margin))
+            point = points[index]
+            found.append(Margin(loop.name, point["target"], point[loop.device], crossover, margin))
     return found
 
 
