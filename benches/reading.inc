@@ -57,32 +57,53 @@ while k < length(below)
 
   * ---------------------------------------------------------- shooting on C_AV
   * Newton in the log domain. The diode current is estimated from the mean
-  * output as I_OUT^2/I_B, and the drift of C_AV over one window gives the
-  * mean current into it, so the next preset is vp + V_T ln(1 + balance).
+  * output as I_OUT^2/I_B, and the drift of C_AV over the last of three
+  * windows gives the mean current into it, so the first step goes to
+  * vp + V_T ln(1 + balance). The first window lets the input network start,
+  * and the last two are the ones the reading compares.
   let vp     = vzero
+  let vold   = vzero
+  let bold   = 0
   let shot   = 0
   let bal    = 1
+  let tend   = 3*tw
+  let tmid   = 2*tw
+  * a measure exactly at the last point can miss it
+  let tlast  = tend - tmx/10
   while shot < shots
     alterparam vpre=$&vp
     reset
-    save v(xdut.xcore.av) i(vmo)
-    tran $&tmx $&tw 0 $&tmx
-    meas tran iom avg i(vmo) from=0 to=$&tw
-    meas tran va0 find v(xdut.xcore.av) at=0
-    meas tran va1 find v(xdut.xcore.av) at=$&tw
+    save v(xdut.xcore.av) i(vmo) @q.xdut.xpair.xqp_0.qnpn13g2[ic] @q.xdut.xpair.xqp_1.qnpn13g2[ic] @q.xdut.xpair.xqp_2.qnpn13g2[ic] @q.xdut.xpair.xqp_3.qnpn13g2[ic] @q.xdut.xpair.xqn_0.qnpn13g2[ic] @q.xdut.xpair.xqn_1.qnpn13g2[ic] @q.xdut.xpair.xqn_2.qnpn13g2[ic] @q.xdut.xpair.xqn_3.qnpn13g2[ic]
+    tran $&tmx $&tend 0 $&tmx
+    meas tran iom avg i(vmo) from=$&tmid to=$&tlast
+    meas tran va0 find v(xdut.xcore.av) at=$&tmid
+    meas tran va1 find v(xdut.xcore.av) at=$&tlast
     set carry_vt = "$&@rsp[temp]"
+    let balt = cav*(va1 - va0)/tw/(iom*iom/ibn)
+    set carry_b = "$&balt"
     set carry_g = "$&va1"
     set carry_h = "$&va0"
-    set carry_m = "$&iom"
+    if abs(balt) < 0.01
+      * ------------------------------------------------------ record this run
+      let icp  = @q.xdut.xpair.xqp_0.qnpn13g2[ic]+@q.xdut.xpair.xqp_1.qnpn13g2[ic]+@q.xdut.xpair.xqp_2.qnpn13g2[ic]+@q.xdut.xpair.xqp_3.qnpn13g2[ic]
+      let icn  = @q.xdut.xpair.xqn_0.qnpn13g2[ic]+@q.xdut.xpair.xqn_1.qnpn13g2[ic]+@q.xdut.xpair.xqn_2.qnpn13g2[ic]+@q.xdut.xpair.xqn_3.qnpn13g2[ic]
+      let iin  = (icp-icn)/2
+      let ib   = (icp+icn)/2
+      let iout = i(vmo)
+      let vav  = v(xdut.xcore.av)
+      wrdata case$&k iout iin ib vav
+    end
     destroy all
     let vt  = 8.617333e-5*($carry_vt + 273.15)
-    let g   = $carry_g - $carry_h
-    let i6  = $carry_m*$carry_m/ibn
-    let bal = cav*g/tw/i6
+    let bal = $carry_b
     echo "shot $&shot of case $&k: preset $&vp V, balance $&bal"
     if abs(bal) < 0.01
+      echo "$&lev $&dt $&fcar $&fen $&np $&vt $&cav $&shot $&bal" > meta$&k
       break
     end
+    * The first window relaxes C_AV toward its target, so at high levels the
+    * drift understates the error. After the first step a secant on the
+    * balance takes over, held to 3 V_T a step.
     let step = 1 + bal
     if step < 0.01
       let step = 0.01
@@ -90,27 +111,26 @@ while k < length(below)
     if step > 100
       let step = 100
     end
-    let vp   = vp + vt*ln(step)
+    let vnew = vp + vt*ln(step)
+    if shot > 0
+      if abs(bal - bold) > 1e-6
+        let vnew = vp - bal*(vp - vold)/(bal - bold)
+      end
+    end
+    if vnew > vp + 3*vt
+      let vnew = vp + 3*vt
+    end
+    if vnew < vp - 3*vt
+      let vnew = vp - 3*vt
+    end
+    let vold = vp
+    let bold = bal
+    let vp   = vnew
     let shot = shot + 1
   end
   if abs(bal) >= 0.01
     echo "case $&k did not balance after $&shots shots"
     quit 1
   end
-
-  * ---------------------------------------------------------- recorded run, two windows
-  let tend = 2*tw
-  reset
-  save v(xdut.xcore.av) i(vmo) @q.xdut.xpair.xqp_0.qnpn13g2[ic] @q.xdut.xpair.xqp_1.qnpn13g2[ic] @q.xdut.xpair.xqp_2.qnpn13g2[ic] @q.xdut.xpair.xqp_3.qnpn13g2[ic] @q.xdut.xpair.xqn_0.qnpn13g2[ic] @q.xdut.xpair.xqn_1.qnpn13g2[ic] @q.xdut.xpair.xqn_2.qnpn13g2[ic] @q.xdut.xpair.xqn_3.qnpn13g2[ic]
-  tran $&tmx $&tend 0 $&tmx
-  let icp  = @q.xdut.xpair.xqp_0.qnpn13g2[ic]+@q.xdut.xpair.xqp_1.qnpn13g2[ic]+@q.xdut.xpair.xqp_2.qnpn13g2[ic]+@q.xdut.xpair.xqp_3.qnpn13g2[ic]
-  let icn  = @q.xdut.xpair.xqn_0.qnpn13g2[ic]+@q.xdut.xpair.xqn_1.qnpn13g2[ic]+@q.xdut.xpair.xqn_2.qnpn13g2[ic]+@q.xdut.xpair.xqn_3.qnpn13g2[ic]
-  let iin  = (icp-icn)/2
-  let ib   = (icp+icn)/2
-  let iout = i(vmo)
-  let vav  = v(xdut.xcore.av)
-  wrdata case$&k iout iin ib vav
-  echo "$&lev $&dt $&fcar $&fen $&np $&vt $&cav $&shot $&bal" > meta$&k
-  destroy all
   let k = k + 1
 end

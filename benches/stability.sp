@@ -21,23 +21,23 @@ IPA8    0    xdut.xcore.xrt.a8    dc 0  ac 0
 * Typical voltages at 3.0 V to start from, with the nodes that hang from VDD
 * moved with it. The walk below replaces them with each solution it finds.
 .param   hint_vb=1.381                     hint_nb1=0.691                    hint_vcasn=1.583
-.param   hint_nc1=0.710                    hint_vcol=1.564                   hint_vgcol={min(2.757,vdd-0.110)}
+.param   hint_nc1=0.710                    hint_vcol=1.544                   hint_vgcol={min(2.757,vdd-0.110)}
 .param   hint_ng1=0.726                    hint_ng2=1.518                    hint_vbp={vdd-1.060}
 .param   hint_vbpc={vdd-1.495}             hint_vbn=0.927
-.param   hint_cp=1.474                     hint_cn=1.482                     hint_tail=0.509
+.param   hint_cp=1.467                     hint_cn=1.490                     hint_tail=0.510
 .param   hint_ep=0.626                     hint_en=0.626
-.param   hint_a=0.737                      hint_c1=0.625                     hint_y=0.741
-.param   hint_av=0.536                     hint_ps={vdd-0.256}               hint_ra=0.737
-.param   hint_rc1=0.625                    hint_rd={vdd-1.155}               hint_ren=0.626
+.param   hint_a=0.734                      hint_c1=0.629                     hint_y=0.735
+.param   hint_av=0.462                     hint_ps={vdd-0.295}               hint_ra=0.734
+.param   hint_rc1=0.629                    hint_rd={vdd-1.078}               hint_ren=0.626
 .param   hint_rep=0.626                    hint_rin=1.376                    hint_rip=1.376
-.param   hint_rk=1.482                     hint_ro=0.480                     hint_rs={vdd-0.255}
-.param   hint_rtl=0.509                    hint_rx=1.474                     hint_ry=0.741
+.param   hint_rk=1.489                     hint_ro=0.514                     hint_rs={vdd-0.293}
+.param   hint_rtl=0.510                    hint_rx=1.467                     hint_ry=0.735
 .param   hint_tg=0.716                     hint_ts={vdd-0.306}               hint_tr={vdd-0.306}
-.param   hint_q7c=0.809                    hint_td={vdd-0.614}
-.param   hint_iav=1.257                    hint_a8=0.544                     hint_c10=1.385
-.param   hint_c8=0.782                     hint_ng10=1.272                   hint_od={vdd-0.725}
-.param   hint_os1={vdd-0.534}              hint_os2={vdd-0.537}              hint_p9={vdd-0.306}
-.param   hint_vg10=2.377                   hint_x9=1.222                     hint_y10=0.611
+.param   hint_q7c=0.885                    hint_td={vdd-0.497}
+.param   hint_iav=1.226                    hint_a8=0.513                     hint_c10=1.381
+.param   hint_c8=0.814                     hint_ng10=1.241                   hint_od={vdd-0.684}
+.param   hint_os1={vdd-0.562}              hint_os2={vdd-0.566}              hint_p9={vdd-0.306}
+.param   hint_vg10=2.340                   hint_x9=1.190                     hint_y10=0.595
 
 .nodeset v(xdut.vb)={hint_vb}                        v(xdut.xbias.nb1)={hint_nb1}                v(xdut.vcasn)={hint_vcasn}
 .nodeset v(xdut.xbias.nc1)={hint_nc1}                v(xdut.vcol)={hint_vcol}                    v(xdut.xbias.vgcol)={hint_vgcol}
@@ -68,12 +68,14 @@ set wr_vecnames
 set strict_errorhandling
 
 * ---------------------------------------------------------------- walk of the DC input
-* I_IN in units of I_B. Newton's method leaves the chain's branch after a
-* step of a quarter of I_B, so the input moves in steps of at most 0.15 I_B,
-* each started from the last solution. The flagged steps are measured. The
-* walk starts twice at zero input so that no measured point needs stepping.
-compose path     values 0 0 (-0.1) (-0.2) (-0.3) (-0.4) (-0.5) (-0.6) (-0.65) (-0.7) (-0.75) (-0.6) (-0.45) (-0.3) (-0.15) 0 0.1 0.2 0.3 0.4 0.53 0.6 0.7 0.75
-compose measured values 0 1 0      0      0      0      1      0      0       0      1       0      0       0      0       0 0   0   0   0   1    0   0   1
+* I_IN in units of I_B, each step started from the last solution. At zero
+* input the rooter is nearly off and A8 moves by 75 to 100 mV over the
+* first tenth of I_B, which Newton's method does not follow in one step.
+* The input therefore leaves zero in steps of 0.025 I_B, which grow to at
+* most 0.15 I_B further out. The flagged steps are measured. The walk starts
+* twice at zero input so that no measured point needs source stepping.
+compose path     values 0 0 (-0.025) (-0.05) (-0.1) (-0.15) (-0.2) (-0.3) (-0.4) (-0.5) (-0.6) (-0.7) (-0.75) (-0.6) (-0.45) (-0.3) (-0.15) (-0.05) 0 0.025 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.53 0.6 0.7 0.75
+compose measured values 0 1 0        0       0      0       0      0      0      1      0      0      1       0      0       0      0       0       0 0     0    0   0    0   0   0   0   1    0   0   1
 let perdecade = 40
 let fstart    = 1e3
 let fstop     = 1e11
@@ -95,13 +97,15 @@ let k = 0
 while k < length(path)
 
   * ---------------------------------------------------------- settings lost at reset
-  * Only the first point may use gmin and source stepping, which throw the
-  * hints away.
+  * Only the first point may use source stepping, which throws the hints
+  * away. Gmin stepping keeps to the hinted branch, and the fast corner
+  * needs it at zero input, where Newton's method alone fails even from the
+  * exact solution.
   option reltol=1e-3 itl1=2000
   if k = 0
     optran 1 1 1 0 10u 0
   else
-    optran 1 0 0 0 10u 0
+    optran 1 1 0 0 10u 0
   end
   let iin   = path[k]*ib
   let isink = -iin

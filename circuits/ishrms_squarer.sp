@@ -13,8 +13,10 @@
 .subckt ishrms_squarer X K AV VDD VCOL VSS VB VBN VBP VBPC VCASN T0 T1 T2 T3 T4 T5
 
 * ---------------------------------------------------------------- folds, 2 I_B per side
-XMFX    X    VBP  VDD  VDD  sg13_hv_pmos w=80u  l=1u ng=8 as=23.2p ad=23.2p ps=166u pd=166u
-XMFK    K    VBP  VDD  VDD  sg13_hv_pmos w=80u  l=1u ng=8 as=23.2p ad=23.2p ps=166u pd=166u
+* 7.5 units, because at 1.5 V across them the folds run 7% above the
+* mirror's diode while the pair's tail runs 3% below its own
+XMFX    X    VBP  VDD  VDD  sg13_hv_pmos w=75u  l=1u ng=8 as=21.8p ad=21.8p ps=156u pd=156u
+XMFK    K    VBP  VDD  VDD  sg13_hv_pmos w=75u  l=1u ng=8 as=21.8p ad=21.8p ps=156u pd=156u
 
 * ---------------------------------------------------------------- Q1, diode by way of Q3 and Qc1
 XQ1_0    C1   A    VSS  VSS  npn13G2 Nx=1 selft=0
@@ -29,6 +31,8 @@ XQC1_0   K    VB   C1   VSS  npn13G2 Nx=1 selft=0
 XQC1_1   K    VB   C1   VSS  npn13G2 Nx=1 selft=0
 XQC1_2   K    VB   C1   VSS  npn13G2 Nx=1 selft=0
 XQC1_3   K    VB   C1   VSS  npn13G2 Nx=1 selft=0
+* 150 fF at K moves the Q1 loop's crossover below node A's pole
+XCK     K    VSS            cap_cmim     w=10u  l=10u
 XQ3_0    VCOL K    A    VSS  npn13G2 Nx=1 selft=0
 XQ3_1    VCOL K    A    VSS  npn13G2 Nx=1 selft=0
 XQ3_2    VCOL K    A    VSS  npn13G2 Nx=1 selft=0
@@ -43,8 +47,8 @@ XQ2_4    X    X    A    VSS  npn13G2 Nx=1 selft=0
 XQ2_5    X    X    A    VSS  npn13G2 Nx=1 selft=0
 XQ2_6    X    X    A    VSS  npn13G2 Nx=1 selft=0
 XQ2_7    X    X    A    VSS  npn13G2 Nx=1 selft=0
-* 2 I_B keeps Q3 above 25 uA at the input peak
-XMSA    A    VBN  VSS  VSS  sg13_hv_nmos w=40u  l=1u ng=8 as=11.6p ad=11.6p ps=83.2u pd=83.2u
+* 225 uA keeps Q3 above 40 uA at the negative input peak
+XMSA    A    VBN  VSS  VSS  sg13_hv_nmos w=45u  l=1u ng=9 as=13.1p ad=13.1p ps=93.6u pd=93.6u
 
 * ---------------------------------------------------------------- Q4 at I_B, Q5 output
 XQ4_0    VCOL X    Y    VSS  npn13G2 Nx=1 selft=0
@@ -76,15 +80,16 @@ XRREN   REN  RTL  VSS       rsil         w=1u   l=34u b=19
 XMRT    RTL  VBN  VSS  VSS  sg13_hv_nmos w=10u  l=1u ng=2 as=2.9p  ad=2.9p  ps=21.6u pd=21.6u
 
 * ---------------------------------------------------------------- replica folds and loop
-XMRFX   RX   VBP  VDD  VDD  sg13_hv_pmos w=20u  l=1u ng=2 as=5.8p  ad=5.8p  ps=41.2u pd=41.2u
-XMRFK   RK   VBP  VDD  VDD  sg13_hv_pmos w=20u  l=1u ng=2 as=5.8p  ad=5.8p  ps=41.2u pd=41.2u
+XMRFX   RX   VBP  VDD  VDD  sg13_hv_pmos w=18.75u l=1u ng=2 as=5.4p ad=5.4p ps=38.7u pd=38.7u
+XMRFK   RK   VBP  VDD  VDD  sg13_hv_pmos w=18.75u l=1u ng=2 as=5.4p ad=5.4p ps=38.7u pd=38.7u
 XQR1_0   RC1  RA   VSS  VSS  npn13G2 Nx=1 selft=0
 XQR1_1   RC1  RA   VSS  VSS  npn13G2 Nx=1 selft=0
 XQRC1_0  RK   VB   RC1  VSS  npn13G2 Nx=1 selft=0
+XCRK    RK   VSS            cap_cmim     w=5u   l=5u
 XQR3_0   VCOL RK   RA   VSS  npn13G2 Nx=1 selft=0
 XQR2_0   RX   RX   RA   VSS  npn13G2 Nx=1 selft=0
 XQR2_1   RX   RX   RA   VSS  npn13G2 Nx=1 selft=0
-XMRSA   RA   VBN  VSS  VSS  sg13_hv_nmos w=10u  l=1u ng=2 as=2.9p  ad=2.9p  ps=21.6u pd=21.6u
+XMRSA   RA   VBN  VSS  VSS  sg13_hv_nmos w=11.25u l=1u ng=2 as=3.3p ad=3.3p ps=24.1u pd=24.1u
 XQR4_0   VCOL RX   RY   VSS  npn13G2 Nx=1 selft=0
 XQR4_1   VCOL RX   RY   VSS  npn13G2 Nx=1 selft=0
 XMRSY   RY   VBN  VSS  VSS  sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u

@@ -102,3 +102,14 @@ full scale. Indexing a vector with a vector variable returned the whole
 vector, so indices are substituted with ``$&``. A trim word driven through
 1 kohm made the operating point fail where ideal sources did not, which the
 full set of node hints cured.
+
+9. Phase margin of the squarer's Q1 loop
+========================================
+
+The stability bench found 23.5 degrees in the loop that closes Q1 as a diode
+(K, Q3, A, Q1), and Q3 fell to a few microamperes at the negative input peak
+because the folds ran 17% above the pair's bias. The folds went to 7.5 units,
+the node-A sink back to 225 uA, and a 150 fF cap_cmim at K makes it the
+dominant pole. At tt the margin is 53 degrees and the 1 GHz reading moves by
+-0.34 dB. A 300 fF capacitor gave more margin but cost 2.2 dB at 1 GHz. The
+attempts are recorded in doc/attempts/stability.rst.

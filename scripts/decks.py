@@ -23,10 +23,9 @@ PROCESSES = {
 }
 
 # The chain's operating point finds its way by source stepping or a
-# transient after gmin stepping gives up, which the log reports in these lines.
-STEPPING = (r"(Starting dynamic gmin stepping|Dynamic gmin stepping failed|Starting true gmin stepping"
-            r"|True gmin stepping failed|True gmin stepping completed|Starting source stepping|source stepping failed|Source stepping completed"
-            r"|Transient op started|Transient op finished successfully)$")
+# transient after gmin stepping gives up. The log reports the way in notes
+# and stepping warnings, which are not failures.
+STEPPING = r"^(Note: .*|Warning: (Dynamic gmin|True gmin|source) stepping failed)$"
 
 
 def header(process="tt", temperature=27, vdd=3.0, vddd=1.2):
