@@ -113,3 +113,14 @@ the node-A sink back to 225 uA, and a 150 fF cap_cmim at K makes it the
 dominant pole. At tt the margin is 53 degrees and the 1 GHz reading moves by
 -0.34 dB. A 300 fF capacitor gave more margin but cost 2.2 dB at 1 GHz. The
 attempts are recorded in doc/attempts/stability.rst.
+
+10. Trim steps against the ratio method
+=======================================
+
+The trim procedure found 3.0 LSB of pedestal on the nominal die at tt and
+picked code 35, yet the -14 dB reading at code 35 still carries about 0.21 uA
+(1.7 LSB) of pedestal. The procedure's two zero-input readings use bit 4 of
+the sink array, while code 35 uses bits 0, 1 and 5. The 0.5 um and 1 um wide
+bits do not scale with width, so the array is not binary to better than an
+LSB. The fix is an array of equal unit devices, repeated for each bit, which
+is not made yet. The transfer row is still met at tt (0.73 dB).
