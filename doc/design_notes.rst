@@ -31,7 +31,8 @@ point with AV held by ``.ic`` at a preset that follows V_BE with temperature
 (``benches/reading.inc``). Each cell carries ``.nodeset`` hints at its
 typical-corner voltages, and the fixture sets the node voltage tolerance to
 10 uV. Any one of these left out made the typical corner fail for some
-presets. With all three, the typical and fast_hot corners converge. Hints
+presets. With all three, the typical corner converges, and fast_hot does
+except for the full-scale presets of the transfer, settle and stress benches. Hints
 taken from each corner's own zero-input state, chosen by the kit's oxide
 factor, made fast_hot fail again and were dropped.
 
@@ -79,7 +80,9 @@ not move the figure because Q7 was not the device at the limit.
 The first cut drew 1303 uA at full scale against the specification's
 1200 uA. The node A sink went from 225 to 200 uA (Q3 still carries 25 uA at
 the input peak), the A8 sink from 75 to 50 uA, and the VB, VCASN, VCOL and
-VBPC branches from 25 to 10 uA. The full-scale figure fell to 1189 uA.
+VBPC branches from 25 to 10 uA. The full-scale figure fell to 1189 uA. Later
+the folds went to 7.5 units and the node A sink back to 225 uA (note 9), and
+the figure is now 1160 uA.
 
 7. Pedestal at code 32
 ======================
