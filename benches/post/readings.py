@@ -38,13 +38,23 @@ def run_folder():
     return Path(folder)
 
 
-def read_meta(path):
+def read_numbers(path, count):
     if not path.is_file():
         raise ValueError(f"{path}: missing")
     fields = path.read_text().split()
-    if len(fields) != 9:
-        raise ValueError(f"{path}: expected 9 fields, found {len(fields)}")
-    return [float(field) for field in fields]
+    if len(fields) != count:
+        raise ValueError(f"{path}: expected {count} fields, found {len(fields)}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric field in {fields}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"{path}: NaN or infinite field")
+    return values
+
+
+def read_meta(path):
+    return read_numbers(path, 9)
 
 
 def reading(folder, case):

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 
 from ishrms import wrdata  # noqa: E402
+from readings import read_numbers, run_folder  # noqa: E402
 
 POINTS              = (-0.75, -0.5, 0.0, 0.53, 0.75)
 SWEEP_START_HZ      = 1e3
@@ -110,28 +110,6 @@ def least(margins):
 # ---------------------------------------------------------------------------
 # Run folder
 # ---------------------------------------------------------------------------
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("SIGNOFF_DIR is not set")
-    return Path(folder)
-
-
-def read_numbers(path, count):
-    if not path.is_file():
-        raise ValueError(f"{path}: missing")
-    fields = path.read_text().split()
-    if len(fields) != count:
-        raise ValueError(f"{path}: expected {count} fields, found {len(fields)}")
-    try:
-        values = [float(field) for field in fields]
-    except ValueError:
-        raise ValueError(f"{path}: non-numeric field in {fields}") from None
-    if not all(math.isfinite(value) for value in values):
-        raise ValueError(f"{path}: NaN or infinite field")
-    return values
-
 
 def read_sweep(path, nodes):
     names = [f"{node}_{part}" for node in nodes for part in ("re", "im")]
