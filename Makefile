@@ -7,9 +7,13 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include scripts/tables/Makefile.fragment
 
-.PHONY: all fs trim-code test signoff check chain sweep clean
+.PHONY: all hints fs trim-code test signoff check chain sweep clean
 
-all: tables fs trim-code
+all: tables hints fs trim-code
+
+# ---------------------------------------------------------------- operating point hints
+hints:
+	$(PYTHON) scripts/hints.py --out build/hints
 
 # ---------------------------------------------------------------- full-scale drive
 fs:

@@ -5,6 +5,7 @@
 .include circuits/ishrms.sp
 .include benches/fs_drive.inc
 .include benches/trim_code.inc
+.include benches/hints.inc
 
 * The chain's operating point with C_AV held converges at the typical corner
 * only with the node voltage tolerance at 10 uV.

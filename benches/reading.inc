@@ -12,14 +12,17 @@ set wr_vecnames
 let cav      = 70e-12
 let shots    = 12
 
-* ---------------------------------------------------------------- first preset
-* A mid-range C_AV voltage that follows V_BE with temperature. The operating
-* point of the whole chain is only solved with C_AV held, and it fails to
-* converge when the held voltage is far from the diode's own, so every run is
-* a transient from a preset near it.
+* ---------------------------------------------------------------- first presets
+* Q6 carries the pedestal at zero input and the mean square on top of it,
+* so each case starts from V_T ln(1 + I_MS/I_Q6) above the zero-input
+* operating point, with I_MS from the typical corner's full scale. Where Q6
+* is off at zero input the pedestal is negative, C_AV has run down, and the
+* case starts from there.
 let tc    = $temp
-let vzero = 0.62 - 1.7e-3*(tc - 27)
+let vtz   = 8.617333e-5*(tc + 273.15)
 let ibn   = 100e-6
+
+.include benches/start.inc
 
 let k = 0
 while k < length(below)
@@ -43,11 +46,16 @@ while k < length(below)
   let tw    = np/fen
   let tmx   = 1/(40*fcar)
   * a duty of zero asks for zero input
+  let vfirst = vfree
   if dt > 0
-    let a   = vfs*exp(ln(10)*lev/20)/sqrt(dt)
+    let a      = vfs*exp(ln(10)*lev/20)/sqrt(dt)
+    let ims    = 0.75*0.75*ibn/2*exp(ln(10)*lev/10)
+    if qfree > 1e-10
+      let vfirst = vfree + vtz*ln(1 + ims/qfree)
+    end
   else
-    let a   = 0
-    let dt  = 1
+    let a  = 0
+    let dt = 1
   end
   alterparam amp=$&a
   alterparam fc=$&fcar
@@ -58,78 +66,136 @@ while k < length(below)
   * ---------------------------------------------------------- shooting on C_AV
   * Newton in the log domain. The diode current is estimated from the mean
   * output as I_OUT^2/I_B, and the drift of C_AV over the last of three
-  * windows gives the mean current into it, so the first step goes to
-  * vp + V_T ln(1 + balance). The first window lets the input network start,
-  * and the last two are the ones the reading compares.
-  let vp     = vzero
-  let vold   = vzero
-  let bold   = 0
+  * windows gives the mean current into it, so the equilibrium lies near
+  * V_mid + V_T ln(1 + balance), where V_mid is C_AV's voltage in the middle
+  * of that window. At high levels C_AV relaxes within the run, and the step
+  * from V_mid rather than from the preset takes that in. A run is recorded
+  * once the balance is under 1% and the preset is within 1% of the diode
+  * current that it estimates. The first window lets the input network
+  * start, and the last two are the ones the reading compares.
+  let vp     = vfirst
+  let have_below = 0
+  let have_above = 0
+  let below_eq   = 0
+  let above_eq   = 0
+  let f_below    = 0
+  let f_above    = 0
+  let side       = 0
   let shot   = 0
   let bal    = 1
+  let miss   = 1
   let tend   = 3*tw
   let tmid   = 2*tw
   * a measure exactly at the last point can miss it
   let tlast  = tend - tmx/10
   while shot < shots
-    alterparam vpre=$&vp
+    let vtarget = vp
+    .include benches/preset.inc
     reset
     save v(xdut.xcore.av) i(vmo) @q.xdut.xpair.xqp_0.qnpn13g2[ic] @q.xdut.xpair.xqp_1.qnpn13g2[ic] @q.xdut.xpair.xqp_2.qnpn13g2[ic] @q.xdut.xpair.xqp_3.qnpn13g2[ic] @q.xdut.xpair.xqn_0.qnpn13g2[ic] @q.xdut.xpair.xqn_1.qnpn13g2[ic] @q.xdut.xpair.xqn_2.qnpn13g2[ic] @q.xdut.xpair.xqn_3.qnpn13g2[ic]
     tran $&tmx $&tend 0 $&tmx
     meas tran iom avg i(vmo) from=$&tmid to=$&tlast
     meas tran va0 find v(xdut.xcore.av) at=$&tmid
     meas tran va1 find v(xdut.xcore.av) at=$&tlast
-    set carry_vt = "$&@rsp[temp]"
-    let balt = cav*(va1 - va0)/tw/(iom*iom/ibn)
-    set carry_b = "$&balt"
-    set carry_g = "$&va1"
-    set carry_h = "$&va0"
+    let vheld = v(xdut.xcore.av)[0]
+    let balt  = cav*(va1 - va0)/tw/(iom*iom/ibn)
+    let ratio = 1 + balt
+    if ratio < 0.01
+      let ratio = 0.01
+    end
+    if ratio > 100
+      let ratio = 100
+    end
+    let vnext = (va0 + va1)/2 + vtz*ln(ratio)
+    let missed = abs(vnext - vp)/vtz
+    set carry_held = "$&vheld"
+    set carry_b    = "$&balt"
+    set carry_next = "$&vnext"
+    set carry_miss = "$&missed"
     if abs(balt) < 0.01
-      * ------------------------------------------------------ record this run
-      let icp  = @q.xdut.xpair.xqp_0.qnpn13g2[ic]+@q.xdut.xpair.xqp_1.qnpn13g2[ic]+@q.xdut.xpair.xqp_2.qnpn13g2[ic]+@q.xdut.xpair.xqp_3.qnpn13g2[ic]
-      let icn  = @q.xdut.xpair.xqn_0.qnpn13g2[ic]+@q.xdut.xpair.xqn_1.qnpn13g2[ic]+@q.xdut.xpair.xqn_2.qnpn13g2[ic]+@q.xdut.xpair.xqn_3.qnpn13g2[ic]
-      let iin  = (icp-icn)/2
-      let ib   = (icp+icn)/2
-      let iout = i(vmo)
-      let vav  = v(xdut.xcore.av)
-      wrdata case$&k iout iin ib vav
-    end
-    destroy all
-    let vt  = 8.617333e-5*($carry_vt + 273.15)
-    let bal = $carry_b
-    echo "shot $&shot of case $&k: preset $&vp V, balance $&bal"
-    if abs(bal) < 0.01
-      echo "$&lev $&dt $&fcar $&fen $&np $&vt $&cav $&shot $&bal" > meta$&k
-      break
-    end
-    * The first window relaxes C_AV toward its target, so at high levels the
-    * drift understates the error. After the first step a secant on the
-    * balance takes over, held to 3 V_T a step.
-    let step = 1 + bal
-    if step < 0.01
-      let step = 0.01
-    end
-    if step > 100
-      let step = 100
-    end
-    let vnew = vp + vt*ln(step)
-    if shot > 0
-      if abs(bal - bold) > 1e-6
-        let vnew = vp - bal*(vp - vold)/(bal - bold)
+      if missed < 0.01
+        * -------------------------------------------------- record this run
+        let icp  = @q.xdut.xpair.xqp_0.qnpn13g2[ic]+@q.xdut.xpair.xqp_1.qnpn13g2[ic]+@q.xdut.xpair.xqp_2.qnpn13g2[ic]+@q.xdut.xpair.xqp_3.qnpn13g2[ic]
+        let icn  = @q.xdut.xpair.xqn_0.qnpn13g2[ic]+@q.xdut.xpair.xqn_1.qnpn13g2[ic]+@q.xdut.xpair.xqn_2.qnpn13g2[ic]+@q.xdut.xpair.xqn_3.qnpn13g2[ic]
+        let iin  = (icp-icn)/2
+        let ib   = (icp+icn)/2
+        let iout = i(vmo)
+        let vav  = v(xdut.xcore.av)
+        wrdata case$&k iout iin ib vav
       end
     end
-    if vnew > vp + 3*vt
-      let vnew = vp + 3*vt
+    destroy all
+    if abs($carry_held - vp) > 1e-4
+      echo "preset of $&vp V lost: C_AV started at $carry_held V"
+      quit 1
     end
-    if vnew < vp - 3*vt
-      let vnew = vp - 3*vt
+    let bal  = $carry_b
+    let miss = $carry_miss
+    echo "shot $&shot of case $&k: preset $&vp V, balance $&bal, equilibrium estimate $carry_next V"
+    if abs(bal) < 0.01
+      if miss < 0.01
+        echo "$&lev $&dt $&fcar $&fen $&np $&vtz $&cav $&shot $&bal" > meta$&k
+        break
+      end
     end
-    let vold = vp
-    let bold = bal
-    let vp   = vnew
+
+    * ------------------------------------------------------ next preset
+    * Held to 3 V_T a step. Each estimate also bounds the equilibrium from
+    * one side. Near zero current, where Q6 is off and I_OUT^2/I_B no longer
+    * gives its current, the step can leave those bounds, and false position
+    * between them (Illinois) takes over.
+    let vnext = $carry_next
+    let fnow  = vnext - vp
+    if fnow > 0
+      if side = 1
+        let f_above = f_above/2
+      end
+      let below_eq   = vp
+      let f_below    = fnow
+      let have_below = 1
+      let side       = 1
+    else
+      if side = -1
+        let f_below = f_below/2
+      end
+      let above_eq   = vp
+      let f_above    = fnow
+      let have_above = 1
+      let side       = -1
+    end
+    if vnext > vp + 3*vtz
+      let vnext = vp + 3*vtz
+    end
+    if vnext < vp - 3*vtz
+      let vnext = vp - 3*vtz
+    end
+    * a preset near zero reverses Q5 and stalls the first time step
+    if vnext < 0.02
+      let vnext = 0.02
+    end
+    if have_below = 1
+      if have_above = 1
+        let inside = 1
+        if vnext <= below_eq
+          let inside = 0
+        end
+        if vnext >= above_eq
+          let inside = 0
+        end
+        if inside = 0
+          let vnext = below_eq - f_below*(above_eq - below_eq)/(f_above - f_below)
+        end
+      end
+    end
+    let vp   = vnext
     let shot = shot + 1
   end
   if abs(bal) >= 0.01
     echo "case $&k did not balance after $&shots shots"
+    quit 1
+  end
+  if miss >= 0.01
+    echo "case $&k did not settle its preset after $&shots shots"
     quit 1
   end
   let k = k + 1

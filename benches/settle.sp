@@ -18,7 +18,8 @@ let tmx   = 1/(40*100e6)
 alterparam amp=$&a14
 alterparam astep=$&astep
 alterparam tstep=50n
-alterparam vpre=$&vp
+let vtarget = vp
+.include benches/preset.inc
 reset
 save i(vmo)
 tran $&tmx 1.05u 0 $&tmx

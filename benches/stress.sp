@@ -17,22 +17,23 @@ compose periods   values 10
 let vce = 0
 let condition = 0
 while condition < 3
-  * full scale at the nominal code, then zero input at codes 0 and 63
+  * Full scale at the nominal code, then zero input at codes 0 and 63. Zero
+  * input starts from its own operating point at the new code, which at
+  * code 63, where the pedestal is negative, is where C_AV runs down to.
   if condition = 0
     alterparam amp=$&vfs
-    alterparam vpre=$&vp
+    let vtarget = vp
   else
     alterparam amp=0
     if condition = 1
       alterparam code=0
-      alterparam vpre=$&vzero
     else
-      * the pedestal goes negative at code 63 and C_AV runs down
       alterparam code=63
-      let vlow = vzero - 0.3
-      alterparam vpre=$&vlow
     end
+    .include benches/start.inc
+    let vtarget = vfree
   end
+  .include benches/preset.inc
   reset
   save v(xdut.cn) v(xdut.cp) v(xdut.vb) v(xdut.vcol) v(xdut.xbias.nb1) v(xdut.xbias.nc1) v(xdut.xbias.ng1) v(xdut.xcore.av) v(xdut.xcore.iav) v(xdut.xcore.xav.q7c) v(xdut.xcore.xrt.a8) v(xdut.xcore.xrt.c10) v(xdut.xcore.xrt.c8) v(xdut.xcore.xrt.ng10) v(xdut.xcore.xrt.x9) v(xdut.xcore.xrt.y10) v(xdut.xcore.xsq.a) v(xdut.xcore.xsq.c1) v(xdut.xcore.xsq.ra) v(xdut.xcore.xsq.rc1) v(xdut.xcore.xsq.ren) v(xdut.xcore.xsq.rep) v(xdut.xcore.xsq.rk) v(xdut.xcore.xsq.ro) v(xdut.xcore.xsq.rx) v(xdut.xcore.xsq.ry) v(xdut.xcore.xsq.y) v(xdut.xpair.en) v(xdut.xpair.ep)
   tran $&tmx $&tw 0 $&tmx

@@ -17,11 +17,12 @@ let condition = 0
 while condition < 2
   if condition = 0
     alterparam amp=0
-    alterparam vpre=$&vzero
+    let vtarget = vfree
   else
     alterparam amp=$&vfs
-    alterparam vpre=$&vp
+    let vtarget = vp
   end
+  .include benches/preset.inc
   reset
   save i(vdd) i(vddd)
   tran $&tmx $&tw 0 $&tmx

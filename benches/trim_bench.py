@@ -26,6 +26,7 @@ from readings import reading, report    # noqa: E402
 CONFIG          = ROOT / "signoff" / "ishrms.toml"
 FIXTURE         = ROOT / "benches" / "fixture.inc"
 READING         = ROOT / "benches" / "reading.inc"
+START           = ROOT / "benches" / "start.inc"
 TRIM_TEMP       = 27
 TRIM_VDD        = 3.0
 TRIM_BELOW_DB   = -trim.LEVEL_DB
@@ -38,9 +39,6 @@ INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))\s*$
 SUBCKT  = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 BENIGN  = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
 TROUBLE = re.compile(r"error|failed|aborted|not available|did not balance", re.IGNORECASE)
-METHODS = [("Transient op finished successfully", "transient op"),
-           ("Source stepping completed", "source stepping"),
-           ("gmin stepping completed", "gmin stepping")]
 
 
 class BenchError(Exception):
@@ -132,13 +130,8 @@ def drive(below_db):
 
 
 def zero_input(name, code):
-    return [f"alterparam code={code}",
-            "reset",
-            "option reltol=1e-3",
-            f"echo \"bench step {name}\"",
-            "op",
-            f"print i(vmo) > {name}",
-            "destroy all"]
+    return ([f"alterparam code={code}", f"echo \"bench step {name}\""] + inline(START)
+            + [f"echo \"i(vmo) = $&ifree\" > {name}"])
 
 
 def deck(title, header, netlist, overrides, steps):
@@ -156,13 +149,6 @@ def deck(title, header, netlist, overrides, steps):
 def log_failures(text):
     return [line.strip() for line in text.splitlines()
             if TROUBLE.search(line) and not BENIGN.search(line)]
-
-
-def op_methods(text):
-    methods = {}
-    for name, segment in re.findall(r"^bench step (\w+)$(.*?)(?=^bench step |\Z)", text, re.MULTILINE | re.DOTALL):
-        methods[name] = next((method for marker, method in METHODS if marker in segment), "Newton")
-    return methods
 
 
 def printed_value(path, name):
@@ -235,14 +221,13 @@ def main():
     steps = (["alterparam amp=0"] + zero_input("r0", 0) + zero_input("r16", trim.CODE_RATIO)
              + ["alterparam code=0", "reset", "echo \"bench step r14\""] + drive(TRIM_BELOW_DB))
     overrides = [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}"]
-    log = simulate(folder / "trim", deck("trim readings at 27 C and 3.0 V", header, netlist, overrides, steps))
-    methods = op_methods(log)
+    simulate(folder / "trim", deck("trim readings at 27 C and 3.0 V", header, netlist, overrides, steps))
     r0 = printed_value(folder / "trim" / "r0", "i(vmo)")
     r16 = printed_value(folder / "trim" / "r16", "i(vmo)")
     level = reading(folder / "trim", 0)
     report(level, "r14")
     r14 = level.reading
-    print(f"# R0 {r0 * 1e6:.4f} uA by {methods.get('r0')}, R16 {r16 * 1e6:.4f} uA by {methods.get('r16')}, "
+    print(f"# R0 {r0 * 1e6:.4f} uA and R16 {r16 * 1e6:.4f} uA from zero-input operating points, "
           f"R14 {r14 * 1e6:.4f} uA")
 
     # Code and margin

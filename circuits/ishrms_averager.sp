@@ -64,8 +64,4 @@ XMA2     IAV  TD   VDD  VDD  sg13_hv_pmos w=10u  l=2u ng=1 as=2.9p  ad=2.9p  ps=
 XWQ7C    Q7C  VSS            cparasitic   c=5f
 XWTD     TD   VSS            cparasitic   c=5f
 
-* ---------------------------------------------------------------- operating point hint
-.nodeset v(Q7C)=0.997
-.nodeset v(TD)=2.293
-
 .ends ishrms_averager

@@ -52,19 +52,4 @@ XCG     VGCOL VSS           cap_cmim     w=20u  l=20u
 XMF     VDD  VGCOL VCOL VSS sg13_hv_nmos w=80u  l=1u ng=16 as=23.2p ad=23.2p ps=166u pd=166u
 XCL     VCOL VSS            cap_cmim     w=40u  l=40u
 
-* ---------------------------------------------------------------- operating point hint
-* Typical-corner voltages. The operating point of the whole chain fails to
-* converge from zero without them, at the fast corner too.
-.nodeset v(VB)=1.431
-.nodeset v(NB1)=0.715
-.nodeset v(VCASN)=1.851
-.nodeset v(NC1)=0.734
-.nodeset v(VCOL)=1.555
-.nodeset v(VGCOL)=2.767
-.nodeset v(NG1)=0.750
-.nodeset v(NG2)=1.513
-.nodeset v(VBP)=1.940
-.nodeset v(VBPC)=1.532
-.nodeset v(VBN)=0.927
-
 .ends ishrms_bias

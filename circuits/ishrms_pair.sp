@@ -28,11 +28,4 @@ XWP     CP   VSS            cparasitic   c=8f
 XWN     CN   VSS            cparasitic   c=8f
 XWT     TAIL VSS            cparasitic   c=10f
 
-* ---------------------------------------------------------------- operating point hint
-.nodeset v(CP)=1.474
-.nodeset v(CN)=1.490
-.nodeset v(TAIL)=0.558
-.nodeset v(EP)=0.675
-.nodeset v(EN)=0.675
-
 .ends ishrms_pair

@@ -112,18 +112,4 @@ XWX9     X9   VSS            cparasitic   c=5f
 XWY10    Y10  VSS            cparasitic   c=4f
 XWOD     OD   VSS            cparasitic   c=5f
 
-* ---------------------------------------------------------------- operating point hint
-.nodeset v(IAV)=1.308
-.nodeset v(A8)=0.580
-.nodeset v(C10)=1.505
-.nodeset v(C8)=0.796
-.nodeset v(NG10)=1.333
-.nodeset v(OD)=2.218
-.nodeset v(OS1)=2.525
-.nodeset v(OS2)=2.522
-.nodeset v(P9)=2.711
-.nodeset v(VG10)=2.567
-.nodeset v(X9)=1.257
-.nodeset v(Y10)=0.629
-
 .ends ishrms_rooter

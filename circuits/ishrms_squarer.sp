@@ -139,27 +139,4 @@ XWAV    AV   VSS            cparasitic   c=20f
 XWRX    RX   VSS            cparasitic   c=3f
 XWRK    RK   VSS            cparasitic   c=3f
 
-* ---------------------------------------------------------------- operating point hint
-.nodeset v(A)=0.737
-.nodeset v(C1)=0.675
-.nodeset v(Y)=0.741
-.nodeset v(AV)=0.581
-.nodeset v(PS)=2.760
-.nodeset v(RA)=0.737
-.nodeset v(RC1)=0.675
-.nodeset v(RD)=1.839
-.nodeset v(REN)=0.675
-.nodeset v(REP)=0.675
-.nodeset v(RIN)=1.426
-.nodeset v(RIP)=1.426
-.nodeset v(RK)=1.489
-.nodeset v(RO)=0.699
-.nodeset v(RS)=2.762
-.nodeset v(RTL)=0.558
-.nodeset v(RX)=1.474
-.nodeset v(RY)=0.741
-.nodeset v(TG)=0.722
-.nodeset v(TS)=2.711
-.nodeset v(TR)=2.711
-
 .ends ishrms_squarer

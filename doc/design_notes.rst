@@ -26,22 +26,34 @@ reached that way.
 With ``reltol=1e-4`` the operating point failed even without self-heating. The
 node AV carries a diode current that can be nanoamperes and 70 pF, and the
 homotopy lost its way there and in the kit's r3_cmc resistors, whose voltage
-limit warnings fill the logs. Every transient now starts from an operating
-point with AV held by ``.ic`` at a preset that follows V_BE with temperature
-(``benches/reading.inc``). Each cell carries ``.nodeset`` hints at its
-typical-corner voltages, and the fixture sets the node voltage tolerance to
-10 uV. Any one of these left out made the typical corner fail for some
-presets. With all three, the typical corner converges, and fast_hot does
-except for the full-scale presets of the transfer, settle and stress benches. Hints
-taken from each corner's own zero-input state, chosen by the kit's oxide
-factor, made fast_hot fail again and were dropped.
+limit warnings fill the logs. Every transient starts from an operating point
+with AV held by ``.ic``. The first cut gave each cell ``.nodeset`` hints at its
+typical-corner voltages. That held at tt, and at fast_hot except for the
+full-scale presets, but at slow_cold the operating point with AV held did not
+converge for any preset. ngspice then fell back to a transient operating
+point, which drops the ``.ic``, so C_AV started near 0.19 V and no transient
+row had a figure there. Without the hints, tt failed as well. Trials on the
+chain showed the cause to be the starting point, not the circuit. From
+scratch, Newton's method, gmin stepping and source stepping succeed or fail
+at random from one preset to the next and from one corner to the next. From
+hints taken on every net of a solution within 16 mV of the preset, every
+trial converged, in walks over the preset range at tt, at slow_cold and with
+fast MOS at -20 C and 3.3 V. A step of 25 mV was lost once at slow_cold.
 
-The slow_cold corner still fails: the operating point with AV held does not
-converge for any preset from 0.2 to 0.7 V, and when it does, the first time
-step fails at the input pair. Without the hold the chain converges, and its
-zero-input AV sits at 0.21 V, so the nominal die's pedestal at code 36 is
-negative there. The slow_cold figures are therefore not measured, and each
-row stands in signoff/pending with this reason.
+The cells now carry no hints. The benches start with a DC sweep of the supply
+from 1 V, where the chain is still off, to its value, with C_AV open
+(``benches/start.inc``). The last point is the zero-input operating point, and
+its voltages become ``.nodeset`` hints on every net of the detector
+(``benches/hints.inc``, written by ``scripts/hints.py`` from the cells). Every
+later preset is reached in steps of at most 12 mV, each an operating point
+with AV held, and each leaves its own solution as the hints of the next
+(``benches/preset.inc``). A step whose C_AV does not start at its preset is
+taken for a dropped ``.ic``, leaves the hints alone and is retried at half the
+size, and a run whose preset is lost four times stops. The chain bench now
+gives a figure at every corner with no fallback to a transient operating
+point in its log. The trim procedure's readings of the nominal die at ss,
+27 C and 3.0 V now come from this start as well, and its code moved from 36
+to 35.
 
 3. Relaxation in the rooter
 ===========================
@@ -127,3 +139,19 @@ the sink array, while code 35 uses bits 0, 1 and 5. The 0.5 um and 1 um wide
 bits do not scale with width, so the array is not binary to better than an
 LSB. The fix is an array of equal unit devices, repeated for each bit, which
 is not made yet. The transfer row is still met at tt (0.73 dB).
+
+11. Shooting step at full scale
+===============================
+
+With the new start, the full-scale case at slow_cold balanced to 0.7% in
+the shooting, yet its last two windows differed by 0.156 dB and the
+transfer, settle and stress benches refused the reading. The shooting took
+its step from the preset, but at full scale the time constant is about
+55 ns, so C_AV relaxed most of the way to its equilibrium within the run.
+The last window's drift then understated the preset's error, and the preset
+stayed 8 mV low while C_AV was still rising through the recorded windows.
+The step is now taken from C_AV's voltage in the middle of the last window,
+and a run is only recorded once the preset is also within 1% of the diode
+current that this step estimates. The case balances in two shots, and its
+windows agree.
+

@@ -149,3 +149,74 @@ built circuit where a bench exists.
        collectors land on the loop nodes X and K, and the loop devices are
        eight units.
      - flatness bench at every corner
+
+3. Cases from the review of the first cut
+=========================================
+
+The clean-clone run of the first cut and its waveforms were read against the
+specification, and the seven cases below were raised. The first two are
+fixed, together with the window check of the sixth. The others are still
+open, and the rows that they move stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - No transient row gives a figure at slow_cold. The operating point
+       with C_AV held fails, ngspice falls back to a transient operating
+       point that drops the ``.ic``, and C_AV starts near 0.19 V. The cells
+       carry hints at typical-corner voltages.
+     - serious
+     - The cells carry no hints. Each bench sweeps the supply up with C_AV
+       open, takes hints on every net from that solution, and walks the
+       preset in steps of 12 mV from the hints of the step before. A preset
+       that does not hold is retried at half the step and never read
+       (design note 2).
+     - chain, transfer, crest, flatness, settle, supply and stress benches
+       at every corner
+   * - V2
+     - At fast_hot one full-scale shot's operating point fails with
+       'timestep too small', and the error line voids the transfer, settle
+       and stress runs.
+     - serious
+     - The same start as V1. No shot starts from hints further than 12 mV
+       away, and the logs of every corner hold no error line.
+     - transfer, settle and stress benches at fast_hot
+   * - V3
+     - At tt each reading carries a residual pedestal of about 1.7 LSB at
+       the trim code, which takes 0.73 dB of the transfer row's 1 dB.
+     - serious
+     - Not made yet. The sink bits are to be built from equal unit devices.
+     - transfer bench; signoff/pending (transfer, range17)
+   * - V4
+     - The nominal die's pedestal moves with corner after its 27 C trim,
+       partly because Q5's collector follows AV while the replica's QR5
+       sits at a fixed voltage.
+     - serious
+     - Not made yet.
+     - transfer bench at every corner; signoff/pending (transfer, range17)
+   * - V5
+     - 25 of the 30 trim-bench runs give no figure.
+     - serious
+     - Not made yet. The zero-input readings now come from the supply
+       sweep's operating point rather than from a shooting transient.
+     - trim bench; signoff/pending (trim_cover, trim_gain)
+   * - V6
+     - The full-scale reading passes its window check by 0.0004 dB while
+       I_OUT still rises through the record.
+     - minor
+     - The shooting steps from C_AV's voltage in the middle of the last
+       window and records a run only when the preset lies within 1% of the
+       equilibrium that it estimates (design note 11).
+     - every transient bench; window difference printed by each post script
+   * - V7
+     - Device comments give reasons but cite no sizing table value.
+     - minor
+     - Not made yet.
+     - none yet

@@ -22,9 +22,11 @@ PROCESSES = {
     "ff": ("mos_ff", "hbt_bcs", "res_bcs", "cap_bcs"),
 }
 
-# The chain's operating point finds its way by source stepping or a
-# transient after gmin stepping gives up. The log reports the way in notes
-# and stepping warnings, which are not failures.
+# Parameters that each generator sets for itself
+GENERATOR_SET = {"benches/fs_drive.inc", "benches/trim_code.inc"}
+
+# The start sweep's first points may need gmin stepping. The log reports
+# it in notes and stepping warnings, which are not failures.
 STEPPING = r"^(Note: .*|Warning: (Dynamic gmin|True gmin|source) stepping failed)$"
 
 
@@ -40,6 +42,17 @@ def cells():
     return "\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in CELLS)
 
 
-def without_includes(path):
-    text = (ROOT / path).read_text()
-    return "\n".join(line for line in text.splitlines() if not line.strip().lower().startswith(".include"))
+def inlined(path):
+    """Bench text with the bench's own includes in place.
+
+    Cells come from cells() and the drive level and trim code from each
+    generator, so those includes are dropped.
+    """
+    lines = []
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].lower() != ".include":
+            lines.append(line)
+        elif words[1].startswith("benches/") and words[1] not in GENERATOR_SET:
+            lines.append(inlined(words[1]))
+    return "\n".join(lines)

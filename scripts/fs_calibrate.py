@@ -5,7 +5,7 @@
 import argparse
 from pathlib import Path
 
-from decks import STEPPING, cells, header, run_deck, without_includes
+from decks import STEPPING, cells, header, run_deck, inlined
 from ishrms import measure, wrdata
 
 CARRIER_HZ  = 100e6
@@ -26,11 +26,14 @@ def deck(amplitude):
 {cells()}
 .param vfs = {amplitude}
 .param code = 32
-{without_includes("benches/fixture.inc")}
+{inlined("benches/fixture.inc")}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+{inlined("benches/start.inc")}
+let vtarget = vfree
+{inlined("benches/preset.inc")}
 alterparam amp={amplitude}
 reset
 save {' '.join(probes)}

@@ -5,20 +5,20 @@
 import argparse
 from pathlib import Path
 
-from decks import ROOT, STEPPING, cells, header, run_deck, without_includes
+from decks import ROOT, STEPPING, cells, header, run_deck, inlined
 from ishrms import trim
 from readings import reading
 
 
 
 def deck(process):
-    control = without_includes("benches/reading.inc")
+    control = inlined("benches/reading.inc")
     return f"""* nominal trim readings, {process} process at 27 C and 3.0 V
 {header(process)}
 {cells()}
 {(ROOT / "benches" / "fs_drive.inc").read_text()}
 .param code = 0
-{without_includes("benches/fixture.inc")}
+{inlined("benches/fixture.inc")}
 .control
 set num_threads=1
 alterparam code=0

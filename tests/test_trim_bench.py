@@ -100,9 +100,3 @@ def test_log_failures():
             "case 0 did not balance after 8 shots\n")
     assert bench.log_failures(text) == ["Error: Transient op failed, timestep too small",
                                         "case 0 did not balance after 8 shots"]
-
-
-def test_op_methods():
-    text = ("bench step r0\nNote: Source stepping completed\nbench step r16\n"
-            "Note: Transient op finished successfully\nbench step r14\nshot 0\n")
-    assert bench.op_methods(text) == {"r0": "source stepping", "r16": "transient op", "r14": "Newton"}

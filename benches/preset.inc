@@ -1,0 +1,48 @@
+* ---------------------------------------------------------------------------
+* preset.inc : walk the C_AV preset from vnow to vtarget
+* ---------------------------------------------------------------------------
+* Each step is an operating point with C_AV held by .ic, started from the
+* hints of the last step that held. Steps of 12 mV converge from those hints
+* at every corner. ngspice drops the .ic when it falls back to a transient
+* operating point, so a step whose C_AV does not start at its preset leaves
+* the hints alone and is tried again at half the size, four times at most.
+* At least one step is taken, so that new parameters get hints too.
+
+let walkgood  = vnow
+let walksize  = 0.012
+let walkfails = 0
+let walkdone  = 0
+while walkdone = 0
+  let vwalk = vtarget
+  if vtarget > walkgood + walksize
+    let vwalk = walkgood + walksize
+  end
+  if vtarget < walkgood - walksize
+    let vwalk = walkgood - walksize
+  end
+  alterparam vpre=$&vwalk
+  reset
+  .include benches/hints_save.inc
+  tran 1p 2p
+  let vstart = v(xdut.xcore.av)[0]
+  if abs(vstart - vwalk) < 1e-4
+    let hintpoint = 0
+    .include benches/hints_take.inc
+  end
+  set carry_start = "$&vstart"
+  destroy all
+  if abs($carry_start - vwalk) < 1e-4
+    let walkgood = vwalk
+    if vwalk = vtarget
+      let walkdone = 1
+    end
+  else
+    let walkfails = walkfails + 1
+    echo "preset of $&vwalk V lost: C_AV started at $carry_start V"
+    if walkfails > 4
+      quit 1
+    end
+    let walksize = walksize/2
+  end
+end
+let vnow = vtarget

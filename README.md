@@ -85,7 +85,7 @@ against RMS(I_IN):
 
     make chain
 
-The tests (measurement and trim code, sizing tables, the generated drive
+The tests (measurement and trim code, sizing tables, the generated hints, drive
 level and trim code, and the whole sign-off run) are:
 
     make check
@@ -99,9 +99,9 @@ and then runs `make check`.
 | Path | Contents |
 |---|---|
 | circuits/ | one subcircuit per block, and the two levels above |
-| benches/ | ngspice decks, the shared fixture and reading code, post scripts |
+| benches/ | ngspice decks, the shared fixture, start, preset and reading code, generated operating point hints, post scripts |
 | python/ishrms/ | measurement and production trim code |
-| scripts/ | sizing tables, drive calibration, nominal trim code |
+| scripts/ | sizing tables, operating point hints, drive calibration, nominal trim code |
 | signoff/ | configuration, locked limits, pending list |
 | doc/ | design review table, design notes, attempt records |
 | tests/ | tests, test inputs and planted faults |
