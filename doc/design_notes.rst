@@ -155,3 +155,19 @@ and a run is only recorded once the preset is also within 1% of the diode
 current that this step estimates. The case balances in two shots, and its
 windows agree.
 
+12. Clipped trim readings of a negative pedestal
+================================================
+
+Seeds 3, 4 and 7 of the mismatch run have a negative pedestal even at code
+0, so C_AV runs down and Q6 turns off. The shooting's log-domain step then
+estimates Q6's current from I_OUT, which the rooter's keep-alive holds at
+1.8 to 2.4 uA, and the step swung between two clamped presets until the shot
+count ran out. Each estimate now also bounds the equilibrium from one side,
+and a step that leaves those bounds is replaced by false position between
+them. Presets below 20 mV, where Q5 is reversed and the first time step
+stalls, are not used. The readings of these seeds now settle, but all three
+sit at the keep-alive level, just above the trim procedure's clipping floor
+of 1.77 uA, so the procedure refuses them as garbled. The fix, a signed
+pedestal measured directly, is not made yet, and the trim rows stay in
+signoff/pending.
+

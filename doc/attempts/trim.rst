@@ -14,11 +14,17 @@ Baseline
 ========
 
 The first cut uses eight units per main loop device and two per replica
-device. In the whole sign-off run of the clean-clone CI run (schematic), 7 of
-the 30 seed runs gave figures. Their margins run from -71 to +25 LSB, and
-their gain errors from -0.11 and +0.22 dB inside the range to +2.0 to +3.8 dB
-outside it. The other seeds gave no figure: their zero-input readings clip, or
-the shooting preset does not settle within its windows.
+device. In the whole sign-off run of the clean-clone CI run of commit 1c050fc
+(schematic), 7 of the 30 seed runs gave figures. Once every bench started
+from the supply sweep (design note 2), the whole sign-off run of the
+clean-clone CI run of commit 57ca49a (schematic) gave figures on 22 of the 30
+runs. Their margins run from -226 to +25 LSB. Only seed 2 lies inside the
+range, with gain errors of -0.45, -0.11 and +0.22 dB at slow_cold, tt and
+fast_hot. The seeds above the range read +1.5 to +7.2 dB high after trim.
+Seeds 3, 4 and 7 have a negative pedestal. Their readings clip at the
+rooter's keep-alive level of 1.8 to 2.4 uA, just above the procedure's
+clipping floor of 1.77 uA, so the procedure refuses them and most of those
+runs give no figure.
 
 Attempts
 ========

@@ -46,31 +46,34 @@ typical corner. Its drive, 0.386 V peak per side, is measured by
 
 The table below gives every transistor row of the specification at each
 corner. All figures come from the schematic (no layout is drawn yet), in the
-whole sign-off run of `.ci/run` on a clean clone of commit 1c050fc, and were
-written by `scripts/results_table.py` from that run's folder. That run ended in
-SIGNOFF OPEN. "No figure" means that the run gave none, because the operating
-point with the averaging capacitor preset did not converge there; each such
-row stands in `signoff/pending` with its reason. The figures hold at the trim
-code that the trim procedure picks for the nominal die (35 at tt and fast_hot,
-36 at slow_cold).
+whole sign-off run of `.ci/run` on a clean clone of commit 57ca49a with an
+empty HOME, and were written by `scripts/results_table.py` from that run's
+folder. That run ended in SIGNOFF OPEN. Every row gives a figure at every
+corner. The transfer row is missed at fast_hot and stands in
+`signoff/pending` with its reason. The figures hold at the trim code that
+the trim procedure picks for the nominal die at 27 C and 3.0 V, which is 35
+for every process.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| function | chain.error_db | within +-1 dB | 0.1294 dB | no figure | 0.2751 dB |
-| transfer | transfer.error_db | at most 1 dB | 0.7337 dB | no figure | no figure |
-| range17 | transfer.error17_db | at most 1 dB | 1.381 dB | no figure | no figure |
-| crest3 | crest.cf3_error_db | within +-0.3 dB | 0.0528 dB | no figure | 0.0038 dB |
-| crest5 | crest.cf5_error_db | within +-0.5 dB | 0.1066 dB | no figure | 0.1154 dB |
-| flatness | flatness.error_db | within +-1 dB | -0.3363 dB | no figure | -0.3334 dB |
-| settle | settle.time_us | at most 0.5 us | 0.3179 us | no figure | no figure |
-| supply | supply.idd_ua | at most 1200 uA | 1160 uA | not judged | not judged |
-| vce | stress.vce_max_v | at most 1.4 V | 1.035 V | no figure | no figure |
-| input_peak | stress.iin_peak_ratio | at most 0.8 I_B | 0.748 I_B | no figure | no figure |
+| function | chain.error_db | within +-1 dB | 0.1308 dB | 0.0178 dB | 0.2776 dB |
+| transfer | transfer.error_db | at most 1 dB | 0.7258 dB | 0.6446 dB | 1.024 dB |
+| range17 | transfer.error17_db | at most 1 dB | 1.345 dB | 1.333 dB | 1.832 dB |
+| crest3 | crest.cf3_error_db | within +-0.3 dB | 0.0278 dB | 0.0372 dB | 0.0175 dB |
+| crest5 | crest.cf5_error_db | within +-0.5 dB | 0.1005 dB | 0.1268 dB | 0.0861 dB |
+| flatness | flatness.error_db | within +-1 dB | -0.3134 dB | -0.2949 dB | -0.3278 dB |
+| settle | settle.time_us | at most 0.5 us | 0.3193 us | 0.2667 us | 0.3334 us |
+| supply | supply.idd_ua | at most 1200 uA | 1165 uA | not judged | not judged |
+| vce | stress.vce_max_v | at most 1.4 V | 1.035 V | 1.036 V | 1.103 V |
+| input_peak | stress.iin_peak_ratio | at most 0.8 I_B | 0.748 I_B | 0.784 I_B | 0.7412 I_B |
 | stability | stability.phase_margin_deg | at least 45 deg | 52.97 deg | 53.9 deg | 51.38 deg |
 
 Range17 and crest5 are stretch rows. The trim rows run over ten mismatch
-seeds at each corner. Most seeds lie far outside the trim range, as the
-plan's mismatch analysis expects, and they are listed in `signoff/pending`.
+seeds at each corner, and 22 of the 30 runs give both figures. Most seeds lie
+far outside the trim range, as the plan's mismatch analysis expects. On the
+seeds whose pedestal is negative the readings clip at the rooter's
+keep-alive level, which the trim procedure refuses, so those runs give no
+figure. Both rows are listed in `signoff/pending`.
 The Verilog-A model, the trim register and the layout are not built yet.
 
 ## 3. Use
