@@ -10,7 +10,7 @@
 set wr_singlescale
 set wr_vecnames
 let cav      = 70e-12
-let shots    = 12
+let shots    = 20
 
 * ---------------------------------------------------------------- first presets
 * Q6 carries the pedestal at zero input and the mean square on top of it,
@@ -64,15 +64,16 @@ while k < length(below)
   option reltol=1e-4
 
   * ---------------------------------------------------------- shooting on C_AV
-  * Newton in the log domain. The diode current is estimated from the mean
-  * output as I_OUT^2/I_B, and the drift of C_AV over the last of three
+  * Newton in the log domain. The drift of C_AV over the last of three
   * windows gives the mean current into it, so the equilibrium lies near
-  * V_mid + V_T ln(1 + balance), where V_mid is C_AV's voltage in the middle
-  * of that window. At high levels C_AV relaxes within the run, and the step
-  * from V_mid rather than from the preset takes that in. A run is recorded
-  * once the balance is under 1% and the preset is within 1% of the diode
-  * current that it estimates. The first window lets the input network
-  * start, and the last two are the ones the reading compares.
+  * V_end + V_T ln(1 + drift current / I_Q6), where V_end is C_AV's voltage
+  * at the end of the run. At high levels C_AV relaxes within the run, and
+  * the step from V_end rather than from the preset takes that in. The
+  * balance is the drift current against the diode current estimated from
+  * the output as I_OUT^2/I_B. A run is recorded once the balance is under
+  * 1% and the preset is within 0.2% of the diode current that the step
+  * estimates. The first window lets the input network start, and the last
+  * two are the ones the reading compares.
   let vp     = vfirst
   let have_below = 0
   let have_above = 0
@@ -81,6 +82,8 @@ while k < length(below)
   let f_below    = 0
   let f_above    = 0
   let side       = 0
+  let vold       = 0
+  let bold       = 0
   let shot   = 0
   let bal    = 1
   let miss   = 1
@@ -92,28 +95,52 @@ while k < length(below)
     let vtarget = vp
     .include benches/preset.inc
     reset
-    save v(xdut.xcore.av) i(vmo) @q.xdut.xpair.xqp_0.qnpn13g2[ic] @q.xdut.xpair.xqp_1.qnpn13g2[ic] @q.xdut.xpair.xqp_2.qnpn13g2[ic] @q.xdut.xpair.xqp_3.qnpn13g2[ic] @q.xdut.xpair.xqn_0.qnpn13g2[ic] @q.xdut.xpair.xqn_1.qnpn13g2[ic] @q.xdut.xpair.xqn_2.qnpn13g2[ic] @q.xdut.xpair.xqn_3.qnpn13g2[ic]
+    save v(xdut.xcore.av) i(vmo) @q.xdut.xcore.xav.xq6_0.qnpn13g2[ic] @q.xdut.xpair.xqp_0.qnpn13g2[ic] @q.xdut.xpair.xqp_1.qnpn13g2[ic] @q.xdut.xpair.xqp_2.qnpn13g2[ic] @q.xdut.xpair.xqp_3.qnpn13g2[ic] @q.xdut.xpair.xqn_0.qnpn13g2[ic] @q.xdut.xpair.xqn_1.qnpn13g2[ic] @q.xdut.xpair.xqn_2.qnpn13g2[ic] @q.xdut.xpair.xqn_3.qnpn13g2[ic]
     tran $&tmx $&tend 0 $&tmx
     meas tran iom avg i(vmo) from=$&tmid to=$&tlast
     meas tran va0 find v(xdut.xcore.av) at=$&tmid
     meas tran va1 find v(xdut.xcore.av) at=$&tlast
     let vheld = v(xdut.xcore.av)[0]
-    let balt  = cav*(va1 - va0)/tw/(iom*iom/ibn)
-    let ratio = 1 + balt
+    * Under one LSB of diode current the rooter's keep-alive sets I_OUT, so
+    * the balance is taken against one LSB there.
+    let idiode = iom*iom/ibn
+    if idiode < 125e-9
+      let idiode = 125e-9
+    end
+    let balt  = cav*(va1 - va0)/tw/idiode
+    * The step takes Q6's own current at the end of the run, sixteen times
+    * one unit. Where Q6 carries under one LSB and C_AV falls, C_AV follows
+    * Q5 out of saturation rather than the diode, so the step is taken
+    * against one LSB, like the balance, and the balance alone settles the
+    * preset.
+    let q6     = @q.xdut.xcore.xav.xq6_0.qnpn13g2[ic]
+    let q6end  = 16*q6[length(q6) - 1]
+    if q6end < 125e-9
+      if balt < 0
+        let q6end = 125e-9
+      end
+    end
+    if q6end < 1e-12
+      let q6end = 1e-12
+    end
+    let ratio = 1 + cav*(va1 - va0)/tw/q6end
     if ratio < 0.01
       let ratio = 0.01
     end
     if ratio > 100
       let ratio = 100
     end
-    let vnext = (va0 + va1)/2 + vtz*ln(ratio)
+    let vnext = va1 + vtz*ln(ratio)
     let missed = abs(vnext - vp)/vtz
+    if q6end < 125e-9
+      let missed = 0
+    end
     set carry_held = "$&vheld"
     set carry_b    = "$&balt"
     set carry_next = "$&vnext"
     set carry_miss = "$&missed"
     if abs(balt) < 0.01
-      if missed < 0.01
+      if missed < 0.002
         * -------------------------------------------------- record this run
         let icp  = @q.xdut.xpair.xqp_0.qnpn13g2[ic]+@q.xdut.xpair.xqp_1.qnpn13g2[ic]+@q.xdut.xpair.xqp_2.qnpn13g2[ic]+@q.xdut.xpair.xqp_3.qnpn13g2[ic]
         let icn  = @q.xdut.xpair.xqn_0.qnpn13g2[ic]+@q.xdut.xpair.xqn_1.qnpn13g2[ic]+@q.xdut.xpair.xqn_2.qnpn13g2[ic]+@q.xdut.xpair.xqn_3.qnpn13g2[ic]
@@ -133,19 +160,19 @@ while k < length(below)
     let miss = $carry_miss
     echo "shot $&shot of case $&k: preset $&vp V, balance $&bal, equilibrium estimate $carry_next V"
     if abs(bal) < 0.01
-      if miss < 0.01
+      if miss < 0.002
         echo "$&lev $&dt $&fcar $&fen $&np $&vtz $&cav $&shot $&bal" > meta$&k
         break
       end
     end
 
     * ------------------------------------------------------ next preset
-    * Held to 3 V_T a step. Each estimate also bounds the equilibrium from
-    * one side. Near zero current, where Q6 is off and I_OUT^2/I_B no longer
-    * gives its current, the step can leave those bounds, and false position
-    * between them (Illinois) takes over.
+    * Held to 3 V_T a step. The sign of each balance also bounds the
+    * equilibrium from one side. Near zero current, where Q6 is off, the
+    * step can leave those bounds, and false position on the balance between
+    * them (Illinois) takes over.
     let vnext = $carry_next
-    let fnow  = vnext - vp
+    let fnow  = bal
     if fnow > 0
       if side = 1
         let f_above = f_above/2
@@ -162,6 +189,15 @@ while k < length(below)
       let f_above    = fnow
       let have_above = 1
       let side       = -1
+    end
+    * Where C_AV still creeps after two shots, a secant on the balance
+    * of the last two presets takes over until the bounds close.
+    if shot > 1
+      if have_below + have_above < 2
+        if abs(bal - bold) > 1e-6
+          let vnext = vp - bal*(vp - vold)/(bal - bold)
+        end
+      end
     end
     if vnext > vp + 3*vtz
       let vnext = vp + 3*vtz
@@ -187,6 +223,8 @@ while k < length(below)
         end
       end
     end
+    let vold = vp
+    let bold = bal
     let vp   = vnext
     let shot = shot + 1
   end
@@ -194,7 +232,7 @@ while k < length(below)
     echo "case $&k did not balance after $&shots shots"
     quit 1
   end
-  if miss >= 0.01
+  if miss >= 0.002
     echo "case $&k did not settle its preset after $&shots shots"
     quit 1
   end

@@ -27,6 +27,8 @@ CONFIG          = ROOT / "signoff" / "ishrms.toml"
 FIXTURE         = ROOT / "benches" / "fixture.inc"
 READING         = ROOT / "benches" / "reading.inc"
 START           = ROOT / "benches" / "start.inc"
+AVERAGER_UNITS  = 16
+HOLD_V          = 0.58
 TRIM_TEMP       = 27
 TRIM_VDD        = 3.0
 TRIM_BELOW_DB   = -trim.LEVEL_DB
@@ -48,42 +50,6 @@ class BenchError(Exception):
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-
-def _reading(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ValueError(f"{name} = {value!r} is not a number")
-    value = float(value)
-    if not math.isfinite(value) or value < 0:
-        raise ValueError(f"{name} = {value} is not a finite non-negative reading")
-    return value
-
-
-def below_range_bound(r0, r14, lsb=trim.LSB, ib=trim.IB, ms=None):
-    r0 = _reading("r0", r0)
-    r14 = _reading("r14", r14)
-    ms = trim.nominal_ms(ib) if ms is None else ms
-
-    # Each reading caps the code 0 pedestal 32 + epsilon at unit gain, R0
-    # through its clipped square and R14 through the square less the input's.
-    from_zero = r0**2 / (ib * lsb)
-    from_level = (r14**2 / ib - ms) / lsb
-    return min(from_zero, from_level)
-
-
-def choose(r0, r16, r14):
-    floor = 0.5 * math.sqrt(trim.IB * trim.LSB)
-    try:
-        return trim.solve(r0, r16, r14), None
-    except ValueError as error:
-
-        # A die far below the range clips R14 as well as R0, which the
-        # procedure takes for a garbled pair. It gets the below-range answer.
-        if r0 < floor and r14 < floor:
-            result = trim.Trim(code=0, epsilon_lsb=None, gain_db=None, margin_lsb=None,
-                               method="below_range")
-            return result, f"R0 and R14 are both under the floor and the procedure refuses them ({error})"
-        raise
-
 
 # ---------------------------------------------------------------------------
 # Deck text
@@ -134,12 +100,35 @@ def zero_input(name, code):
             + [f"echo \"i(vmo) = $&ifree\" > {name}"])
 
 
-def deck(title, header, netlist, overrides, steps):
+def deck(title, header, netlist, overrides, steps, elements=(), readings=True):
     lines = [f"* {title}", f".include {header}"] + overrides + [f".include {netlist}"]
-    lines += leaf_cells(netlist) + inline(FIXTURE)
+    lines += leaf_cells(netlist) + inline(FIXTURE) + list(elements)
     lines += [".control", "set num_threads=1", "set numdgt=10"] + steps
-    lines += inline(READING) + [".endc", ".end"]
+    lines += (inline(READING) if readings else []) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def averager_current():
+    """Current from AV into the averager at DC: Q6 collectors and bases, Q7 bases."""
+    terms = [f"@q.xdut.xcore.xav.xq6_{unit}.qnpn13g2[{part}]" for unit in range(AVERAGER_UNITS) for part in ("ic", "ib")]
+    terms += [f"@q.xdut.xcore.xav.xq7_{unit}.qnpn13g2[ib]" for unit in range(AVERAGER_UNITS)]
+    return "+".join(terms)
+
+
+def held_pedestal(name, code):
+    """Zero-input current from the squarer into AV with AV held, signed."""
+    return ([f"alterparam code={code}", f"echo \"bench step {name}\""] + inline(START)
+            + [f"let pedestal = {averager_current()} + @vhold[i]",
+               f"echo \"pedestal = $&pedestal\" > {name}"])
+
+
+def untrimmed(p32, p0):
+    """Pedestal error in LSB at code 32 and the trim's own LSB, from currents held at AV."""
+    lsb = (p0 - p32) / trim.CODE_ZERO
+    if not math.isfinite(lsb) or lsb <= 0:
+        raise ValueError(f"code 0 adds {p0 - p32:.4g} A to code 32, not a positive 32 LSB")
+    epsilon = p32 / lsb
+    return epsilon, lsb, min(trim.CODE_ZERO + epsilon, trim.CODE_MAX - trim.CODE_ZERO - epsilon)
 
 
 # ---------------------------------------------------------------------------
@@ -230,18 +219,22 @@ def main():
     print(f"# R0 {r0 * 1e6:.4f} uA and R16 {r16 * 1e6:.4f} uA from zero-input operating points, "
           f"R14 {r14 * 1e6:.4f} uA")
 
-    # Code and margin
-    result, note = choose(r0, r16, r14)
-    print(f"# code {result.code}, epsilon {figure(result.epsilon_lsb)} LSB, method {result.method}, "
+    # Untrimmed pedestal, measured with AV held where the nominal die sits
+    # 14 dB below full scale, so that a negative pedestal does not clip
+    steps = ["alterparam amp=0"] + held_pedestal("p32", trim.CODE_ZERO) + held_pedestal("p0", 0)
+    elements = ["* AV held for the pedestal", f"VHOLD xdut.xcore.av 0 dc {HOLD_V}"]
+    simulate(folder / "pedestal", deck("untrimmed pedestal at 27 C and 3.0 V", header, netlist, overrides, steps,
+                                       elements, readings=False))
+    p32 = printed_value(folder / "pedestal" / "p32", "pedestal")
+    p0 = printed_value(folder / "pedestal" / "p0", "pedestal")
+    epsilon, lsb, margin = untrimmed(p32, p0)
+    print(f"# pedestal at code 32 {p32 * 1e9:.2f} nA, code 0 adds {(p0 - p32) * 1e9:.1f} nA, "
+          f"so epsilon {epsilon:.3f} LSB of {lsb * 1e9:.2f} nA with AV held at {HOLD_V} V")
+
+    # Code by the trim procedure
+    result = trim.solve(r0, r16, r14)
+    print(f"# procedure: code {result.code}, epsilon {figure(result.epsilon_lsb)} LSB, method {result.method}, "
           f"trim gain {figure(result.gain_db)} dB")
-    if note:
-        print(f"# {note}")
-    if result.margin_lsb is None:
-        margin = below_range_bound(r0, r14)
-        print("# below range, so margin_lsb is an upper bound on 32 + epsilon at unit gain "
-              "from R0 and R14, not the procedure's margin")
-    else:
-        margin = result.margin_lsb
     print(f"margin_lsb = {margin:.4f}")
 
     # Gain at the corner's temperature and supply

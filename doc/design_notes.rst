@@ -150,24 +150,33 @@ its step from the preset, but at full scale the time constant is about
 55 ns, so C_AV relaxed most of the way to its equilibrium within the run.
 The last window's drift then understated the preset's error, and the preset
 stayed 8 mV low while C_AV was still rising through the recorded windows.
-The step is now taken from C_AV's voltage in the middle of the last window,
-and a run is only recorded once the preset is also within 1% of the diode
-current that this step estimates. The case balances in two shots, and its
-windows agree.
+The step is now taken from C_AV's voltage at the end of the run, with Q6's
+own current there as the diode current, and a run is only recorded once the
+preset is also within 0.2% of the diode current that this step estimates.
+Each case starts V_T ln(1 + I_MS/I_Q6) above the zero-input operating point.
+A case now settles in two shots, and its last two windows agree within
+0.006 dB.
 
 12. Clipped trim readings of a negative pedestal
 ================================================
 
 Seeds 3, 4 and 7 of the mismatch run have a negative pedestal even at code
-0, so C_AV runs down and Q6 turns off. The shooting's log-domain step then
-estimates Q6's current from I_OUT, which the rooter's keep-alive holds at
-1.8 to 2.4 uA, and the step swung between two clamped presets until the shot
-count ran out. Each estimate now also bounds the equilibrium from one side,
-and a step that leaves those bounds is replaced by false position between
-them. Presets below 20 mV, where Q5 is reversed and the first time step
-stalls, are not used. The readings of these seeds now settle, but all three
-sit at the keep-alive level, just above the trim procedure's clipping floor
-of 1.77 uA, so the procedure refuses them as garbled. The fix, a signed
-pedestal measured directly, is not made yet, and the trim rows stay in
-signoff/pending.
+0, so C_AV runs down and Q6 turns off. The shooting's step estimated Q6's
+current from I_OUT, which the rooter's keep-alive holds at 1.8 to 2.5 uA,
+and the step swung between two clamped presets until the shot count ran
+out. The step now uses Q6's own current, each estimate also bounds the
+equilibrium from one side, a step that leaves those bounds is replaced by
+false position between them, and presets below 20 mV, where Q5 is reversed
+and the first time step stalls, are not used. Where the output is the
+keep-alive's, the balance is taken against one LSB of diode current.
 
+The readings of these seeds then settled, but at the keep-alive level, just
+above the trim procedure's clipping floor of 1.77 uA, so the procedure
+refused them as garbled and the trim bench gave no figure. The procedure now
+also counts zero-input readings at codes 0 and 16 that lie within 1% of
+each other, under the reading of 4 LSB, as clipped, because the two codes
+differ by 16 LSB on any other die. Such a die gets code 0. The trim bench
+no longer infers the untrimmed pedestal from clipped readings. It holds AV
+at 0.58 V, where the nominal die sits 14 dB below full scale at 27 C, and
+takes the current that the squarer delivers there at codes 32 and 0, signed,
+from which the pedestal error and the trim's own LSB follow.

@@ -154,9 +154,9 @@ built circuit where a bench exists.
 =========================================
 
 The clean-clone run of the first cut and its waveforms were read against the
-specification, and the seven cases below were raised. The first two are
-fixed, together with the window check of the sixth. The others are still
-open, and the rows that they move stand in signoff/pending.
+specification, and the seven cases below were raised. The first two, the
+fifth and the sixth are fixed. The others are still open, and the rows that
+they move stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -204,15 +204,19 @@ open, and the rows that they move stand in signoff/pending.
    * - V5
      - 25 of the 30 trim-bench runs give no figure.
      - serious
-     - Not made yet. The zero-input readings now come from the supply
-       sweep's operating point rather than from a shooting transient.
-     - trim bench; signoff/pending (trim_cover, trim_gain)
+     - The untrimmed pedestal is measured with AV held at 0.58 V, signed,
+       at codes 32 and 0. The trim procedure counts equal zero-input
+       readings under 4 LSB as clipped and gives code 0, and the shooting
+       settles where Q6 is off (design note 12). Every seed at every corner
+       prints both figures.
+     - trim bench over ten seeds at every corner; signoff/pending
+       (trim_cover, trim_gain)
    * - V6
      - The full-scale reading passes its window check by 0.0004 dB while
        I_OUT still rises through the record.
      - minor
-     - The shooting steps from C_AV's voltage in the middle of the last
-       window and records a run only when the preset lies within 1% of the
+     - The shooting steps from C_AV's voltage at the end of the run and
+       records a run only when the preset lies within 0.2% of the
        equilibrium that it estimates (design note 11).
      - every transient bench; window difference printed by each post script
    * - V7

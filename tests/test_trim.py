@@ -88,6 +88,31 @@ def test_r14_against_r0_both_ways():
         trim.solve(r0, r16, r0)
 
 
+def test_clipped_readings_either_order():
+    keep_alive = 0.6 * math.sqrt(IB * LSB)
+    for r16, r14 in ((keep_alive * (1 - 1e-6), keep_alive * (1 + 1e-6)),
+                     (keep_alive * (1 + 1e-6), keep_alive * (1 - 1e-6))):
+        result = trim.solve(keep_alive, r16, r14)
+        assert (result.code, result.method) == (0, "below_range")
+
+
+def test_equal_readings_above_clip_level_fail():
+    level = 3 * math.sqrt(IB * LSB)
+    with pytest.raises(ValueError, match="r16"):
+        trim.solve(level, level, level)
+
+
+def test_clipped_zero_with_live_level():
+    keep_alive = 0.6 * math.sqrt(IB * LSB)
+    assert trim.solve(keep_alive, keep_alive, 2 * keep_alive).method == "below_range"
+
+
+def test_r16_far_from_clipped_r0_fails():
+    keep_alive = 0.6 * math.sqrt(IB * LSB)
+    with pytest.raises(ValueError, match="r16"):
+        trim.solve(keep_alive, 1.1 * keep_alive, 2 * keep_alive)
+
+
 def test_r16_not_below_r0():
     r0, r16, r14 = readings(8.3, 1.0)
     with pytest.raises(ValueError, match="r16"):

@@ -24,50 +24,39 @@ def level_reading(pedestal_lsb, gain=1.0):
 
 
 # ---------------------------------------------------------------------------
-# Below-range bound
+# Pedestal held at AV
 # ---------------------------------------------------------------------------
 
-def test_bound_from_level():
-    assert bench.below_range_bound(RESIDUAL, level_reading(-4.0)) == pytest.approx(-4.0, abs=1e-6)
+def test_untrimmed_known_die():
+    p32 = 8.3 * 0.97 * LSB
+    epsilon, lsb, margin = bench.untrimmed(p32, p32 + 32 * 0.97 * LSB)
+    assert epsilon == pytest.approx(8.3, abs=1e-9)
+    assert lsb == pytest.approx(0.97 * LSB, rel=1e-9)
+    assert margin == pytest.approx(63 - 32 - 8.3, abs=1e-9)
 
 
-def test_bound_picks_either_reading():
-    r0 = math.sqrt(IB * 0.2 * LSB)
-    assert bench.below_range_bound(r0, level_reading(-4.0)) == pytest.approx(-4.0, abs=1e-6)
-    assert bench.below_range_bound(r0, level_reading(3.0)) == pytest.approx(0.2, abs=1e-9)
+def test_untrimmed_negative_pedestal():
+    epsilon, _, margin = bench.untrimmed(-40 * LSB, -8 * LSB)
+    assert epsilon == pytest.approx(-40.0, abs=1e-9)
+    assert margin == pytest.approx(-8.0, abs=1e-9)
 
 
-def test_bound_of_clipped_level():
-    assert bench.below_range_bound(RESIDUAL, RESIDUAL) == pytest.approx(-MS / LSB, abs=0.01)
+def test_untrimmed_swapped_codes_fail():
+    with pytest.raises(ValueError, match="code 0"):
+        bench.untrimmed(36 * LSB, 4 * LSB)
 
 
-@pytest.mark.parametrize("bad", [-1e-6, float("nan"), float("inf"), "2e-5", None, True])
-def test_bound_bad_reading(bad):
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_untrimmed_garbled(bad):
     with pytest.raises(ValueError):
-        bench.below_range_bound(RESIDUAL, bad)
-    with pytest.raises(ValueError):
-        bench.below_range_bound(bad, level_reading(-4.0))
+        bench.untrimmed(4 * LSB, bad)
 
 
-# ---------------------------------------------------------------------------
-# Procedure outcome
-# ---------------------------------------------------------------------------
-
-def test_choose_below_range_by_procedure():
-    result, note = bench.choose(RESIDUAL, RESIDUAL, level_reading(-4.0))
-    assert (result.code, result.method, note) == (0, "below_range", None)
-
-
-def test_choose_both_clipped_either_order():
-    for r0, r14 in ((2 * RESIDUAL, RESIDUAL), (RESIDUAL, RESIDUAL)):
-        result, note = bench.choose(r0, RESIDUAL, r14)
-        assert (result.code, result.margin_lsb, result.method) == (0, None, "below_range")
-        assert "r14" in note
-
-
-def test_choose_refuses_garbled_pair_above_floor():
-    with pytest.raises(ValueError, match="r14"):
-        bench.choose(2e-5, 1.5e-5, 1e-5)
+def test_averager_current_names_every_unit():
+    terms = bench.averager_current().split("+")
+    assert len(terms) == 48
+    assert "@q.xdut.xcore.xav.xq6_15.qnpn13g2[ib]" in terms
+    assert "@q.xdut.xcore.xav.xq7_0.qnpn13g2[ib]" in terms
 
 
 # ---------------------------------------------------------------------------

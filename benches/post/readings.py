@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 from ishrms import measure, wrdata  # noqa: E402,F401
 
 BALANCE_LIMIT     = 0.01
+BALANCE_FLOOR_A   = 125e-9
 CONVERGENCE_DB    = 0.05
 
 
@@ -79,7 +80,9 @@ def reading(folder, case):
     mean_isq = means[-1] ** 2 / bias
     v_start = float(_value_at(t, data["vav"], start))
     v_stop = float(_value_at(t, data["vav"], stop))
-    balance = measure.averager_balance(c_av, v_start, v_stop, window, mean_isq)
+    # Under one LSB of diode current the rooter's keep-alive sets I_OUT, so
+    # the balance is taken against one LSB there.
+    balance = measure.averager_balance(c_av, v_start, v_stop, window, max(mean_isq, BALANCE_FLOOR_A))
     if abs(balance) > BALANCE_LIMIT:
         raise ValueError(f"case {case}: averager out of balance by {balance:.4f}")
 

@@ -20,6 +20,15 @@ CODE_ZERO   = 32
 CODE_MAX    = 63
 CODE_RATIO  = 16
 
+# Readings under that of a quarter LSB in the averager count as clipped.
+# A die whose pedestal is negative reads the rooter's keep-alive instead,
+# 1.8 to 2.5 uA, at both codes. Codes 0 and 16 differ by 16 LSB on any
+# other die, so zero-input readings within 1% of each other under that of
+# 4 LSB count as clipped too.
+FLOOR_LSB   = 0.25
+CLIP_LSB    = 4.0
+CLIP_SPREAD = 0.01
+
 
 @dataclass(frozen=True)
 class Trim:
@@ -68,18 +77,19 @@ def solve(r0, r16, r14, lsb=LSB, ib=IB, ms=None, floor=None):
     lsb = _positive("lsb", lsb)
     ib = _positive("ib", ib)
     ms = nominal_ms(ib) if ms is None else _positive("ms", ms)
-    floor = 0.5 * math.sqrt(ib * lsb) if floor is None else _positive("floor", floor)
+    floor = math.sqrt(FLOOR_LSB * ib * lsb) if floor is None else _positive("floor", floor)
 
-    if r14 <= r0:
-        raise ValueError(f"r14 = {r14:.6g} is not above r0 = {r0:.6g}")
-    if r16 >= floor and r16 >= r0:
+    clipped = r0 < math.sqrt(CLIP_LSB * ib * lsb) and abs(r16 - r0) <= CLIP_SPREAD * r0
+    if r16 >= floor and r16 >= r0 and not clipped:
         raise ValueError(f"r16 = {r16:.6g} is not below r0 = {r0:.6g}")
 
-    # The zero-input reading is clipped below the floor, so R14^2 - R0^2 no
-    # longer isolates the gain and none is reported.
-    if r0 < floor:
+    # The zero-input reading is clipped, so R14^2 - R0^2 no longer isolates
+    # the gain and none is reported.
+    if r0 < floor or clipped:
         return Trim(code=0, epsilon_lsb=None, gain_db=None, margin_lsb=None,
                     method="below_range")
+    if r14 <= r0:
+        raise ValueError(f"r14 = {r14:.6g} is not above r0 = {r0:.6g}")
 
     gain_sq = (r14**2 - r0**2) / (ib * ms)
 

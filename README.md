@@ -69,11 +69,10 @@ for every process.
 | stability | stability.phase_margin_deg | at least 45 deg | 52.97 deg | 53.9 deg | 51.38 deg |
 
 Range17 and crest5 are stretch rows. The trim rows run over ten mismatch
-seeds at each corner, and 22 of the 30 runs give both figures. Most seeds lie
-far outside the trim range, as the plan's mismatch analysis expects. On the
-seeds whose pedestal is negative the readings clip at the rooter's
-keep-alive level, which the trim procedure refuses, so those runs give no
-figure. Both rows are listed in `signoff/pending`.
+seeds at each corner, and every run gives both figures. The untrimmed
+pedestal is measured with AV held at 0.58 V. Most seeds lie far outside the
+trim range, as the plan's mismatch analysis expects, and both rows are
+listed in `signoff/pending`.
 The Verilog-A model, the trim register and the layout are not built yet.
 
 ## 3. Use
