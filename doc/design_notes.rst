@@ -164,11 +164,14 @@ Seeds 3, 4 and 7 of the mismatch run have a negative pedestal even at code
 0, so C_AV runs down and Q6 turns off. The shooting's step estimated Q6's
 current from I_OUT, which the rooter's keep-alive holds at 1.8 to 2.5 uA,
 and the step swung between two clamped presets until the shot count ran
-out. The step now uses Q6's own current, each estimate also bounds the
-equilibrium from one side, a step that leaves those bounds is replaced by
-false position between them, and presets below 20 mV, where Q5 is reversed
-and the first time step stalls, are not used. Where the output is the
-keep-alive's, the balance is taken against one LSB of diode current.
+out. The step now uses Q6's own current, and one LSB where Q6 carries less
+and C_AV falls, because C_AV then follows Q5 out of saturation. The sign of
+each balance bounds the equilibrium from one side, a step that leaves those
+bounds is replaced by false position on the balance between them, and where
+C_AV still creeps after two shots a secant on the balance takes over.
+Presets below 20 mV, where Q5 is reversed and the first time step stalls,
+are not used. Where Q6 carries under one LSB, the balance is taken against
+one LSB and settles the preset alone.
 
 The readings of these seeds then settled, but at the keep-alive level, just
 above the trim procedure's clipping floor of 1.77 uA, so the procedure

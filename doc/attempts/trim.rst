@@ -14,16 +14,16 @@ Baseline
 ========
 
 The first cut uses eight units per main loop device and two per replica
-device. In the whole sign-off run of the clean-clone CI run of commit 1c050fc
-(schematic), 7 of the 30 seed runs gave figures. The trim bench now measures
-each seed's untrimmed pedestal directly, with AV held at 0.58 V, and every
-one of the 30 runs gives both figures (``signoff sim`` of the trim bench at
-the three corners, schematic, before the clean-clone CI run named in the
-README). The pedestal errors run from -237 to +289 LSB, so the margins run
-from -258 to +25 LSB. Only seed 2 lies inside the range, with gain errors of
--0.45, -0.10 and +0.22 dB at slow_cold, tt and fast_hot. The seeds above the
-range read +1.5 to +7.2 dB high after trim, and seeds 3, 4 and 7, whose
-pedestal is negative, read 9 to 23 dB low at code 0.
+device. In the whole sign-off run of the clean-clone CI run of commit
+1c050fc (schematic), 7 of the 30 seed runs gave figures. The trim bench now
+measures each seed's untrimmed pedestal directly, with AV held at 0.58 V,
+and every one of the 30 runs gives both figures in the whole sign-off run of
+the clean-clone CI run of commit 0a9e375 (schematic). The pedestal errors
+run from -237 to +289 LSB, so the margins run from -258 to +25 LSB. Only
+seed 2 lies inside the range, with gain errors of -0.45, -0.10 and +0.22 dB
+at slow_cold, tt and fast_hot. The seeds above the range read +1.5 to +7.2
+dB high after trim, and seeds 3, 4 and 7, whose pedestal is negative, read 9
+to 23 dB low at code 0.
 
 Attempts
 ========

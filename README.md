@@ -46,23 +46,23 @@ typical corner. Its drive, 0.386 V peak per side, is measured by
 
 The table below gives every transistor row of the specification at each
 corner. All figures come from the schematic (no layout is drawn yet), in the
-whole sign-off run of `.ci/run` on a clean clone of commit 57ca49a with an
+whole sign-off run of `.ci/run` on a clean clone of commit 0a9e375 with an
 empty HOME, and were written by `scripts/results_table.py` from that run's
 folder. That run ended in SIGNOFF OPEN. Every row gives a figure at every
-corner. The transfer row is missed at fast_hot and stands in
+corner. The transfer row is missed at fast_hot (1.02 dB) and stands in
 `signoff/pending` with its reason. The figures hold at the trim code that
 the trim procedure picks for the nominal die at 27 C and 3.0 V, which is 35
 for every process.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| function | chain.error_db | within +-1 dB | 0.1308 dB | 0.0178 dB | 0.2776 dB |
-| transfer | transfer.error_db | at most 1 dB | 0.7258 dB | 0.6446 dB | 1.024 dB |
-| range17 | transfer.error17_db | at most 1 dB | 1.345 dB | 1.333 dB | 1.832 dB |
-| crest3 | crest.cf3_error_db | within +-0.3 dB | 0.0278 dB | 0.0372 dB | 0.0175 dB |
-| crest5 | crest.cf5_error_db | within +-0.5 dB | 0.1005 dB | 0.1268 dB | 0.0861 dB |
-| flatness | flatness.error_db | within +-1 dB | -0.3134 dB | -0.2949 dB | -0.3278 dB |
-| settle | settle.time_us | at most 0.5 us | 0.3193 us | 0.2667 us | 0.3334 us |
+| function | chain.error_db | within +-1 dB | 0.1333 dB | 0.0257 dB | 0.2752 dB |
+| transfer | transfer.error_db | at most 1 dB | 0.7316 dB | 0.6763 dB | 1.022 dB |
+| range17 | transfer.error17_db | at most 1 dB | 1.341 dB | 1.362 dB | 1.804 dB |
+| crest3 | crest.cf3_error_db | within +-0.3 dB | 0.0234 dB | 0.0229 dB | 0.0202 dB |
+| crest5 | crest.cf5_error_db | within +-0.5 dB | 0.088 dB | 0.0977 dB | 0.0914 dB |
+| flatness | flatness.error_db | within +-1 dB | -0.3158 dB | -0.2907 dB | -0.3254 dB |
+| settle | settle.time_us | at most 0.5 us | 0.3192 us | 0.2662 us | 0.3335 us |
 | supply | supply.idd_ua | at most 1200 uA | 1165 uA | not judged | not judged |
 | vce | stress.vce_max_v | at most 1.4 V | 1.035 V | 1.036 V | 1.103 V |
 | input_peak | stress.iin_peak_ratio | at most 0.8 I_B | 0.748 I_B | 0.784 I_B | 0.7412 I_B |
