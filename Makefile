@@ -3,13 +3,15 @@
 # ---------------------------------------------------------------------------
 
 PYTHON      ?= python3
+PYTHON_EXE  ?= /opt/eda/bin/python3
+LEAVES      := ishrms_squarer ishrms_averager ishrms_rooter
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include scripts/tables/Makefile.fragment
 
-.PHONY: all hints fs trim-code test signoff check chain sweep clean
+.PHONY: all hints fs trim-code layout layout-rules pictures test signoff check chain sweep crossings clean
 
-all: tables hints fs trim-code
+all: tables hints fs trim-code layout
 
 # ---------------------------------------------------------------- operating point hints
 hints:
@@ -26,6 +28,19 @@ trim-code:
 	mkdir -p build/trim
 	$(PYTHON) scripts/nominal_trim.py --out build/trim/trim_code.inc --work build/trim/work
 
+# ---------------------------------------------------------------- drawn core
+# The simulated netlists are Magic's with the schematic's selft put back.
+layout:
+	$(PYTHON_EXE) layout/draw.py --out build/gds
+	signoff extract -D netlist= signoff/ishrms_core.toml
+	$(PYTHON) layout/netlist.py $(LEAVES)
+
+layout-rules: layout
+	$(PYTHON) scripts/layout_rules.py $(LEAVES:%=build/gds/%.gds)
+
+pictures: layout
+	$(PYTHON_EXE) layout/plot.py $(LEAVES)
+
 # ---------------------------------------------------------------- tests and sign-off
 test:
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
@@ -33,7 +48,7 @@ test:
 signoff:
 	bash scripts/signoff_all.sh $(CONFIGS)
 
-check: all test signoff
+check: all test layout-rules signoff
 
 # ---------------------------------------------------------------- main job and long records
 chain:
@@ -41,6 +56,12 @@ chain:
 
 sweep:
 	signoff sim signoff/ishrms.toml sweep --corner tt
+
+# Crossings of the specification's ranges, outside CI
+CROSSINGS := ff_hot_low,ss_hot_low,ff_cold_high,ss_passives_bcs,ff_passives_wcs
+
+crossings:
+	signoff sim benches/crossings.toml chain stability stress --corner $(CROSSINGS) --out build/crossings -j 2
 
 clean:
 	rm -rf build

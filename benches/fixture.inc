@@ -11,6 +11,10 @@
 * only with the node voltage tolerance at 10 uV.
 .option vntol=1e-5
 
+* The extracted rsil segments leave chains of nodes that only leakage holds
+* at the 1 V start of the supply sweep, so every node gets 1 Tohm to ground.
+.option rshunt=1e12
+
 * ---------------------------------------------------------------- drive settings
 .param amp    = 0.1
 .param fc     = 100meg

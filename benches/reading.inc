@@ -50,9 +50,12 @@ while k < length(below)
   if dt > 0
     let a      = vfs*exp(ln(10)*lev/20)/sqrt(dt)
     let ims    = 0.75*0.75*ibn/2*exp(ln(10)*lev/10)
-    if qfree > 1e-10
-      let vfirst = vfree + vtz*ln(1 + ims/qfree)
+    * Q6 may be off at zero input, so its current is floored, not skipped
+    let qstart = qfree
+    if qstart < 1e-15
+      let qstart = 1e-15
     end
+    let vfirst = vfree + vtz*ln(1 + ims/qstart)
   else
     let a  = 0
     let dt = 1

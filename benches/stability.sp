@@ -28,12 +28,13 @@ set strict_errorhandling
 
 * ---------------------------------------------------------------- walk of the DC input
 * I_IN in units of I_B, each step started from the hints of the last
-* solution. At zero input the rooter is nearly off and A8 moves by 75 to
-* 100 mV over the first tenth of I_B, which Newton's method does not follow
-* in one step. The input therefore leaves zero in steps of 0.025 I_B, which
-* grow to at most 0.15 I_B further out. The flagged steps are measured.
-compose path     values 0 0 (-0.025) (-0.05) (-0.1) (-0.15) (-0.2) (-0.3) (-0.4) (-0.5) (-0.6) (-0.7) (-0.75) (-0.6) (-0.45) (-0.3) (-0.15) (-0.05) 0 0.025 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.53 0.6 0.7 0.75
-compose measured values 0 1 0        0       0      0       0      0      0      1      0      0      1       0      0       0      0       0       0 0     0    0   0    0   0   0   0   1    0   0   1
+* solution. The trimmed die leaves Q6 off at zero input, and it turns on
+* within the first 0.03 I_B, where AV rises by 0.2 V and A8 follows. Newton's
+* method does not follow that in one step, so the input leaves zero in steps
+* of 0.005 I_B, which grow to at most 0.15 I_B further out. The flagged
+* steps are measured.
+compose path     values 0 0 (-0.005) (-0.01) (-0.015) (-0.02) (-0.025) (-0.03) (-0.04) (-0.05) (-0.1) (-0.15) (-0.2) (-0.3) (-0.4) (-0.5) (-0.6) (-0.7) (-0.75) (-0.6) (-0.45) (-0.3) (-0.15) (-0.1) (-0.05) (-0.04) (-0.03) (-0.025) (-0.02) (-0.015) (-0.01) (-0.005) 0 0.005 0.01 0.015 0.02 0.025 0.03 0.04 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.53 0.6 0.7 0.75
+compose measured values 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 1
 let perdecade = 40
 let fstart    = 1e3
 let fstop     = 1e11
@@ -42,6 +43,9 @@ let p         = 0
 
 * ---------------------------------------------------------------- start at zero input
 .include benches/start.inc
+
+* the walk's first op must start from the hints that the sweep left
+reset
 
 let k = 0
 while k < length(path)

@@ -2,6 +2,8 @@
 * ishrms_averager.sp : log-domain averaging mirror on C_AV
 * ---------------------------------------------------------------------------
 * Q6 on C_AV gives tau = C_AV V_T / I_SQ, 65 ns at full scale with 70 pF.
+* Sixteen units carry 1.8 uA each at full scale (tt table: fT 2.3 GHz,
+* Cbe 2.8 fF), far above the 20 MHz that the loop needs.
 * C_AV is fourteen 5 pF cap_cmim, each under the 5625 um2 limit of one device.
 * Q7 mirrors the mean and a PMOS pair turns its sink into a source for the rooter.
 
@@ -40,6 +42,7 @@ XCAV_12  AV   VSS            cap_cmim     w=57.7u l=57.7u
 XCAV_13  AV   VSS            cap_cmim     w=57.7u l=57.7u
 
 * ---------------------------------------------------------------- Q7 and turn-around
+* L = 2 um PMOS at 2.8 uA/um at full scale, gm/gds 420 (tt table)
 XQ7_0    Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
 XQ7_1    Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
 XQ7_2    Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
@@ -59,9 +62,5 @@ XQ7_15   Q7C  AV   VSS  VSS  npn13G2 Nx=1 selft=0
 XMC7     TD   VCASN Q7C VSS  sg13_hv_nmos w=2u   l=1u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
 XMA1     TD   TD   VDD  VDD  sg13_hv_pmos w=10u  l=2u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
 XMA2     IAV  TD   VDD  VDD  sg13_hv_pmos w=10u  l=2u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
-
-* ---------------------------------------------------------------- wire load estimate
-XWQ7C    Q7C  VSS            cparasitic   c=5f
-XWTD     TD   VSS            cparasitic   c=5f
 
 .ends ishrms_averager

@@ -1,12 +1,13 @@
 * ---------------------------------------------------------------------------
 * ishrms_bias.sp : reference mirror and bias lines
 * ---------------------------------------------------------------------------
-* Unit NMOS is 5u/1u at 25 uA, unit PMOS 10u/1u at 25 uA.
+* Unit NMOS is 5u/1u at 25 uA (gm/ID 6.3 at tt, 6.7 at slow_cold), unit PMOS
+* 10u/1u at 25 uA (gm/ID 4.7 at tt), both from the L = 1 um tables.
 * VB doubles as the base line of the npn cascodes (two V_BE).
 * VCOL is the collector rail, one V_BE plus 0.8 V, so that a collector on it
 * stays under 1.4 V even when its emitter node collapses.
 
-.subckt ishrms_bias VDD VSS IREF VBN VBP VBPC VB VCASN VCOL
+.subckt ishrms_bias VDD VSS IREF VBN VBP VBPC VB VCASN VCOL VCQ
 
 * ---------------------------------------------------------------- reference
 XMN0    IREF IREF VSS  VSS  sg13_hv_nmos w=20u  l=1u ng=4 as=5.8p  ad=5.8p  ps=41.2u pd=41.2u
@@ -51,5 +52,14 @@ XQG_0   NG1  NG1  VSS  VSS  npn13G2 Nx=1 selft=0
 XCG     VGCOL VSS           cap_cmim     w=20u  l=20u
 XMF     VDD  VGCOL VCOL VSS sg13_hv_nmos w=80u  l=1u ng=16 as=23.2p ad=23.2p ps=166u pd=166u
 XCL     VCOL VSS            cap_cmim     w=40u  l=40u
+
+* ---------------------------------------------------------------- Q5 cascode line
+* 10 uA through 32 kohm holds the diode's source near 0.36 V. The Q5 and QR5
+* cascodes run at a slightly higher density (0.5 against 0.68 uA/um, gm/ID
+* 14.8 and 13.1), so their sources sit at 0.30 to 0.38 V over the corners.
+XMP6    VCQ  VBP  VDD  VDD  sg13_hv_pmos w=4u   l=1u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
+XMN6    VCQ  VCQ  NQ   VSS  sg13_hv_nmos w=20u  l=1u ng=2 as=5.8p  ad=5.8p  ps=40.6u pd=40.6u
+XRQ     NQ   VSS  VSS       rppd         w=1u   l=31u b=3
+XCQ     VCQ  VSS            cap_cmim     w=20u  l=20u
 
 .ends ishrms_bias

@@ -1,8 +1,9 @@
 * ---------------------------------------------------------------------------
 * ishrms_pair.sp : rsil-degenerated npn input pair
 * ---------------------------------------------------------------------------
-* Each side is four unit npn at 25 uA. R_E of 1.2 kohm is 4.6 V_T at I_B.
-* The tail of 2 I_B is eight unit NMOS from VBN.
+* Each side is four unit npn at 25 uA (tt table: fT 29.7 GHz, Cbe 3.1 fF,
+* Cbc 1.8 fF). R_E of 1.2 kohm is 4.6 V_T at I_B. The tail of 2 I_B is eight
+* unit NMOS from VBN (5 uA/um at L 1 um, gm/ID 6.3 at tt).
 
 .subckt ishrms_pair INP INN CP CN VBN VSS
 

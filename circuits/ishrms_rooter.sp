@@ -39,6 +39,7 @@ XCK8     IAV  VSS            cap_cmim     w=36.5u l=36.5u
 XMS8     A8   VBN  VSS  VSS  sg13_hv_nmos w=10u  l=1u ng=2 as=2.9p  ad=2.9p  ps=21.6u pd=21.6u
 
 * ---------------------------------------------------------------- Q9 at I_B/4
+* 1.6 uA a unit (tt table: fT 2.1 GHz, Cbe 2.8 fF)
 XMP9     P9   VBP  VDD  VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
 XMP9C    X9   VBPC P9   VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
 XQ9_0    X9   X9   A8   VSS  npn13G2 Nx=1 selft=0
@@ -99,17 +100,11 @@ XQG_0    NG10 NG10 A8   VSS  npn13G2 Nx=1 selft=0
 XMC10    OD   VG10 C10  VSS  sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
 
 * ---------------------------------------------------------------- output mirror, gain two
+* 2.6 uA/um at full scale, gm/ID 4.7 and gm/gds 410 (tt table, L = 1 um)
 XMO1     OS1  OD   VDD  VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
 XMO1C    OD   VBPC OS1  VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
 XMO2_0   OS2  OD   VDD  VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
 XMO2_1   OS2  OD   VDD  VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
 XMO2C    IOUT VBPC OS2  VDD  sg13_hv_pmos w=20u  l=1u ng=2 as=5.8p  ad=5.8p  ps=41.2u pd=41.2u
-
-* ---------------------------------------------------------------- wire load estimate
-XWIAV    IAV  VSS            cparasitic   c=5f
-XWA8     A8   VSS            cparasitic   c=5f
-XWX9     X9   VSS            cparasitic   c=5f
-XWY10    Y10  VSS            cparasitic   c=4f
-XWOD     OD   VSS            cparasitic   c=5f
 
 .ends ishrms_rooter

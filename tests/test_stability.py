@@ -109,8 +109,15 @@ def test_sweep_ending_above_unity_raises():
         stability.crossings(FREQUENCY[:150], ratio[:150])
 
 
-def test_gain_below_one_raises():
+def test_gain_below_one_everywhere_has_no_crossover():
     ratio = stability.return_ratio(*two_pole(0.5, 1e5, 3e7))
+    assert stability.crossings(FREQUENCY, ratio) == []
+    assert stability.least_margin(FREQUENCY, ratio) is None
+
+
+def test_gain_rising_above_one_later_raises():
+    ratio = stability.return_ratio(*two_pole(*LOW))
+    ratio[:3] = 0.5 * ratio[:3] / np.abs(ratio[:3])
     with pytest.raises(ValueError, match="not above one"):
         stability.crossings(FREQUENCY, ratio)
 
@@ -154,11 +161,22 @@ def test_folder_least_loop(tmp_path, worst):
     loops = {name: HIGH for name in ("squarer", "replica", "rooter")}
     loops[worst] = LOW
     write_folder(tmp_path, loops)
-    found = stability.margins(tmp_path)
+    found, below = stability.margins(tmp_path)
     least = stability.least(found)
     assert least.loop == worst
     assert least.margin_deg == pytest.approx(closed_form(*LOW)[1], abs=0.05)
     assert len(found) == len(stability.LOOPS) * len(stability.POINTS)
+    assert below == []
+
+
+def test_folder_loop_below_unity_listed_apart(tmp_path):
+    loops = {"squarer": HIGH, "replica": LOW, "rooter": (0.5, 1e5, 3e7)}
+    write_folder(tmp_path, loops)
+    found, below = stability.margins(tmp_path)
+    assert stability.least(found).loop == "replica"
+    assert {item.loop for item in found} == {"squarer", "replica"}
+    assert [item[0] for item in below] == ["rooter"] * len(stability.POINTS)
+    assert below[0][3] == pytest.approx(0.5, rel=1e-3)
 
 
 def test_missing_sweep_raises(tmp_path):

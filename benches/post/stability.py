@@ -78,6 +78,10 @@ def crossings(frequency, ratio):
     if np.any(magnitude == 0):
         raise ValueError("return ratio is zero at some frequency")
     phase = np.degrees(np.unwrap(np.angle(ratio)))
+    # A loop starved of current, such as the rooter's with Q6 off at zero
+    # input, stays below unity gain at every frequency and has no crossover.
+    if np.all(magnitude < 1):
+        return []
     if magnitude[0] <= 1:
         raise ValueError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is not above one")
     if abs(phase[0]) > START_PHASE_DEG:
@@ -98,7 +102,9 @@ def crossings(frequency, ratio):
 
 
 def least_margin(frequency, ratio):
-    return min(crossings(frequency, ratio), key=lambda item: item[1])
+    """(crossover, margin) of the least margin, or None where the gain stays below one."""
+    found = crossings(frequency, ratio)
+    return min(found, key=lambda item: item[1]) if found else None
 
 
 def least(margins):
@@ -166,20 +172,26 @@ def read_points(folder):
 def margins(folder):
     _, points = read_points(folder)
     order = sorted(points, key=lambda index: points[index]["target"])
-    found = []
+    found, below = [], []
     for loop in LOOPS:
         for index in order:
             frequency, ratio = loop_ratio(folder, loop, index)
-            crossover, margin = least_margin(frequency, ratio)
+            least_found = least_margin(frequency, ratio)
             point = points[index]
-            found.append(Margin(loop.name, point["target"], point[loop.device], crossover, margin))
-    return found
+            if least_found is None:
+                below.append((loop.name, point["target"], point[loop.device], float(np.max(np.abs(ratio)))))
+                continue
+            found.append(Margin(loop.name, point["target"], point[loop.device], *least_found))
+    return found, below
 
 
 def main():
-    found = margins(run_folder())
+    found, below = margins(run_folder())
     print("# return ratio -z12 z21 / (z11 z22) of each loop's node pair, from unit current injections")
     print("# at both nodes, linearised at DC input points. Not a broken-loop probe and not a second-order estimate.")
+    for name, point, current, peak in below:
+        print(f"# {name:8s} I_IN {point:+.2f} I_B   loop device {current * 1e6:7.2f} uA"
+              f"   no crossover, gain at most {peak:.3g}")
     for item in found:
         print(f"# {item.loop:8s} I_IN {item.point:+.2f} I_B   loop device {item.current * 1e6:7.2f} uA"
               f"   crossover {item.crossover_hz / 1e6:9.2f} MHz   margin {item.margin_deg:6.2f} deg")

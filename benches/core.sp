@@ -1,0 +1,214 @@
+* core bench: drawn core at -6 dB FS, 100 MHz sine input currents
+* ---------------------------------------------------------------------------
+* core.sp : extracted core against RMS(I_IN) at -6 dB FS
+* ---------------------------------------------------------------------------
+* The input pair stays in at zero RF input, so that I_B, the impedance and
+* the capacitance at X and K are its own, and a 100 MHz current between its
+* collectors adds +-I_IN. The hierarchy follows the detector's top level, so
+* that the generated hints fit.
+.include circuits/ishrms_core.sp
+.include circuits/ishrms_bias.sp
+.include circuits/ishrms_atten.sp
+.include circuits/ishrms_pair.sp
+.include benches/trim_code.inc
+.include benches/hints.inc
+
+* The extracted rsil segments leave chains of nodes that only leakage holds
+* at the 1 V start of the supply sweep, and the matrix goes singular at
+* slow_cold, so every node gets 1 Tohm to ground.
+.option vntol=1e-5 rshunt=1e12
+
+* ---------------------------------------------------------------- drive settings
+.param amp    = 0
+.param fc     = 100meg
+.param vpre   = 0.6
+.param idc    = 0
+
+* ---------------------------------------------------------------- supplies and reference
+VDD     vdd   0    {vdd}
+VDDD    vddd  0    {vddd}
+IREF    0     iref 100u
+
+* ---------------------------------------------------------------- RF inputs at rest behind 50 ohm
+RSP     rfp   0    50
+RSN     rfn   0    50
+
+* ---------------------------------------------------------------- trim word through 1 kohm
+VT0     tv0   0    {vddd*(floor(code/1)-2*floor(code/2))}
+VT1     tv1   0    {vddd*(floor(code/2)-2*floor(code/4))}
+VT2     tv2   0    {vddd*(floor(code/4)-2*floor(code/8))}
+VT3     tv3   0    {vddd*(floor(code/8)-2*floor(code/16))}
+VT4     tv4   0    {vddd*(floor(code/16)-2*floor(code/32))}
+VT5     tv5   0    {vddd*(floor(code/32)-2*floor(code/64))}
+RT0     tv0   t0   1k
+RT1     tv1   t1   1k
+RT2     tv2   t2   1k
+RT3     tv3   t3   1k
+RT4     tv4   t4   1k
+RT5     tv5   t5   1k
+
+* ---------------------------------------------------------------- output into 1 kohm rppd
+VMO     iout  iol  0
+XLOAD   iol   0    0    rppd w=1u l=3.8u
+
+* ---------------------------------------------------------------- detector with current drive
+.subckt core_fixture RFP RFN IREF IOUT VDD VDDD VSS T0 T1 T2 T3 T4 T5
+XBIAS   VDD VSS IREF VBN VBP VBPC VB VCASN VCOL VCQ               ishrms_bias
+XATT    RFP RFN INP INN VB VSS                                    ishrms_atten
+XPAIR   INP INN CP CN VBN VSS                                     ishrms_pair
+IIN     CP  CN  sin(0 {amp} {fc})
+BDC     CP  CN  i = {idc}*pow(max(v(VDD, VSS) - 1, 0)/({vdd} - 1), 2)
+XCORE   CP CN IOUT VDD VDDD VCOL VSS VB VBN VBP VBPC VCASN VCQ T0 T1 T2 T3 T4 T5  ishrms_core
+.ends core_fixture
+
+XDUT    rfp rfn iref iout vdd vddd 0 t0 t1 t2 t3 t4 t5 core_fixture
+
+.ic v(xdut.xcore.av)={vpre}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let cav     = 70e-12
+let ibn     = 100e-6
+let lsb     = 125e-9
+let fcar    = 100e6
+let periods = 10
+let shots   = 20
+let vtz     = 8.617333e-5*($temp + 273.15)
+* peak I_IN of 0.375 I_B, 6 dB below full scale
+let ipeak   = 0.375*ibn
+alterparam amp=$&ipeak
+alterparam fc=$&fcar
+
+* ---------------------------------------------------------------- first preset
+* A DC input current equal to the RMS of the sine gives the squarer's mean
+* output, so C_AV's voltage at the end of a supply sweep with that input is
+* the first preset. The supply is swept up from 1 V with C_AV open, each
+* step from the last, as benches/start.inc does, and the input follows the
+* supply so that the chain starts from off.
+let vsupply   = @vdd[dc]
+let sweepstep = (vsupply - 1)/ceil((vsupply - 1)/0.02)
+let sweepstop = vsupply + sweepstep/2
+let irms      = ipeak/sqrt(2)
+alterparam idc=$&irms
+.include benches/hints_clear.inc
+reset
+save v(vdd) v(xdut.xcore.av)
+dc vdd 1 $&sweepstop $&sweepstep
+let hintpoint = length(v(xdut.xcore.av)) - 1
+let vfirst = v(xdut.xcore.av)[hintpoint]
+let vlast  = v(vdd)[hintpoint]
+set carry_first = "$&vfirst"
+set carry_last  = "$&vlast"
+destroy all
+if abs($carry_last - vsupply) > 1e-3
+  echo "supply sweep with DC input ended at $carry_last V, not $&vsupply V"
+  quit 1
+end
+let vp = $carry_first
+echo "first preset from the DC input: AV $&vp V"
+
+* ---------------------------------------------------------------- zero-input start
+* The same sweep at zero input leaves the hints for every later preset. No
+* Q6 probe is taken, because extracted devices keep no names.
+alterparam idc=0
+.include benches/hints_clear.inc
+reset
+.include benches/hints_save.inc
+save v(vdd) i(vmo)
+dc vdd 1 $&sweepstop $&sweepstep
+let hintpoint = length(v(xdut.xcore.av)) - 1
+.include benches/hints_take.inc
+let vfree = v(xdut.xcore.av)[hintpoint]
+let vlast = v(vdd)[hintpoint]
+set carry_free = "$&vfree"
+set carry_last = "$&vlast"
+destroy all
+if abs($carry_last - vsupply) > 1e-3
+  echo "supply sweep ended at $carry_last V, not $&vsupply V"
+  quit 1
+end
+let vfree = $carry_free
+let vnow  = vfree
+echo "zero-input operating point: AV $&vfree V"
+
+* ---------------------------------------------------------------- shooting on C_AV
+* Newton in the log domain on the drift of C_AV over the last of three
+* windows, as in benches/reading.inc, with the Q6 current estimated from the
+* output. A run is recorded once the drift is under 1% of that current.
+let tw     = periods/fcar
+let tmx    = 1/(40*fcar)
+let tend   = 3*tw
+let tmid   = 2*tw
+let tlast  = tend - tmx/10
+let shot   = 0
+let bal    = 1
+while shot < shots
+  let vtarget = vp
+  .include benches/preset.inc
+  reset
+  save v(xdut.xcore.av) i(vmo) @q.xdut.xpair.xqp_0.qnpn13g2[ic] @q.xdut.xpair.xqp_1.qnpn13g2[ic] @q.xdut.xpair.xqp_2.qnpn13g2[ic] @q.xdut.xpair.xqp_3.qnpn13g2[ic] @q.xdut.xpair.xqn_0.qnpn13g2[ic] @q.xdut.xpair.xqn_1.qnpn13g2[ic] @q.xdut.xpair.xqn_2.qnpn13g2[ic] @q.xdut.xpair.xqn_3.qnpn13g2[ic]
+  tran $&tmx $&tend 0 $&tmx
+  meas tran iom avg i(vmo) from=$&tmid to=$&tlast
+  meas tran va0 find v(xdut.xcore.av) at=$&tmid
+  meas tran va1 find v(xdut.xcore.av) at=$&tlast
+  let vheld  = v(xdut.xcore.av)[0]
+  let idiode = iom*iom/ibn
+  if idiode < lsb
+    let idiode = lsb
+  end
+  let balt  = cav*(va1 - va0)/tw/idiode
+  let ratio = 1 + balt
+  if ratio < 0.01
+    let ratio = 0.01
+  end
+  if ratio > 100
+    let ratio = 100
+  end
+  let vnext = va1 + vtz*ln(ratio)
+  set carry_held = "$&vheld"
+  set carry_b    = "$&balt"
+  set carry_next = "$&vnext"
+  if abs(balt) < 0.01
+    * ---------------------------------------------------------- record this run
+    let icp  = @q.xdut.xpair.xqp_0.qnpn13g2[ic]+@q.xdut.xpair.xqp_1.qnpn13g2[ic]+@q.xdut.xpair.xqp_2.qnpn13g2[ic]+@q.xdut.xpair.xqp_3.qnpn13g2[ic]
+    let icn  = @q.xdut.xpair.xqn_0.qnpn13g2[ic]+@q.xdut.xpair.xqn_1.qnpn13g2[ic]+@q.xdut.xpair.xqn_2.qnpn13g2[ic]+@q.xdut.xpair.xqn_3.qnpn13g2[ic]
+    let iin  = (icp - icn)/2 + ipeak*sin(2*pi*fcar*time)
+    let ib   = (icp + icn)/2
+    let iout = i(vmo)
+    let vav  = v(xdut.xcore.av)
+    wrdata case0 iout iin ib vav
+  end
+  destroy all
+  if abs($carry_held - vp) > 1e-4
+    echo "preset of $&vp V lost: C_AV started at $carry_held V"
+    quit 1
+  end
+  let bal = $carry_b
+  echo "shot $&shot: preset $&vp V, balance $&bal, equilibrium estimate $carry_next V"
+  if abs(bal) < 0.01
+    echo "-6 1 $&fcar $&fcar $&periods $&vtz $&cav $&shot $&bal" > meta0
+    break
+  end
+
+  * ------------------------------------------------------------ next preset, 3 V_T a step at most
+  let vnext = $carry_next
+  if vnext > vp + 3*vtz
+    let vnext = vp + 3*vtz
+  end
+  if vnext < vp - 3*vtz
+    let vnext = vp - 3*vtz
+  end
+  if vnext < 0.02
+    let vnext = 0.02
+  end
+  let vp   = vnext
+  let shot = shot + 1
+end
+if abs(bal) >= 0.01
+  echo "C_AV did not balance after $&shots shots"
+  quit 1
+end
+.endc
+.end

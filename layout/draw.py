@@ -1,0 +1,561 @@
+# ---------------------------------------------------------------------------
+# draw.py : gdstk layout of the squarer, averager and rooter
+# ---------------------------------------------------------------------------
+# Run with the Python that carries the klayout module ($PYTHON_EXE), because
+# the MOS, MIM, resistor and tap devices come from the kit's KLayout PCells.
+
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_GDS = KIT / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"
+PCELL_PATH = KIT / "libs.tech" / "klayout" / "python"
+
+# ---------------------------------------------------------------- layers
+ACTIV       = (1, 0)
+GATPOLY     = (5, 0)
+CONT        = (6, 0)
+NWELL       = (31, 0)
+PSD         = (14, 0)
+THICKOX     = (44, 0)
+METAL       = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+CUT         = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT        = 25
+
+# ---------------------------------------------------------------- rules of this floor plan
+CUT_SIZE    = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
+CUT_SPACE   = {1: 0.22, 2: 0.22, 3: 0.22, 4: 0.22, 5: 0.42}
+CUT_MARGIN  = {1: 0.055, 2: 0.055, 3: 0.055, 4: 0.055, 5: 0.42}
+CUT_SPACE_ARRAY = 0.29
+WIRE        = 0.3       # tracks, stubs and spines
+TRACK_PITCH = 0.6
+SPINE_PITCH = 0.8
+NPN_PITCH_X = 7.6       # leaves a ptap1 column between npn rings
+NPN_PITCH_Y = 7.5
+ROW_GAP     = 0.5
+BLOCK_GAP   = 2.0
+TAP_DROP    = 2.1       # from a row's active bottom to its tap line
+TAP_PITCH   = 15.0
+
+
+# ---------------------------------------------------------------- kit cells
+class Kit:
+    def __init__(self):
+        library = gdstk.read_gds(str(KIT_GDS))
+        cells = {cell.name: cell for cell in library.cells}
+        self.npn = cells["npn13G2"]
+        self.pcells = {}
+        sys.path[:0] = [str(PCELL_PATH), str(PCELL_PATH / "pycell4klayout-api" / "source" / "python")]
+        import klayout.db
+        sys.modules["pya"] = klayout.db
+        import sg13g2_pycell_lib  # noqa: F401
+        self.db = klayout.db
+
+    def pcell(self, name, **params):
+        """One PCell variant as a flat gdstk cell, built once."""
+        key = name + "".join(f"_{k}{v}" for k, v in sorted(params.items()))
+        key = key.replace(".", "p")
+        if key in self.pcells:
+            return self.pcells[key]
+        layout = self.db.Layout()
+        layout.dbu = 0.001
+        device = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        flat = layout.create_cell(key)
+        flat.insert(self.db.CellInstArray(device.cell_index(), self.db.Trans()))
+        flat.flatten(True)
+        options = self.db.SaveLayoutOptions()
+        options.add_cell(flat.cell_index())
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "pcell.gds")
+            layout.write(path, options)
+            cell = [c for c in gdstk.read_gds(path).cells if c.name == key][0]
+        self.pcells[key] = cell
+        return cell
+
+
+def shapes(cell, layer):
+    return sorted((p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer),
+                  key=lambda box: (box[0][0], box[0][1]))
+
+
+# ---------------------------------------------------------------- routing channel
+class Channel:
+    """Horizontal Metal2 tracks, one per net, stacked upwards from bottom."""
+
+    def __init__(self, nets, bottom):
+        self.nets = list(dict.fromkeys(nets))
+        self.bottom = bottom
+        self.reach = {}
+
+    @property
+    def top(self):
+        return self.bottom + len(self.nets) * TRACK_PITCH - (TRACK_PITCH - WIRE)
+
+    def y(self, net):
+        return self.bottom + WIRE / 2 + self.nets.index(net) * TRACK_PITCH
+
+
+# ---------------------------------------------------------------- leaf cell under construction
+class Sheet:
+    def __init__(self, kit, name, spines):
+        self.kit = kit
+        self.cell = gdstk.Cell(name)
+        self.spines = list(spines)
+        self.channels = []
+        self.origin = len(self.spines) * SPINE_PITCH + BLOCK_GAP
+
+    def spine_x(self, net):
+        return (self.spines.index(net) + 0.5) * SPINE_PITCH
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def place(self, device, x, y):
+        self.cell.add(gdstk.Reference(device, (x, y)))
+
+    def cuts(self, level, x0, y0, x1, y1):
+        """Both metals over the box and as many cuts as fit inside it."""
+        self.rect(METAL[level], x0, y0, x1, y1)
+        self.rect(METAL[level + 1], x0, y0, x1, y1)
+        size, space, margin = CUT_SIZE[level], CUT_SPACE[level], CUT_MARGIN[level]
+        nx = max(1, int((x1 - x0 - 2 * margin + space) / (size + space) + 1e-6))
+        ny = max(1, int((y1 - y0 - 2 * margin + space) / (size + space) + 1e-6))
+        if level < 5 and nx > 3 and ny > 3:
+            # arrays over three by three need the wider space (Vn.b1)
+            space = CUT_SPACE_ARRAY
+            nx = max(1, int((x1 - x0 - 2 * margin + space) / (size + space) + 1e-6))
+            ny = max(1, int((y1 - y0 - 2 * margin + space) / (size + space) + 1e-6))
+        sx = (x0 + x1 - nx * size - (nx - 1) * space) / 2
+        sy = (y0 + y1 - ny * size - (ny - 1) * space) / 2
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = sx + i * (size + space), sy + j * (size + space)
+                self.rect(CUT[level], cx, cy, cx + size, cy + size)
+
+    def stack(self, low, high, x0, y0, x1, y1):
+        for level in range(low, high):
+            self.cuts(level, x0, y0, x1, y1)
+
+    def label(self, net, level, x, y):
+        self.cell.add(gdstk.Label(net, (x, y), layer=METAL[level][0], texttype=TEXT))
+
+    def channel(self, nets, bottom):
+        chan = Channel(nets, bottom)
+        self.channels.append(chan)
+        return chan
+
+    def stub(self, chan, net, x, y_from, level):
+        """A vertical Metal1 or Metal3 wire from a terminal edge to its track."""
+        y = chan.y(net)
+        end = y + WIRE / 2 if y > y_from else y - WIRE / 2
+        self.rect(METAL[level], x - WIRE / 2, y_from, x + WIRE / 2, end)
+        self.cuts(1 if level == 1 else 2, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+        low, high = chan.reach.get(net, (x, x))
+        chan.reach[net] = (min(low, x), max(high, x))
+
+    def finish(self):
+        """Tracks out to the spines, and the spines over their tracks."""
+        extent = {}
+        for chan in self.channels:
+            for net, (low, high) in chan.reach.items():
+                y = chan.y(net)
+                xs = self.spine_x(net)
+                self.rect(METAL[2], min(xs, low) - WIRE / 2, y - WIRE / 2, max(xs, high) + WIRE / 2, y + WIRE / 2)
+                self.cuts(2, xs - WIRE / 2, y - WIRE / 2, xs + WIRE / 2, y + WIRE / 2)
+                bottom, top = extent.get(net, (y, y))
+                extent[net] = (min(bottom, y), max(top, y))
+        self.extent = extent
+        for net, (bottom, top) in extent.items():
+            xs = self.spine_x(net)
+            self.rect(METAL[3], xs - WIRE / 2, bottom - 0.45, xs + WIRE / 2, top + 0.45)
+
+    def ports(self, nets):
+        for net in nets:
+            bottom, top = self.extent[net]
+            self.label(net, 3, self.spine_x(net), top)
+
+
+# ---------------------------------------------------------------- npn quads
+def quads(groups, rows, columns):
+    """Common-centroid grid: 2x2 quads mirrored about the grid's centre lines."""
+    base = [[groups[0], groups[1]], [groups[2 % len(groups)], groups[3 % len(groups)]]]
+    if len(groups) == 2:
+        base = [[groups[0], groups[1]], [groups[1], groups[0]]]
+    grid = []
+    for r in range(rows):
+        line = []
+        for c in range(columns):
+            quad_row, quad_col = r // 2, c // 2
+            i = r % 2 if quad_row % 2 == 0 else 1 - r % 2
+            j = c % 2 if quad_col % 2 == 0 else 1 - c % 2
+            line.append(base[i][j])
+        grid.append(line)
+    return grid
+
+
+def npn_array(sheet, grid, terminals, bottom):
+    """npn13G2 units on a grid with a ptap1 column beside each column.
+
+    grid holds a group name (or None) for each place, bottom row first, and
+    terminals gives each group's (collector, base, emitter) nets. Returns the
+    top of the array's last channel.
+    """
+    rows, columns = len(grid), max(len(line) for line in grid)
+    x0 = sheet.origin + NPN_PITCH_X / 2
+    channels = []
+    for r in range(rows + 1):
+        nets = []
+        if r > 0:
+            nets += [terminals[g][0] for g in grid[r - 1] if g]
+        if r < rows:
+            nets += [terminals[g][2] for g in grid[r] if g] + [terminals[g][1] for g in grid[r] if g]
+        channels.append(nets)
+
+    # channel k lies below row k, between the previous row's collector bar
+    # and this row's base bar. The first one always carries VSS for the taps.
+    first = sheet.channel(channels[0] + ["VSS"], bottom)
+    y0 = first.top + 1.5
+    chans = [first]
+    for r in range(1, rows):
+        chan = Channel(channels[r], 0)
+        room = NPN_PITCH_Y - 3.0
+        chan.bottom = y0 + (r - 1) * NPN_PITCH_Y + 1.5 + (room - (chan.top - chan.bottom)) / 2
+        sheet.channels.append(chan)
+        chans.append(chan)
+    chans.append(sheet.channel(channels[rows], y0 + (rows - 1) * NPN_PITCH_Y + 1.5))
+    for r in range(1, rows):
+        assert chans[r].top <= y0 + r * NPN_PITCH_Y - 1.5 + 1e-9, "too many nets between npn rows"
+
+    for r, line in enumerate(grid):
+        y = y0 + r * NPN_PITCH_Y
+        for c, group in enumerate(line):
+            if not group:
+                continue
+            x = x0 + c * NPN_PITCH_X
+            sheet.place(sheet.kit.npn, x, y)
+            collector, base, emitter = terminals[group]
+            sheet.stub(chans[r + 1], collector, x + 0.6, y + 1.1, 1)
+            sheet.stub(chans[r], base, x - 0.6, y - 1.1, 1)
+            sheet.cuts(2, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+            sheet.stub(chans[r], emitter, x, y, 3)
+
+    # substrate columns, tied wherever they cross a VSS track
+    low, high = chans[0].bottom, chans[-1].top
+    tap = sheet.kit.pcell("ptap1", w="0.78u", l=f"{high - low:.2f}u")
+    for c in range(columns + 1):
+        xt = x0 + (c - 0.5) * NPN_PITCH_X - 0.39
+        sheet.place(tap, xt, low)
+        sheet.rect(PSD, xt + 0.39 - 0.5, low - 0.03, xt + 0.39 + 0.5, high + 0.03)
+        for chan in chans:
+            if "VSS" in chan.nets:
+                y = chan.y("VSS")
+                sheet.cuts(1, xt + 0.24, y - WIRE / 2, xt + 0.54, y + WIRE / 2)
+                lo, hi = chan.reach.get("VSS", (xt + 0.39, xt + 0.39))
+                chan.reach["VSS"] = (min(lo, xt + 0.39), max(hi, xt + 0.39))
+    return chans[-1].top
+
+
+# ---------------------------------------------------------------- MOS rows
+def mos(sheet, kind, w, l, ng, x, y):
+    """One HV MOS PCell with source bar below, drain bar and gate pad above.
+
+    Returns the device's right edge and the terminal points: source bar
+    bottom, drain bar (a point on it) and gate pad top.
+    """
+    device = sheet.kit.pcell(kind, w=w, l=l, ng=ng)
+    box = device.bounding_box()
+    sheet.place(device, x - box[0][0], y)
+    ox = x - box[0][0]
+    strips = [b for b in shapes(device, METAL[1])]
+    strips = sorted({(round(b[0][0], 3), round(b[1][0], 3), round(b[0][1], 3), round(b[1][1], 3)) for b in strips})
+    gates = shapes(device, GATPOLY)
+    active_top = max(b[1][1] for b in shapes(device, ACTIV))
+    left, right = strips[0][0], strips[-1][1]
+
+    for k, (sx0, sx1, sy0, sy1) in enumerate(strips):
+        if k % 2 == 0:
+            sheet.rect(METAL[1], ox + sx0, y - 0.55, ox + sx1, y + sy0 + 0.01)
+        else:
+            sheet.rect(METAL[1], ox + sx0, y + sy1 - 0.01, ox + sx1, y + active_top + 0.55)
+    sheet.rect(METAL[1], ox + left, y - 0.55, ox + right, y - 0.25)
+    sheet.rect(METAL[1], ox + left, y + active_top + 0.25, ox + right, y + active_top + 0.55)
+
+    # The PCell leaves the gate uncontacted, so the fingers run on past the
+    # drain bar into a poly bar with contacts.
+    g0, g1 = gates[0][0][0], gates[-1][1][0]
+    bar = active_top + 0.8
+    for (gx0, _), (gx1, gy1) in gates:
+        sheet.rect(GATPOLY, ox + gx0, y + gy1 - 0.01, ox + gx1, y + bar + 0.01)
+    sheet.rect(GATPOLY, ox + g0, y + bar, ox + g1, y + bar + 0.3)
+    count = max(1, int((g1 - g0 - 0.14 + 0.2) / 0.36))
+    start = (g0 + g1 - count * 0.16 - (count - 1) * 0.2) / 2
+    for i in range(count):
+        cx = start + i * 0.36
+        sheet.rect(CONT, ox + cx, y + bar + 0.07, ox + cx + 0.16, y + bar + 0.23)
+    sheet.rect(METAL[1], ox + g0, y + bar + 0.02, ox + g1, y + bar + 0.28)
+    right_edge = x + box[1][0] - box[0][0]
+    return right_edge, {
+        "S": (ox + (left + right) / 2, y - 0.55),
+        "D": (ox + left + 0.4, y + active_top + 0.4),
+        "G": (ox + (g0 + g1) / 2, y + bar + 0.28),
+        "top": y + bar + 0.3,
+    }
+
+
+def mos_row(sheet, kind, devices, bottom):
+    """A row of MOS PCells between a source channel and a drain/gate channel.
+
+    devices: (D, G, S, w, l, ng) for each instance, left to right. A line of
+    taps under the source bars ties the well or substrate to the row's bulk
+    net. Returns the top of the upper channel.
+    """
+    bulk = "VDD" if kind == "pmosHV" else "VSS"
+    below = sheet.channel([d[2] for d in devices] + [bulk], bottom)
+    y = below.top + 0.5 + TAP_DROP + 1.0
+    x = left = sheet.origin
+    points = []
+    for drain, gate, source, w, l, ng in devices:
+        x, pins = mos(sheet, kind, w, l, ng, x, y)
+        points.append((drain, gate, source, pins))
+        x += ROW_GAP
+    top = max(p[3]["top"] for p in points)
+    above = sheet.channel([d[0] for d in devices] + [d[1] for d in devices], top + 0.5)
+    for drain, gate, source, pins in points:
+        sheet.stub(below, source, pins["S"][0], pins["S"][1], 1)
+        sheet.stub(above, gate, pins["G"][0], pins["G"][1], 1)
+        dx, dy = pins["D"]
+        sheet.cuts(1, dx - 0.15, dy - 0.15, dx + 0.15, dy + 0.15)
+        sheet.cuts(2, dx - 0.15, dy - 0.15, dx + 0.15, dy + 0.15)
+        sheet.rect(METAL[2], dx - 0.15, dy - 0.45, dx + 0.15, dy + 0.15)
+        sheet.stub(above, drain, dx, dy, 3)
+    taps(sheet, kind, left, x, y - TAP_DROP, below, bulk, [p[3]["S"][0] for p in points])
+    sheet.rect(THICKOX, left - 0.7, y - TAP_DROP - 0.7, x + 0.7, top + 0.2)
+    if kind == "pmosHV":
+        sheet.rect(NWELL, left - 0.7, y - TAP_DROP - 0.7, x + 0.7, top - 1.1 + 0.62)
+    return above.top
+
+
+def taps(sheet, kind, left, right, y, chan, bulk, stubs):
+    """Taps of 2 by 1 um under a row, clear of its source stubs, 15 um apart."""
+    name = "ntap1" if kind == "pmosHV" else "ptap1"
+    device = sheet.kit.pcell(name, w="2u", l="1u")
+    x = left
+    while x + 2.0 <= right:
+        while any(abs(x + 1.0 - s) < 1.6 for s in stubs):
+            x += 0.5
+        if x + 2.0 > right:
+            break
+        sheet.place(device, x, y)
+        sheet.stub(chan, bulk, x + 1.0, y + 0.3, 1)
+        x += TAP_PITCH
+
+
+# ---------------------------------------------------------------- resistor rows
+def resistor_row(sheet, devices, bottom):
+    """Resistor PCells side by side, both ends wired down to one channel.
+
+    devices: (PCell, parameters, net at the left end, net at the right end).
+    Returns the top of the row.
+    """
+    chan = sheet.channel([d[2] for d in devices] + [d[3] for d in devices], bottom)
+    x = sheet.origin
+    y = chan.top + 1.5
+    top = y
+    for name, params, left, right in devices:
+        device = sheet.kit.pcell(name, **params)
+        (bx0, by0), (bx1, by1) = device.bounding_box()
+        ox, oy = x - bx0, y - by0
+        sheet.place(device, ox, oy)
+        ends = [b for b in shapes(device, METAL[1]) if b[1][1] < 0]
+        for net, ((px0, py0), (px1, _)) in ((left, ends[0]), (right, max(ends, key=lambda b: b[1][0]))):
+            sheet.stub(chan, net, ox + (px0 + px1) / 2, oy + py0, 1)
+        x += bx1 - bx0 + 2.0
+        top = max(top, oy + by1)
+    return top
+
+
+# ---------------------------------------------------------------- MIM arrays
+def lift(sheet, net, y, x, level, height=2.2):
+    """The net's spine up to y, then Metal4 across to x and a via stack there."""
+    xs = sheet.spine_x(net)
+    sheet.rect(METAL[3], xs - WIRE / 2, sheet.extent[net][1], xs + WIRE / 2, y + 0.3)
+    sheet.cuts(3, xs - WIRE / 2, y - 0.3, xs + WIRE / 2, y + 0.3)
+    sheet.rect(METAL[4], xs - WIRE / 2, y - 0.3, x, y + 0.3)
+    sheet.stack(4, level, x - 1.1, y - height / 2, x + 1.1, y + height / 2)
+
+
+def mim_block(sheet, caps, bottom_net, y):
+    """cap_cmim arrays on one Metal5 bottom sheet, each under its own TopMetal1.
+
+    caps: (top net, unit size, count, columns) for each array, left to right.
+    Returns the top of the block.
+    """
+    x = sheet.origin
+    feed_y = y
+    y += 5.0 + 4.0 * len(caps)
+    left, right, top = x, x, y
+    plates = []
+    for net, size, count, columns in caps:
+        unit = sheet.kit.pcell("cmim", w=f"{size}u", l=f"{size}u")
+        pitch = size + 2.0
+        rows = (count + columns - 1) // columns
+        for k in range(count):
+            sheet.place(unit, x + (k % columns) * pitch, y + (k // columns) * pitch)
+        # Plates go row by row, because a plate over an empty place is wider
+        # than Slt.c allows without slits.
+        for r in range(rows):
+            length = min(columns, count - r * columns) * pitch - 2.0
+            y0, y1 = y + r * pitch, y + r * pitch + size + (2.0 if r < rows - 1 else 0.0)
+            sheet.rect(METAL[6], x - 0.04, y0 - 0.04, x + length + 0.04, y1 + 0.04)
+            sheet.rect(METAL[5], x - 0.6, y0 - 0.6, x + length + 0.6, y1 + 0.6)
+        width = min(count, columns) * pitch - 2.0
+        plates.append((net, x))
+        right, top = x + width, max(top, y + rows * pitch - 2.0)
+        x += width + 6.0
+    sheet.rect(METAL[5], left - 0.6, y - 0.6, right + 0.6, y + 0.6)
+
+    lift(sheet, bottom_net, feed_y + 1.1, left + 1.5, 5)
+    sheet.rect(METAL[5], left + 0.4, feed_y, left + 2.6, y)
+    for k, (net, x) in enumerate(plates):
+        ym = feed_y + 5.0 + 4.0 * k
+        lift(sheet, net, ym, x + 5.0, 6)
+        sheet.rect(METAL[6], x + 3.9, ym - 1.1, x + 6.1, y + 2.0)
+    return top + 0.6
+
+
+# ---------------------------------------------------------------- averager
+def averager(kit):
+    sheet = Sheet(kit, "ishrms_averager", ["AV", "Q7C", "VSS", "TD", "VCASN", "VDD", "IAV"])
+    terminals = {"Q6": ("AV", "AV", "VSS"), "Q7": ("Q7C", "AV", "VSS")}
+    top = npn_array(sheet, quads(["Q6", "Q7"], 4, 8), terminals, 0.0)
+    top = mos_row(sheet, "nmosHV", [("TD", "VCASN", "Q7C", "2u", "1u", 1)], top + BLOCK_GAP)
+    top = mos_row(sheet, "pmosHV", [("TD", "TD", "VDD", "10u", "2u", 1),
+                                    ("IAV", "TD", "VDD", "10u", "2u", 1)], top + BLOCK_GAP)
+    sheet.finish()
+    mim_block(sheet, [("AV", 57.7, 14, 4)], "VSS", top + BLOCK_GAP)
+    sheet.ports(["AV", "IAV", "VDD", "VSS", "VCASN"])
+    return sheet.cell
+
+
+# ---------------------------------------------------------------- rooter
+def rooter(kit):
+    sheet = Sheet(kit, "ishrms_rooter", ["IAV", "C8", "A8", "X9", "C10", "Y10", "VSS", "VB", "VCOL", "NG10",
+                                         "VBN", "VG10", "OD", "VDD", "P9", "OS1", "OS2", "VBP", "VBPC", "IOUT"])
+    terminals = {"Q8": ("C8", "A8", "VSS"), "Q9": ("X9", "X9", "A8"),
+                 "Q10": ("C10", "X9", "Y10"), "Q11": ("Y10", "Y10", "VSS"),
+                 "QC8": ("IAV", "VB", "C8"), "Q8F": ("VCOL", "IAV", "A8"), "QG": ("NG10", "NG10", "A8")}
+    grid = quads(["Q8", "Q9", "Q10", "Q11"], 8, 8)
+    grid.append(["QC8", "QC8", "Q8F", "Q8F", "QG"])
+    top = npn_array(sheet, grid, terminals, 0.0)
+    top = mos_row(sheet, "nmosHV", [("A8", "VBN", "VSS", "10u", "1u", 2),
+                                    ("VG10", "VG10", "NG10", "5u", "1u", 1),
+                                    ("OD", "VG10", "C10", "5u", "1u", 1)], top + BLOCK_GAP)
+    top = mos_row(sheet, "pmosHV", [("IAV", "VBP", "VDD", "0.15u", "10u", 1),
+                                    ("P9", "VBP", "VDD", "10u", "1u", 1),
+                                    ("X9", "VBPC", "P9", "10u", "1u", 1),
+                                    ("VG10", "VBP", "VDD", "4u", "1u", 1),
+                                    ("OS1", "OD", "VDD", "10u", "1u", 1),
+                                    ("OD", "VBPC", "OS1", "10u", "1u", 1),
+                                    ("OS2", "OD", "VDD", "10u", "1u", 1),
+                                    ("OS2", "OD", "VDD", "10u", "1u", 1),
+                                    ("IOUT", "VBPC", "OS2", "20u", "1u", 2)], top + BLOCK_GAP)
+    sheet.finish()
+    mim_block(sheet, [("IAV", 36.5, 1, 1)], "VSS", top + BLOCK_GAP)
+    sheet.ports(["IAV", "IOUT", "VDD", "VCOL", "VSS", "VB", "VBN", "VBP", "VBPC"])
+    return sheet.cell
+
+
+# ---------------------------------------------------------------- squarer
+# Each MOS group is (drain, gate, source, w, l, ng) per instance, drawn as
+# one row, so a changed group is redrawn by editing its table.
+FOLDS = [("X", "VBP", "VDD", "75u", "1u", 8), ("K", "VBP", "VDD", "75u", "1u", 8),
+         ("RX", "VBP", "VDD", "18.75u", "1u", 2), ("RK", "VBP", "VDD", "18.75u", "1u", 2)]
+SINKS = [("A", "VBN", "VSS", "45u", "1u", 9), ("Y", "VBN", "VSS", "20u", "1u", 4),
+         ("RTL", "VBN", "VSS", "10u", "1u", 2), ("RA", "VBN", "VSS", "11.25u", "1u", 2),
+         ("RY", "VBN", "VSS", "5u", "1u", 1)]
+CASCODES = [("AV", "VCQ", "Q5C", "160u", "1u", 16), ("RD", "VCQ", "RO", "40u", "1u", 4)]
+MIRROR = [("RD", "VBPC", "RS", "40u", "1u", 4), ("RS", "RD", "VDD", "40u", "1u", 4)] \
+    + [("PS", "RD", "VDD", "40u", "1u", 4)] * 4 + [("AV", "VBPC", "PS", "160u", "1u", 16)]
+KEEP_ALIVE_SOURCE = [("KC", "VBP", "VDD", "0.15u", "10u", 1)]
+KEEP_ALIVE_MIRROR = [("KC", "KC", "VSS", "1u", "4u", 1), ("Q5C", "KC", "VSS", "1u", "4u", 1)]
+TRIM_SOURCES = [("TS", "VBP", "VDD", "1.6u", "1u", 1), ("AV", "VBPC", "TS", "1.6u", "1u", 1),
+                ("TR", "VBP", "VDD", "1.6u", "1u", 1), ("TG", "VBPC", "TR", "1.6u", "1u", 1)]
+TRIM_REFERENCE = [("TG", "VCQ", "TD", "6u", "1u", 1), ("TD", "TG", "TW", "32u", "4u", 32)]
+TRIM_SINKS = [("Q5C", "TG", f"TB{k}", f"{2 ** k}u", "4u", 2 ** k) for k in range(6)]
+TRIM_SWITCHES = [("TW", "VDDD", "VSS", "64u", "0.45u", 32)] \
+    + [(f"TB{k}", f"T{k}", "VSS", f"{2 ** (k + 1)}u", "0.45u", 2 ** k) for k in range(6)]
+
+SQUARER_ROWS = [
+    ("nmosHV", SINKS),
+    ("nmosHV", CASCODES),
+    ("nmosHV", TRIM_REFERENCE + KEEP_ALIVE_MIRROR),
+    ("nmosHV", TRIM_SINKS[5:]),
+    ("nmosHV", TRIM_SINKS[:5]),
+    ("nmosHV", TRIM_SWITCHES),
+    ("pmosHV", FOLDS),
+    ("pmosHV", MIRROR),
+    ("pmosHV", TRIM_SOURCES + KEEP_ALIVE_SOURCE),
+]
+
+
+def squarer(kit):
+    sheet = Sheet(kit, "ishrms_squarer", [
+        "X", "K", "C1", "A", "Y", "Q5C", "VCOL", "VB", "VSS", "RX", "RK", "RC1", "RA", "RY", "RO",
+        "RIP", "RIN", "REP", "REN", "RTL", "VBN", "VCQ", "AV", "RD", "RS", "PS", "VDD", "VBP", "VBPC",
+        "TS", "TR", "TG", "TD", "TW", "KC", "VDDD"] + [f"TB{k}" for k in range(6)] + [f"T{k}" for k in range(6)])
+
+    # loop and replica quads, then the single devices
+    terminals = {"Q1": ("C1", "A", "VSS"), "Q2": ("X", "X", "A"), "Q4": ("VCOL", "X", "Y"),
+                 "Q5": ("Q5C", "Y", "VSS"), "QR1": ("RC1", "RA", "VSS"), "QR2": ("RX", "RX", "RA"),
+                 "QR4": ("VCOL", "RX", "RY"), "QR5": ("RO", "RY", "VSS"),
+                 "QC1": ("K", "VB", "C1"), "Q3": ("VCOL", "K", "A"), "QRC1": ("RK", "VB", "RC1"),
+                 "QR3": ("VCOL", "RK", "RA"), "QRP": ("RX", "RIP", "REP"), "QRN": ("RK", "RIN", "REN")}
+    loop = quads(["Q1", "Q2", "Q4", "Q5"], 4, 8)
+    replica = quads(["QR1", "QR2", "QR4", "QR5"], 4, 2)
+    top = npn_array(sheet, [a + b for a, b in zip(loop, replica)], terminals, 0.0)
+    single = [["QC1"] * 4 + ["Q3"] * 4 + ["QRC1", "QR3", "QRP", "QRN"]]
+    top = npn_array(sheet, single, terminals, top + BLOCK_GAP)
+
+    # replica pair's base and emitter resistors. The rsil PCell has no bends,
+    # so b = 19 is drawn as 20 segments of l in series.
+    rppd = {"w": "1u", "l": "30u", "b": 19}
+    rsil = {"w": "1u", "l": "34u", "NumberOfSegments": 20}
+    top = resistor_row(sheet, [("rppd", rppd, "VB", "RIP"), ("rppd", rppd, "VB", "RIN"),
+                               ("rsil", rsil, "REP", "RTL"), ("rsil", rsil, "REN", "RTL")], top + BLOCK_GAP)
+
+    for kind, group in SQUARER_ROWS:
+        top = mos_row(sheet, kind, group, top + BLOCK_GAP)
+    sheet.finish()
+    mim_block(sheet, [("K", 10, 1, 1), ("RK", 5, 1, 1)], "VSS", top + BLOCK_GAP)
+    sheet.ports(["X", "K", "AV", "VDD", "VDDD", "VCOL", "VSS", "VB", "VBN", "VBP", "VBPC", "VCQ"]
+                + [f"T{k}" for k in range(6)])
+    return sheet.cell
+
+
+# ---------------------------------------------------------------- main
+CELLS = {"ishrms_averager": averager, "ishrms_rooter": rooter, "ishrms_squarer": squarer}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draw the core's leaf cells into GDS")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    args = parser.parse_args()
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    kit = Kit()
+    for name in args.cells:
+        top = CELLS[name](kit)
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(top, *top.dependencies(True))
+        library.write_gds(str(Path(args.out) / f"{name}.gds"))
+        print(f"{name}: {Path(args.out) / name}.gds")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,74 @@
+# ---------------------------------------------------------------------------
+# netlist.py : extracted netlists with the schematic's npn13G2 settings
+# ---------------------------------------------------------------------------
+# Magic's netlist gives each npn13G2 its Nx alone, so the kit's default of
+# self-heating on comes back, and the operating point of the detector fails
+# with NaN in the temperature limiter. Each unit gets the schematic's selft
+# again. Magic also numbers the units, and the benches probe a unit's current
+# by its schematic name, so each unit takes the name of a schematic unit on
+# the same four nets. Nothing else is changed.
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+NPN = re.compile(r"^\s*x\S*\s+(\S+\s+){4}npn13g2\b", re.IGNORECASE)
+SELFT = re.compile(r"\bselft\s*=\s*(\S+)", re.IGNORECASE)
+
+
+def schematic_units(path):
+    """The one selft value of the schematic's npn13G2 units, and their names by nets."""
+    values, names = [], {}
+    for line in Path(path).read_text().splitlines():
+        if NPN.match(line):
+            found = SELFT.search(line)
+            values.append(found.group(1) if found else None)
+            words = line.split()
+            names.setdefault(tuple(net.lower() for net in words[1:5]), []).append(words[0])
+    if not values:
+        raise ValueError(f"{path}: no npn13G2 instance")
+    if len(set(values)) != 1 or values[0] is None:
+        raise ValueError(f"{path}: npn13G2 instances differ in selft: {sorted(set(map(str, values)))}")
+    return values[0], len(values), names
+
+
+def restore(extracted, schematic, out):
+    value, count, names = schematic_units(schematic)
+    lines = Path(extracted).read_text().splitlines()
+    found = 0
+    for k, line in enumerate(lines):
+        if NPN.match(line):
+            found += 1
+            if SELFT.search(line):
+                raise ValueError(f"{extracted}: npn13G2 already carries selft: {line.strip()}")
+            words = line.split()
+            nets = tuple(net.lower() for net in words[1:5])
+            if not names.get(nets):
+                raise ValueError(f"{extracted}: more npn13G2 units on {' '.join(words[1:5])} than the schematic has")
+            lines[k] = " ".join([names[nets].pop(0)] + words[1:]) + f" selft={value}"
+    if found != count:
+        raise ValueError(f"{extracted}: {found} npn13G2 units, the schematic has {count}")
+    Path(out).write_text("\n".join(lines) + "\n")
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="restore the schematic's selft in extracted netlists")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--schematics", default="circuits")
+    parser.add_argument("--out", default="build/extracted/own")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args()
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    for cell in args.cells:
+        try:
+            count = restore(Path(args.extracted) / f"{cell}.spice", Path(args.schematics) / f"{cell}.sp",
+                            Path(args.out) / f"{cell}.spice")
+        except (OSError, ValueError) as error:
+            sys.exit(f"netlist.py: {error}")
+        print(f"{cell}: {count} npn13G2 units in {Path(args.out) / cell}.spice")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,98 @@
+# ---------------------------------------------------------------------------
+# test_netlist.py : selft restored in extracted netlists
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+
+import netlist  # noqa: E402
+
+SCHEMATIC = """\
+.subckt cell A B VSS
+XQ1_0    A    B    VSS  VSS  npn13G2 Nx=1 selft=0
+XQ1_1    A    B    VSS  VSS  npn13G2 Nx=1 selft=0
+XM1      A    B    VSS  VSS  sg13_hv_nmos w=1u l=1u
+.ends cell
+"""
+
+EXTRACTED = """\
+.subckt cell A B VSS
+X0 A B VSS VSS npn13G2 Nx=1
+X1 A B VSS VSS sg13_hv_nmos w=1u l=1u
+X2 A B VSS VSS npn13G2 Nx=1
+.ends
+"""
+
+
+def files(tmp_path, schematic=SCHEMATIC, extracted=EXTRACTED):
+    (tmp_path / "cell.sp").write_text(schematic)
+    (tmp_path / "cell.spice").write_text(extracted)
+    return tmp_path / "cell.spice", tmp_path / "cell.sp", tmp_path / "out.spice"
+
+
+def test_every_unit_gets_the_schematic_value(tmp_path):
+    extracted, schematic, out = files(tmp_path)
+    assert netlist.restore(extracted, schematic, out) == 2
+    lines = out.read_text().splitlines()
+    assert lines[1] == "XQ1_0 A B VSS VSS npn13G2 Nx=1 selft=0"
+    assert lines[3] == "XQ1_1 A B VSS VSS npn13G2 Nx=1 selft=0"
+    assert lines[2] == "X1 A B VSS VSS sg13_hv_nmos w=1u l=1u"
+
+
+def test_names_follow_the_nets_not_the_order(tmp_path):
+    schematic = SCHEMATIC.replace("XQ1_1    A    B    VSS  VSS", "XQ2_0    B    A    VSS  VSS")
+    extracted = EXTRACTED.replace("X0 A B VSS", "X0 b a VSS")
+    extracted, schematic, out = files(tmp_path, schematic, extracted)
+    netlist.restore(extracted, schematic, out)
+    lines = out.read_text().splitlines()
+    assert lines[1].startswith("XQ2_0 b a VSS")
+    assert lines[3].startswith("XQ1_0 A B VSS")
+
+
+def test_unit_on_nets_the_schematic_lacks_fails(tmp_path):
+    extracted, schematic, out = files(tmp_path, extracted=EXTRACTED.replace("X2 A B VSS", "X2 A A VSS"))
+    with pytest.raises(ValueError, match="more npn13G2 units on A A VSS VSS"):
+        netlist.restore(extracted, schematic, out)
+
+
+def test_value_one_is_kept(tmp_path):
+    extracted, schematic, out = files(tmp_path, SCHEMATIC.replace("selft=0", "selft=1"))
+    netlist.restore(extracted, schematic, out)
+    assert out.read_text().count("selft=1") == 2
+
+
+def test_unit_count_mismatch_fails(tmp_path):
+    extracted, schematic, out = files(tmp_path, extracted=EXTRACTED.replace("X2 A B VSS VSS npn13G2 Nx=1\n", ""))
+    with pytest.raises(ValueError, match="1 npn13G2 units, the schematic has 2"):
+        netlist.restore(extracted, schematic, out)
+
+
+def test_mixed_schematic_values_fail(tmp_path):
+    mixed = SCHEMATIC.replace("XQ1_1    A    B    VSS  VSS  npn13G2 Nx=1 selft=0",
+                              "XQ1_1    A    B    VSS  VSS  npn13G2 Nx=1 selft=1")
+    extracted, schematic, out = files(tmp_path, mixed)
+    with pytest.raises(ValueError, match="differ in selft"):
+        netlist.restore(extracted, schematic, out)
+
+
+def test_value_already_present_fails(tmp_path):
+    extracted, schematic, out = files(tmp_path, extracted=EXTRACTED.replace("X0 A B VSS VSS npn13G2 Nx=1",
+                                                                            "X0 A B VSS VSS npn13G2 Nx=1 selft=1"))
+    with pytest.raises(ValueError, match="already carries selft"):
+        netlist.restore(extracted, schematic, out)
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    _, schematic, out = files(tmp_path)
+    with pytest.raises(OSError):
+        netlist.restore(tmp_path / "absent.spice", schematic, out)
+
+
+def test_schematic_without_npn_fails(tmp_path):
+    extracted, schematic, out = files(tmp_path, ".subckt cell A\n.ends cell\n")
+    with pytest.raises(ValueError, match="no npn13G2"):
+        netlist.restore(extracted, schematic, out)
