@@ -36,8 +36,8 @@ XQC1_0   K    VB   C1   VSS  npn13G2 Nx=1 selft=0
 XQC1_1   K    VB   C1   VSS  npn13G2 Nx=1 selft=0
 XQC1_2   K    VB   C1   VSS  npn13G2 Nx=1 selft=0
 XQC1_3   K    VB   C1   VSS  npn13G2 Nx=1 selft=0
-* 150 fF at K moves the Q1 loop's crossover below node A's pole
-XCK     K    VSS            cap_cmim     w=10u  l=10u
+* 190 fF at K moves the Q1 loop's crossover below node A's pole
+XCK     K    VSS            cap_cmim     w=11.25u l=11.25u
 * Q3 31 uA a unit at zero input: fT 36 GHz, Cbe 3.1 fF
 XQ3_0    VCOL K    A    VSS  npn13G2 Nx=1 selft=0
 XQ3_1    VCOL K    A    VSS  npn13G2 Nx=1 selft=0
@@ -100,7 +100,9 @@ XMRFK   RK   VBP  VDD  VDD  sg13_hv_pmos w=18.75u l=1u ng=2 as=5.4p ad=5.4p ps=3
 XQR1_0   RC1  RA   VSS  VSS  npn13G2 Nx=1 selft=0
 XQR1_1   RC1  RA   VSS  VSS  npn13G2 Nx=1 selft=0
 XQRC1_0  RK   VB   RC1  VSS  npn13G2 Nx=1 selft=0
-XCRK    RK   VSS            cap_cmim     w=5u   l=5u
+* 74 fF, more than a quarter of XCK, because the drawn wiring weighs four
+* times as much on the replica's loop nodes
+XCRK    RK   VSS            cap_cmim     w=7u   l=7u
 XQR3_0   VCOL RK   RA   VSS  npn13G2 Nx=1 selft=0
 XQR2_0   RX   RX   RA   VSS  npn13G2 Nx=1 selft=0
 XQR2_1   RX   RX   RA   VSS  npn13G2 Nx=1 selft=0

@@ -2,9 +2,9 @@
 ishrms design notes
 ====================
 
-These notes keep each failure met while the first transistor cut was built,
-with its cause and the fix that was made. Figures come from schematic runs at
-the typical corner unless a note says otherwise.
+These notes keep each failure met while the transistor chain and its layout
+were built, with its cause and the fix that was made. Figures come from
+schematic runs at the typical corner unless a note says otherwise.
 
 1. Operating point with self-heating
 ====================================
@@ -126,7 +126,7 @@ The stability bench found 23.5 degrees in the loop that closes Q1 as a diode
 because the folds ran 17% above the pair's bias. The folds went to 7.5 units,
 the node-A sink back to 225 uA, and a 150 fF cap_cmim at K makes it the
 dominant pole. At tt the margin is 53 degrees and the 1 GHz reading moves by
--0.34 dB. A 300 fF capacitor gave more margin but cost 2.2 dB at 1 GHz. The
+-0.34 dB. The drawn squarer needs 190 fF there (note 19). A 300 fF capacitor gave more margin but cost 2.2 dB at 1 GHz. The
 attempts are recorded in doc/attempts/stability.rst.
 
 10. Trim steps against the ratio method
@@ -137,8 +137,7 @@ picked code 35, yet the -14 dB reading at code 35 still carries about 0.21 uA
 (1.7 LSB) of pedestal. The procedure's two zero-input readings use bit 4 of
 the sink array, while code 35 uses bits 0, 1 and 5. The 0.5 um and 1 um wide
 bits do not scale with width, so the array is not binary to better than an
-LSB. The fix is an array of equal unit devices, repeated for each bit, which
-is not made yet. The transfer row is still met at tt (0.73 dB).
+LSB. The array is now built from equal unit devices (note 13).
 
 11. Shooting step at full scale
 ===============================
@@ -183,3 +182,104 @@ no longer infers the untrimmed pedestal from clipped readings. It holds AV
 at 0.58 V, where the nominal die sits 14 dB below full scale at 27 C, and
 takes the current that the squarer delivers there at codes 32 and 0, signed,
 from which the pedestal error and the trim's own LSB follow.
+
+13. Trim switches and sinks of unequal size
+===========================================
+
+The binary sink bits of note 10 each had one 2/0.45 um switch at their
+source. At bit 5 the switch dropped 7.8 mV, which took 12% off that bit and
+1% off bit 0, and the 0.5 um and 1 um sinks did not scale with width either.
+Every LSB is now one unit finger of sink (1/4 um) and one of switch
+(2/0.45 um), so bit k has 2^k of each. The 32-finger sink reference has its
+own switch, held on from VDDD, and a cascode that sets its drains at Q5C like
+the bits', and the fixed 32-LSB source is an exact copy of the reference
+source. A 32-finger device gave exactly 32 times one finger, where a 1 um
+device was 4.4% short of twice a 0.5 um one. Bit 5 now matches the reference
+within 0.8 nA. After trim at 27 C and 3.0 V the nominal die keeps 0.16, 0.18
+and 0.16 LSB of pedestal at tt, ss and ff, inside the half LSB that the trim
+can resolve.
+
+14. Pedestal mirror in triode
+=============================
+
+The replica's four-times PMOS mirror ran at 2.7 uA/um with about 0.3 V left
+across it by VBPC, so it worked in triode, and the drains of its two
+cascodes, 1.8 V apart (RD and AV), moved its ratio by 119, 45 and 256 nA at
+tt, slow_cold and fast_hot. The mirror devices are now four times wider, at
+0.68 uA/um, and the error fell to 9, 4 and 47 nA. Most of what is left at
+70 C is junction leakage of about 9 nA at RD, which the mirror multiplies by
+four.
+
+15. Q5 against its replica
+==========================
+
+Q5's collector sat on AV, which moves with level, while the replica's QR5
+sat at a fixed node, so Q5 drew 31 to 52 nA more than four times QR5 and the
+difference moved with level and corner through the Early effect. Both are now
+cascoded from one new bias line, VCQ, which holds both collectors near 0.3 V.
+The difference is -11 nA at every corner. The Q5 cascode stays saturated with
+AV down to 0.5 V, where the -17 dB reading sits at fast_hot.
+
+16. The rooter's keep-alive in the pedestal
+===========================================
+
+The keep-alive into IAV (note 5) read as 0.44 LSB of pedestal, which put the
+trim procedure on the rounding boundary between codes 32 and 33. A copy of
+it in the squarer, turned by a mirror of trim sink units, sinks the same
+current at Q5C, and the nominal die now trims to code 32 at every process.
+The copy must follow the rooter's keep-alive whenever that changes.
+
+17. Q6 off at zero input
+========================
+
+After an exact trim the squarer's side of AV sits at minus the keep-alive
+current, about -0.4 LSB, because the trim nulls their sum. At zero input Q6
+therefore turns off and AV falls to 0.35 to 0.40 V, with Q6 carrying
+0.4 pA at slow_cold. This cannot be trimmed away, and it left two benches
+without a figure at slow_cold. The shooting's first preset was skipped where
+Q6 carried under 0.1 nA, and then started 0.4 V low and did not settle in 20
+shots. The first preset now takes Q6's current floored at 1 fA, which lands
+within 8 mV of the equilibrium. The stability bench's walk of the DC input
+lost its way where Q6 turns on, between 0.012 and 0.025 I_B, where AV rises
+by 0.2 V. The walk now starts from the hints that the supply sweep left and
+leaves zero in steps of 0.005 I_B. At zero input the rooter's loop is then
+starved and stays below unity gain at every frequency, so it has no
+crossover there. The bench prints that case apart, with its largest gain,
+and takes the least margin over the loops that cross.
+
+18. Extracted netlists for the benches
+======================================
+
+Magic writes every npn13G2 with its Nx alone, so the kit's self-heating came
+back on in the extracted leaves and the operating point failed as in note 1.
+It also numbers the devices, so the benches' probes of Q6, Q5, Q1 and the
+keep-alive found no device. ``layout/netlist.py`` now writes the netlists
+that the benches simulate from Magic's: each npn13G2 unit gets the
+schematic's ``selft`` and the name of a schematic unit on the same four
+nets, and a MOS device alone on its nets takes its schematic name. Nothing
+else changes. The replica's emitter resistors are drawn as 20 rsil segments,
+because the PCell has no bends, and at the 1 V start of the supply sweep
+their inner nodes left the matrix singular at slow_cold. Every bench now
+gives each node 1 Tohm to ground (``.option rshunt``), which moves no
+current that a bench reads by more than a picoampere.
+
+19. Wiring on the squarer's loop nodes
+======================================
+
+The first drawn squarer ran every net on its own Metal2 track at 0.6 um
+pitch across the cell and on a Metal3 spine at 0.8 um pitch, with the
+replica's tracks beside the main loop's. Extraction put 130 fF on A, 190 fF
+on X, 127 fF on RA and 119 fF on RK, mostly as coupling between
+neighbouring tracks (A to RA 27 fF, RK to RX 40 fF), where the schematic's
+estimates were 3 to 6 fF. On the extracted leaves the stability bench fell
+from 53 to 29.7 degrees at tt, and the 1 GHz reading rose 0.82 dB as the
+loop rang. Larger capacitors at K and RK (430 and 380 fF) restored 52
+degrees but cost 4.7 dB at 1 GHz, because the loop then no longer follows
+the carrier. The replica now sits in its own array above the main loop with
+its own channels, the loop spines stand next to their devices, quiet nets
+lie between loop tracks, and Qc1 and Q3 sit beside the middle rows of Q1 and
+Q2, so that C1 runs in one channel. A test that removed each node's wiring
+showed C1 to be worth 0.16 degree per fF against 0.085 for A, which set that
+arrangement. The loop nodes now carry 10 to 43 fF, K gets 190 fF and RK
+74 fF, and the extracted squarer gives 52.1, 53.3 and 50.6 degrees at tt,
+slow_cold and fast_hot with the 1 GHz reading 0.45 dB low.

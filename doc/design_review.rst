@@ -154,9 +154,8 @@ built circuit where a bench exists.
 =========================================
 
 The clean-clone run of the first cut and its waveforms were read against the
-specification, and the seven cases below were raised. The first two, the
-fifth and the sixth are fixed. The others are still open, and the rows that
-they move stand in signoff/pending.
+specification, and the seven cases below were raised. All seven are fixed.
+The rows that are still missed stand in signoff/pending with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -192,15 +191,21 @@ they move stand in signoff/pending.
      - At tt each reading carries a residual pedestal of about 1.7 LSB at
        the trim code, which takes 0.73 dB of the transfer row's 1 dB.
      - serious
-     - Not made yet. The sink bits are to be built from equal unit devices.
-     - transfer bench; signoff/pending (transfer, range17)
+     - Every LSB is one unit finger of sink and one of switch, and the sink
+       reference and the fixed 32-LSB source are built from the same units
+       (design note 13). After trim at 27 C and 3.0 V the nominal die keeps
+       0.16 to 0.18 LSB at each process.
+     - pedestal and transfer benches at every corner
    * - V4
      - The nominal die's pedestal moves with corner after its 27 C trim,
        partly because Q5's collector follows AV while the replica's QR5
        sits at a fixed voltage.
      - serious
-     - Not made yet.
-     - transfer bench at every corner; signoff/pending (transfer, range17)
+     - Q5 and the replica's QR5 are cascoded from one line, VCQ, the
+       pedestal mirror runs saturated, and a copy of the rooter's keep-alive
+       cancels it at Q5C (design notes 14 to 16). The pedestal bench prints
+       the nominal die's pedestal in LSB at each corner.
+     - pedestal bench (pedestal.lsb) and transfer bench at every corner
    * - V5
      - 25 of the 30 trim-bench runs give no figure.
      - serious
@@ -222,5 +227,7 @@ they move stand in signoff/pending.
    * - V7
      - Device comments give reasons but cite no sizing table value.
      - minor
-     - Not made yet.
-     - none yet
+     - Each device group's comment names the sizing-table figures that set
+       it (gm/ID and ID/W for MOS, fT and capacitances at its current for
+       npn), at tt unless another corner is named.
+     - the circuit files; the tables are rebuilt by ``make tables``

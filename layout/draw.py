@@ -5,6 +5,7 @@
 # the MOS, MIM, resistor and tap devices come from the kit's KLayout PCells.
 
 import argparse
+import math
 import os
 import sys
 import tempfile
@@ -34,6 +35,9 @@ CUT_MARGIN  = {1: 0.055, 2: 0.055, 3: 0.055, 4: 0.055, 5: 0.42}
 CUT_SPACE_ARRAY = 0.29
 WIRE        = 0.3       # tracks, stubs and spines
 TRACK_PITCH = 0.6
+LOOP_PITCH  = 1.6       # outer tracks of the squarer's loop arrays
+LOOP_ROW_PITCH = 9.5    # rows of the loop arrays, room for six spread tracks
+GRID        = 0.05      # step of a spread track pitch
 SPINE_PITCH = 0.8
 NPN_PITCH_X = 7.6       # leaves a ptap1 column between npn rings
 NPN_PITCH_Y = 7.5
@@ -87,17 +91,18 @@ def shapes(cell, layer):
 class Channel:
     """Horizontal Metal2 tracks, one per net, stacked upwards from bottom."""
 
-    def __init__(self, nets, bottom):
+    def __init__(self, nets, bottom, pitch=TRACK_PITCH):
         self.nets = list(dict.fromkeys(nets))
         self.bottom = bottom
+        self.pitch = pitch
         self.reach = {}
 
     @property
     def top(self):
-        return self.bottom + len(self.nets) * TRACK_PITCH - (TRACK_PITCH - WIRE)
+        return self.bottom + len(self.nets) * self.pitch - (self.pitch - WIRE)
 
     def y(self, net):
-        return self.bottom + WIRE / 2 + self.nets.index(net) * TRACK_PITCH
+        return self.bottom + WIRE / 2 + self.nets.index(net) * self.pitch
 
 
 # ---------------------------------------------------------------- leaf cell under construction
@@ -107,6 +112,7 @@ class Sheet:
         self.cell = gdstk.Cell(name)
         self.spines = list(spines)
         self.channels = []
+        self.lifts = []
         self.origin = len(self.spines) * SPINE_PITCH + BLOCK_GAP
 
     def spine_x(self, net):
@@ -116,8 +122,8 @@ class Sheet:
         self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                                       layer=layer[0], datatype=layer[1]))
 
-    def place(self, device, x, y):
-        self.cell.add(gdstk.Reference(device, (x, y)))
+    def place(self, device, x, y, mirror=False):
+        self.cell.add(gdstk.Reference(device, (x, y), x_reflection=mirror))
 
     def cuts(self, level, x0, y0, x1, y1):
         """Both metals over the box and as many cuts as fit inside it."""
@@ -145,8 +151,8 @@ class Sheet:
     def label(self, net, level, x, y):
         self.cell.add(gdstk.Label(net, (x, y), layer=METAL[level][0], texttype=TEXT))
 
-    def channel(self, nets, bottom):
-        chan = Channel(nets, bottom)
+    def channel(self, nets, bottom, pitch=TRACK_PITCH):
+        chan = Channel(nets, bottom, pitch)
         self.channels.append(chan)
         return chan
 
@@ -174,6 +180,8 @@ class Sheet:
         for net, (bottom, top) in extent.items():
             xs = self.spine_x(net)
             self.rect(METAL[3], xs - WIRE / 2, bottom - 0.45, xs + WIRE / 2, top + 0.45)
+        for args in self.lifts:
+            lift(self, *args)
 
     def ports(self, nets):
         for net in nets:
@@ -199,51 +207,110 @@ def quads(groups, rows, columns):
     return grid
 
 
-def npn_array(sheet, grid, terminals, bottom):
+def spread(nets, quiet):
+    """Channel order with the quiet nets between the others, as far as they go."""
+    nets = list(dict.fromkeys(nets))
+    loud = [n for n in nets if n not in quiet]
+    calm = [n for n in nets if n in quiet]
+    order = []
+    for k, net in enumerate(loud):
+        if k > 0 and calm:
+            order.append(calm.pop())
+        order.append(net)
+    return calm + order
+
+
+def ordered(nets, under):
+    """nets in their given order as far as the pairs (lower, upper) allow."""
+    placed, left = [], list(nets)
+    while left:
+        net = next((n for n in left if all(low in placed for low, high in under if high == n)), None)
+        assert net, "npn stubs from both sides of a channel cross"
+        placed.append(net)
+        left.remove(net)
+    return placed
+
+
+def npn_array(sheet, grid, terminals, bottom, pitch=TRACK_PITCH, row_pitch=NPN_PITCH_Y, quiet=None, tie=False,
+              flip=(), against=()):
     """npn13G2 units on a grid with a ptap1 column beside each column.
 
     grid holds a group name (or None) for each place, bottom row first, and
-    terminals gives each group's (collector, base, emitter) nets. Returns the
-    top of the array's last channel.
+    terminals gives each group's (collector, base, emitter) nets. Tracks
+    between rows spread over the room when pitch is wider than TRACK_PITCH.
+    With quiet, each channel puts those nets between the others. With tie,
+    a unit whose collector and base share a net has them joined on Metal1
+    beside its emitter and wired from the base alone. The rows in flip are
+    mirrored, so that two rows can share a channel's emitter and base nets
+    or its collector nets, and the groups in against face the other way
+    from their row. Returns the top of the array's last channel.
     """
     rows, columns = len(grid), max(len(line) for line in grid)
     x0 = sheet.origin + NPN_PITCH_X / 2
-    channels = []
-    for r in range(rows + 1):
-        nets = []
-        if r > 0:
-            nets += [terminals[g][0] for g in grid[r - 1] if g]
-        if r < rows:
-            nets += [terminals[g][2] for g in grid[r] if g] + [terminals[g][1] for g in grid[r] if g]
-        channels.append(nets)
+    tied = {g for g, (collector, base, _) in terminals.items() if tie and collector == base}
 
-    # channel k lies below row k, between the previous row's collector bar
-    # and this row's base bar. The first one always carries VSS for the taps.
-    first = sheet.channel(channels[0] + ["VSS"], bottom)
+    def mirrored(r, group):
+        return (r in flip) != (group in against)
+
+    # A unit's collector faces one of its row's channels, its emitter and
+    # base the other. Where units face one channel from both sides, the stub
+    # from below must end under the stub from above in the same column and
+    # place.
+    channels = [[] for _ in range(rows + 1)]
+    ends = [{} for _ in range(rows + 1)]
+    for r, line in enumerate(grid):
+        units = [(c, g) for c, g in enumerate(line) if g]
+        for k, side in ((r, "above"), (r + 1, "below")):
+            facing = [(c, g) for c, g in units if mirrored(r, g) == (k > r)]
+            backing = [(c, g) for c, g in units if mirrored(r, g) != (k > r) and g not in tied]
+            channels[k] += [terminals[g][2] for _, g in facing] + [terminals[g][1] for _, g in facing]
+            channels[k] = [terminals[g][0] for _, g in backing] + channels[k]
+            for c, g in facing:
+                ends[k].setdefault((c, "base"), {})[side] = terminals[g][1]
+                ends[k].setdefault((c, "emitter"), {})[side] = terminals[g][2]
+            for c, g in backing:
+                ends[k].setdefault((c, "collector"), {})[side] = terminals[g][0]
+    channels[0] += ["VSS"]
+    for k, nets in enumerate(channels):
+        order = spread(nets, quiet) if quiet else list(dict.fromkeys(nets))
+        under = {(pair["below"], pair["above"]) for pair in ends[k].values()
+                 if len(pair) == 2 and pair["below"] != pair["above"]}
+        channels[k] = ordered(order, under)
+
+    # channel k lies below row k. The first one always carries VSS for the
+    # taps.
+    first = sheet.channel(channels[0], bottom, pitch)
     y0 = first.top + 1.5
     chans = [first]
+    room = row_pitch - 3.0
     for r in range(1, rows):
         chan = Channel(channels[r], 0)
-        room = NPN_PITCH_Y - 3.0
-        chan.bottom = y0 + (r - 1) * NPN_PITCH_Y + 1.5 + (room - (chan.top - chan.bottom)) / 2
+        if len(chan.nets) > 1 and pitch > TRACK_PITCH:
+            chan.pitch = max(TRACK_PITCH, GRID * math.floor((room - WIRE) / (len(chan.nets) - 1) / GRID))
+        chan.bottom = y0 + (r - 1) * row_pitch + 1.5 + (room - (chan.top - chan.bottom)) / 2
         sheet.channels.append(chan)
         chans.append(chan)
-    chans.append(sheet.channel(channels[rows], y0 + (rows - 1) * NPN_PITCH_Y + 1.5))
+    chans.append(sheet.channel(channels[rows], y0 + (rows - 1) * row_pitch + 1.5, pitch))
     for r in range(1, rows):
-        assert chans[r].top <= y0 + r * NPN_PITCH_Y - 1.5 + 1e-9, "too many nets between npn rows"
+        assert chans[r].top <= y0 + r * row_pitch - 1.5 + 1e-9, "too many nets between npn rows"
 
     for r, line in enumerate(grid):
-        y = y0 + r * NPN_PITCH_Y
+        y = y0 + r * row_pitch
         for c, group in enumerate(line):
             if not group:
                 continue
             x = x0 + c * NPN_PITCH_X
-            sheet.place(sheet.kit.npn, x, y)
+            sheet.place(sheet.kit.npn, x, y, mirrored(r, group))
             collector, base, emitter = terminals[group]
-            sheet.stub(chans[r + 1], collector, x + 0.6, y + 1.1, 1)
-            sheet.stub(chans[r], base, x - 0.6, y - 1.1, 1)
+            up = -1 if mirrored(r, group) else 1
+            base_side, collector_side = (chans[r + 1], chans[r]) if up < 0 else (chans[r], chans[r + 1])
+            if group in tied:
+                sheet.rect(METAL[1], x + 0.8, y - 1.26 * up, x + 1.1, y + 1.25 * up)
+            else:
+                sheet.stub(collector_side, collector, x + 0.6, y + 1.1 * up, 1)
+            sheet.stub(base_side, base, x - 0.6, y - 1.1 * up, 1)
             sheet.cuts(2, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-            sheet.stub(chans[r], emitter, x, y, 3)
+            sheet.stub(base_side, emitter, x, y, 3)
 
     # substrate columns, tied wherever they cross a VSS track
     low, high = chans[0].bottom, chans[-1].top
@@ -308,7 +375,7 @@ def mos(sheet, kind, w, l, ng, x, y):
     }
 
 
-def mos_row(sheet, kind, devices, bottom):
+def mos_row(sheet, kind, devices, bottom, pitch=TRACK_PITCH):
     """A row of MOS PCells between a source channel and a drain/gate channel.
 
     devices: (D, G, S, w, l, ng) for each instance, left to right. A line of
@@ -316,7 +383,7 @@ def mos_row(sheet, kind, devices, bottom):
     net. Returns the top of the upper channel.
     """
     bulk = "VDD" if kind == "pmosHV" else "VSS"
-    below = sheet.channel([d[2] for d in devices] + [bulk], bottom)
+    below = sheet.channel([d[2] for d in devices] + [bulk], bottom, pitch)
     y = below.top + 0.5 + TAP_DROP + 1.0
     x = left = sheet.origin
     points = []
@@ -325,7 +392,7 @@ def mos_row(sheet, kind, devices, bottom):
         points.append((drain, gate, source, pins))
         x += ROW_GAP
     top = max(p[3]["top"] for p in points)
-    above = sheet.channel([d[0] for d in devices] + [d[1] for d in devices], top + 0.5)
+    above = sheet.channel([d[0] for d in devices] + [d[1] for d in devices], top + 0.5, pitch)
     for drain, gate, source, pins in points:
         sheet.stub(below, source, pins["S"][0], pins["S"][1], 1)
         sheet.stub(above, gate, pins["G"][0], pins["G"][1], 1)
@@ -382,9 +449,13 @@ def resistor_row(sheet, devices, bottom):
 
 # ---------------------------------------------------------------- MIM arrays
 def lift(sheet, net, y, x, level, height=2.2):
-    """The net's spine up to y, then Metal4 across to x and a via stack there."""
+    """The net's spine on to y, then Metal4 across to x and a via stack there."""
     xs = sheet.spine_x(net)
-    sheet.rect(METAL[3], xs - WIRE / 2, sheet.extent[net][1], xs + WIRE / 2, y + 0.3)
+    bottom, top = sheet.extent[net]
+    if y + 0.3 > top:
+        sheet.rect(METAL[3], xs - WIRE / 2, top, xs + WIRE / 2, y + 0.3)
+    if y - 0.3 < bottom:
+        sheet.rect(METAL[3], xs - WIRE / 2, y - 0.3, xs + WIRE / 2, bottom)
     sheet.cuts(3, xs - WIRE / 2, y - 0.3, xs + WIRE / 2, y + 0.3)
     sheet.rect(METAL[4], xs - WIRE / 2, y - 0.3, x, y + 0.3)
     sheet.stack(4, level, x - 1.1, y - height / 2, x + 1.1, y + height / 2)
@@ -394,7 +465,8 @@ def mim_block(sheet, caps, bottom_net, y):
     """cap_cmim arrays on one Metal5 bottom sheet, each under its own TopMetal1.
 
     caps: (top net, unit size, count, columns) for each array, left to right.
-    Returns the top of the block.
+    The lifts from the spines are drawn by finish(). Returns the top of the
+    block.
     """
     x = sheet.origin
     feed_y = y
@@ -420,11 +492,11 @@ def mim_block(sheet, caps, bottom_net, y):
         x += width + 6.0
     sheet.rect(METAL[5], left - 0.6, y - 0.6, right + 0.6, y + 0.6)
 
-    lift(sheet, bottom_net, feed_y + 1.1, left + 1.5, 5)
+    sheet.lifts.append((bottom_net, feed_y + 1.1, left + 1.5, 5))
     sheet.rect(METAL[5], left + 0.4, feed_y, left + 2.6, y)
     for k, (net, x) in enumerate(plates):
         ym = feed_y + 5.0 + 4.0 * k
-        lift(sheet, net, ym, x + 5.0, 6)
+        sheet.lifts.append((net, ym, x + 5.0, 6))
         sheet.rect(METAL[6], x + 3.9, ym - 1.1, x + 6.1, y + 2.0)
     return top + 0.6
 
@@ -437,8 +509,8 @@ def averager(kit):
     top = mos_row(sheet, "nmosHV", [("TD", "VCASN", "Q7C", "2u", "1u", 1)], top + BLOCK_GAP)
     top = mos_row(sheet, "pmosHV", [("TD", "TD", "VDD", "10u", "2u", 1),
                                     ("IAV", "TD", "VDD", "10u", "2u", 1)], top + BLOCK_GAP)
-    sheet.finish()
     mim_block(sheet, [("AV", 57.7, 14, 4)], "VSS", top + BLOCK_GAP)
+    sheet.finish()
     sheet.ports(["AV", "IAV", "VDD", "VSS", "VCASN"])
     return sheet.cell
 
@@ -465,8 +537,8 @@ def rooter(kit):
                                     ("OS2", "OD", "VDD", "10u", "1u", 1),
                                     ("OS2", "OD", "VDD", "10u", "1u", 1),
                                     ("IOUT", "VBPC", "OS2", "20u", "1u", 2)], top + BLOCK_GAP)
-    sheet.finish()
     mim_block(sheet, [("IAV", 36.5, 1, 1)], "VSS", top + BLOCK_GAP)
+    sheet.finish()
     sheet.ports(["IAV", "IOUT", "VDD", "VCOL", "VSS", "VB", "VBN", "VBP", "VBPC"])
     return sheet.cell
 
@@ -474,11 +546,11 @@ def rooter(kit):
 # ---------------------------------------------------------------- squarer
 # Each MOS group is (drain, gate, source, w, l, ng) per instance, drawn as
 # one row, so a changed group is redrawn by editing its table.
-FOLDS = [("X", "VBP", "VDD", "75u", "1u", 8), ("K", "VBP", "VDD", "75u", "1u", 8),
-         ("RX", "VBP", "VDD", "18.75u", "1u", 2), ("RK", "VBP", "VDD", "18.75u", "1u", 2)]
-SINKS = [("A", "VBN", "VSS", "45u", "1u", 9), ("Y", "VBN", "VSS", "20u", "1u", 4),
-         ("RTL", "VBN", "VSS", "10u", "1u", 2), ("RA", "VBN", "VSS", "11.25u", "1u", 2),
-         ("RY", "VBN", "VSS", "5u", "1u", 1)]
+FOLDS = [("X", "VBP", "VDD", "75u", "1u", 8), ("K", "VBP", "VDD", "75u", "1u", 8)]
+SINKS = [("A", "VBN", "VSS", "45u", "1u", 9), ("Y", "VBN", "VSS", "20u", "1u", 4)]
+REPLICA_FOLDS = [("RX", "VBP", "VDD", "18.75u", "1u", 2), ("RK", "VBP", "VDD", "18.75u", "1u", 2)]
+REPLICA_SINKS = [("RTL", "VBN", "VSS", "10u", "1u", 2), ("RA", "VBN", "VSS", "11.25u", "1u", 2),
+                 ("RY", "VBN", "VSS", "5u", "1u", 1)]
 CASCODES = [("AV", "VCQ", "Q5C", "160u", "1u", 16), ("RD", "VCQ", "RO", "40u", "1u", 4)]
 MIRROR = [("RD", "VBPC", "RS", "40u", "1u", 4), ("RS", "RD", "VDD", "40u", "1u", 4)] \
     + [("PS", "RD", "VDD", "40u", "1u", 4)] * 4 + [("AV", "VBPC", "PS", "160u", "1u", 16)]
@@ -492,35 +564,54 @@ TRIM_SWITCHES = [("TW", "VDDD", "VSS", "64u", "0.45u", 32)] \
     + [(f"TB{k}", f"T{k}", "VSS", f"{2 ** (k + 1)}u", "0.45u", 2 ** k) for k in range(6)]
 
 SQUARER_ROWS = [
-    ("nmosHV", SINKS),
     ("nmosHV", CASCODES),
     ("nmosHV", TRIM_REFERENCE + KEEP_ALIVE_MIRROR),
     ("nmosHV", TRIM_SINKS[5:]),
     ("nmosHV", TRIM_SINKS[:5]),
     ("nmosHV", TRIM_SWITCHES),
-    ("pmosHV", FOLDS),
     ("pmosHV", MIRROR),
     ("pmosHV", TRIM_SOURCES + KEEP_ALIVE_SOURCE),
 ]
 
+# Loop spines sit next to the devices, main and replica nets alternating.
+# The two loops are stacked apart, so no loop spine runs beside another.
+SQUARER_SPINES = [f"T{k}" for k in range(6)] + [f"TB{k}" for k in range(6)] + [
+    "VDDD", "KC", "TW", "TD", "TG", "TR", "TS", "VBPC", "VBP", "VDD", "PS", "RS", "RD", "AV", "VCQ",
+    "RO", "Q5C", "RIP", "RIN", "REP", "REN", "RTL", "VBN", "VB", "VCOL", "VSS",
+    "RY", "Y", "RA", "A", "RC1", "C1", "RK", "K", "RX", "X"]
+
+# nets that stay still at RF, put between the loop tracks of a channel
+QUIET = {"VSS", "VCOL", "VB", "Q5C", "RO"}
+
 
 def squarer(kit):
-    sheet = Sheet(kit, "ishrms_squarer", [
-        "X", "K", "C1", "A", "Y", "Q5C", "VCOL", "VB", "VSS", "RX", "RK", "RC1", "RA", "RY", "RO",
-        "RIP", "RIN", "REP", "REN", "RTL", "VBN", "VCQ", "AV", "RD", "RS", "PS", "VDD", "VBP", "VBPC",
-        "TS", "TR", "TG", "TD", "TW", "KC", "VDDD"] + [f"TB{k}" for k in range(6)] + [f"T{k}" for k in range(6)])
-
-    # loop and replica quads, then the single devices
+    sheet = Sheet(kit, "ishrms_squarer", SQUARER_SPINES)
     terminals = {"Q1": ("C1", "A", "VSS"), "Q2": ("X", "X", "A"), "Q4": ("VCOL", "X", "Y"),
                  "Q5": ("Q5C", "Y", "VSS"), "QR1": ("RC1", "RA", "VSS"), "QR2": ("RX", "RX", "RA"),
                  "QR4": ("VCOL", "RX", "RY"), "QR5": ("RO", "RY", "VSS"),
                  "QC1": ("K", "VB", "C1"), "Q3": ("VCOL", "K", "A"), "QRC1": ("RK", "VB", "RC1"),
                  "QR3": ("VCOL", "RK", "RA"), "QRP": ("RX", "RIP", "REP"), "QRN": ("RK", "RIN", "REN")}
-    loop = quads(["Q1", "Q2", "Q4", "Q5"], 4, 8)
-    replica = quads(["QR1", "QR2", "QR4", "QR5"], 4, 2)
-    top = npn_array(sheet, [a + b for a, b in zip(loop, replica)], terminals, 0.0)
-    single = [["QC1"] * 4 + ["Q3"] * 4 + ["QRC1", "QR3", "QRP", "QRN"]]
-    top = npn_array(sheet, single, terminals, top + BLOCK_GAP)
+
+    # Main loop. Q1 and Q2 take the middle rows with Qc1 and Q3 beside them,
+    # and Qc1 faces the other way from its row, so that C1 runs in one
+    # channel and A, X and Y in two each.
+    loop = quads(["Q4", "Q5", "Q1", "Q2"], 4, 8)
+    loop[1] += ["QC1", "QC1", "Q3", "Q3"]
+    loop[2] += ["QC1", "QC1", "Q3", "Q3"]
+    top = npn_array(sheet, loop, terminals, 0.0, LOOP_PITCH, LOOP_ROW_PITCH, QUIET, tie=True, flip={0, 2},
+                    against={"QC1"})
+    top = mos_row(sheet, "nmosHV", SINKS, top + BLOCK_GAP, LOOP_PITCH)
+    top = mos_row(sheet, "pmosHV", FOLDS, top + BLOCK_GAP, LOOP_PITCH)
+
+    # compensation, between the two loops' folds
+    top = mim_block(sheet, [("K", 11.25, 1, 1), ("RK", 7, 1, 1)], "VSS", top + BLOCK_GAP)
+
+    # replica loop: folds, sinks, then its pair and loop devices over its quads
+    top = mos_row(sheet, "pmosHV", REPLICA_FOLDS, top + BLOCK_GAP, LOOP_PITCH)
+    top = mos_row(sheet, "nmosHV", REPLICA_SINKS, top + BLOCK_GAP, LOOP_PITCH)
+    replica = [["QRC1", "QR3", "QRP", "QRN"]] + quads(["QR1", "QR2", "QR4", "QR5"], 4, 2)
+    top = npn_array(sheet, replica, terminals, top + BLOCK_GAP, LOOP_PITCH, LOOP_ROW_PITCH, QUIET, tie=True,
+                    flip={1, 3})
 
     # replica pair's base and emitter resistors. The rsil PCell has no bends,
     # so b = 19 is drawn as 20 segments of l in series.
@@ -532,7 +623,6 @@ def squarer(kit):
     for kind, group in SQUARER_ROWS:
         top = mos_row(sheet, kind, group, top + BLOCK_GAP)
     sheet.finish()
-    mim_block(sheet, [("K", 10, 1, 1), ("RK", 5, 1, 1)], "VSS", top + BLOCK_GAP)
     sheet.ports(["X", "K", "AV", "VDD", "VDDD", "VCOL", "VSS", "VB", "VBN", "VBP", "VBPC", "VCQ"]
                 + [f"T{k}" for k in range(6)])
     return sheet.cell

@@ -4,9 +4,10 @@
 # Magic's netlist gives each npn13G2 its Nx alone, so the kit's default of
 # self-heating on comes back, and the operating point of the detector fails
 # with NaN in the temperature limiter. Each unit gets the schematic's selft
-# again. Magic also numbers the units, and the benches probe a unit's current
-# by its schematic name, so each unit takes the name of a schematic unit on
-# the same four nets. Nothing else is changed.
+# again. Magic also numbers the devices, and the benches probe a unit's
+# current by its schematic name, so each unit takes the name of a schematic
+# unit on the same four nets, and a MOS device that is alone on its nets in
+# both takes its schematic name too. Nothing else is changed.
 
 import argparse
 import re
@@ -14,6 +15,7 @@ import sys
 from pathlib import Path
 
 NPN = re.compile(r"^\s*x\S*\s+(\S+\s+){4}npn13g2\b", re.IGNORECASE)
+MOS = re.compile(r"^\s*x\S*\s+(\S+\s+){4}(sg13_\w+_[np]mos)\b", re.IGNORECASE)
 SELFT = re.compile(r"\bselft\s*=\s*(\S+)", re.IGNORECASE)
 
 
@@ -33,9 +35,25 @@ def schematic_units(path):
     return values[0], len(values), names
 
 
+def lone_mos(lines):
+    """{(model, nets): (name, line index)} of every MOS device alone on its nets and model."""
+    found = {}
+    for k, line in enumerate(lines):
+        match = MOS.match(line)
+        if match:
+            words = line.split()
+            key = (match.group(2).lower(), tuple(net.lower() for net in words[1:5]))
+            found.setdefault(key, []).append((words[0], k))
+    return {key: places[0] for key, places in found.items() if len(places) == 1}
+
+
 def restore(extracted, schematic, out):
     value, count, names = schematic_units(schematic)
     lines = Path(extracted).read_text().splitlines()
+    drawn, wanted = lone_mos(lines), lone_mos(Path(schematic).read_text().splitlines())
+    for key, (_, k) in drawn.items():
+        if key in wanted:
+            lines[k] = " ".join([wanted[key][0]] + lines[k].split()[1:])
     found = 0
     for k, line in enumerate(lines):
         if NPN.match(line):

@@ -40,7 +40,7 @@ def test_every_unit_gets_the_schematic_value(tmp_path):
     lines = out.read_text().splitlines()
     assert lines[1] == "XQ1_0 A B VSS VSS npn13G2 Nx=1 selft=0"
     assert lines[3] == "XQ1_1 A B VSS VSS npn13G2 Nx=1 selft=0"
-    assert lines[2] == "X1 A B VSS VSS sg13_hv_nmos w=1u l=1u"
+    assert lines[2] == "XM1 A B VSS VSS sg13_hv_nmos w=1u l=1u"
 
 
 def test_names_follow_the_nets_not_the_order(tmp_path):
@@ -96,3 +96,16 @@ def test_schematic_without_npn_fails(tmp_path):
     extracted, schematic, out = files(tmp_path, ".subckt cell A\n.ends cell\n")
     with pytest.raises(ValueError, match="no npn13G2"):
         netlist.restore(extracted, schematic, out)
+
+
+def test_mos_sharing_its_nets_keeps_magic_name(tmp_path):
+    schematic = SCHEMATIC.replace("XM1      A    B    VSS  VSS  sg13_hv_nmos w=1u l=1u",
+                                  "XM1      A    B    VSS  VSS  sg13_hv_nmos w=1u l=1u\n"
+                                  "XM2      A    B    VSS  VSS  sg13_hv_nmos w=2u l=1u")
+    extracted = EXTRACTED.replace("X1 A B VSS VSS sg13_hv_nmos w=1u l=1u",
+                                  "X1 A B VSS VSS sg13_hv_nmos w=1u l=1u\nX3 A B VSS VSS sg13_hv_nmos w=2u l=1u")
+    extracted, schematic, out = files(tmp_path, schematic, extracted)
+    netlist.restore(extracted, schematic, out)
+    text = out.read_text()
+    assert "X1 A B VSS VSS sg13_hv_nmos" in text and "X3 A B VSS VSS sg13_hv_nmos" in text
+    assert "XM1" not in text and "XM2" not in text
