@@ -283,3 +283,13 @@ showed C1 to be worth 0.16 degree per fF against 0.085 for A, which set that
 arrangement. The loop nodes now carry 10 to 43 fF, K gets 190 fF and RK
 74 fF, and the extracted squarer gives 52.1, 53.3 and 50.6 degrees at tt,
 slow_cold and fast_hot with the 1 GHz reading 0.45 dB low.
+
+20. Planted circuit fault on a drawn cell
+=========================================
+
+The planted fault that leaves out one of the replica's two Q2 units patched
+the schematic alone. Once the squarer was drawn, the sign-off refused the
+extracted netlist as no extraction of the patched schematic, and the fault
+counted as not caught. The fault now patches the layout script as well,
+which leaves that unit's place in the quads as a dummy tied to VSS, and
+remakes the layout. The chain's -6 dB reading then moves by 11.2 dB at tt.

@@ -57,11 +57,15 @@ def restore(extracted, schematic, out):
     found = 0
     for k, line in enumerate(lines):
         if NPN.match(line):
-            found += 1
             if SELFT.search(line):
                 raise ValueError(f"{extracted}: npn13G2 already carries selft: {line.strip()}")
             words = line.split()
             nets = tuple(net.lower() for net in words[1:5])
+            # a dummy with every terminal on one net carries nothing, and LVS drops it too
+            if len(set(nets)) == 1:
+                lines[k] = f"{line.rstrip()} selft={value}"
+                continue
+            found += 1
             if not names.get(nets):
                 raise ValueError(f"{extracted}: more npn13G2 units on {' '.join(words[1:5])} than the schematic has")
             lines[k] = " ".join([names[nets].pop(0)] + words[1:]) + f" selft={value}"

@@ -109,3 +109,10 @@ def test_mos_sharing_its_nets_keeps_magic_name(tmp_path):
     text = out.read_text()
     assert "X1 A B VSS VSS sg13_hv_nmos" in text and "X3 A B VSS VSS sg13_hv_nmos" in text
     assert "XM1" not in text and "XM2" not in text
+
+
+def test_shorted_dummy_is_left_out_of_the_count(tmp_path):
+    extracted = EXTRACTED + "X9 VSS VSS VSS VSS npn13G2 Nx=1\n"
+    extracted, schematic, out = files(tmp_path, extracted=extracted)
+    assert netlist.restore(extracted, schematic, out) == 2
+    assert "X9 VSS VSS VSS VSS npn13G2 Nx=1 selft=0" in out.read_text()

@@ -1,0 +1,64 @@
+=======================
+Crossings of the ranges
+=======================
+
+The sign-off corners put slow transistors with the cold end and low supply,
+and fast transistors with the hot end and high supply. The crossings below
+pair the other ends, and set the kit's resistor and capacitor corners
+against the transistors'. ``make crossings`` runs the chain, stability and
+stress benches once at each crossing (``benches/crossings.toml``, which
+includes the sign-off configuration and adds these corners). CI does not
+run them.
+
+1. Crossings
+============
+
+The five crossings are listed in the table below. Each uses the trim code
+of its transistor process (``benches/trim_code.inc``).
+
+===================  =======  =========  ======  =====================  =====
+Name                 Process  Temp (C)   VDD     Resistors, capacitors  HBT
+===================  =======  =========  ======  =====================  =====
+ff_hot_low           ff       70         2.7 V   bcs                    bcs
+ss_hot_low           ss       70         2.7 V   wcs                    wcs
+ff_cold_high         ff       -20        3.3 V   bcs                    bcs
+ss_passives_bcs      ss       27         3.0 V   bcs                    wcs
+ff_passives_wcs      ff       27         3.0 V   wcs                    bcs
+===================  =======  =========  ======  =====================  =====
+
+2. Results
+==========
+
+The figures below come from one ``make crossings`` run of commit aa3ed3d
+(``build/crossings``), on the extracted squarer, averager and rooter and the
+schematic of the bias, attenuator and pair. The chain figure is the -6 dB
+reading against RMS(I_IN), vce the largest collector-emitter voltage of any
+npn13G2 and input_peak the pair's peak input current at full scale, both from
+the stress bench.
+
+===================  ==============  ===============  ==========  ===============
+Name                 chain (dB)      stability (deg)  vce (V)     input_peak (I_B)
+===================  ==============  ===============  ==========  ===============
+ff_hot_low           +0.023          52.4             0.968       0.741
+ss_hot_low           -0.131          53.0             0.983       0.617
+ff_cold_high         +0.169          no figure        1.016       0.911
+ss_passives_bcs      -0.029          no figure        1.006       0.818
+ff_passives_wcs      +0.072          54.9             1.105       0.685
+===================  ==============  ===============  ==========  ===============
+
+The chain and vce rows hold at every crossing. Two cases stand in
+``signoff/pending`` under keys of their own.
+
+The input peak exceeds the specification's 0.8 I_B at ff_cold_high and at
+ss_passives_bcs (input_peak_crossings). The full-scale
+drive is a fixed voltage, calibrated at the typical corner, and the pair's
+transconductance rises with low rsil sheet resistance and at the cold end,
+so its peak current follows them. The repair, a bias that makes I_B follow
+the pair's degeneration, is listed as pair_gain.
+
+At the same two crossings the stability bench gives no figure
+(stability_crossings). At
+ss_passives_bcs the first operating point after the supply sweep fails
+with a singular matrix at a Q1 collector, and at ff_cold_high the walk of
+the DC input loses its operating point after the zero-input point. The
+other three crossings give 52 to 55 degrees.

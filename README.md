@@ -23,7 +23,9 @@ about 2 I_B hand what is left to the translinear loop. Q1 carries I_B + I_IN and
 closed as a diode by the follower Q3, so that Q2, carrying I_B - I_IN, can be
 stacked on it. Q4 runs at I_B and Q5 then sinks I_B - I_IN^2/I_B. A copy of
 pair, fold and loop at I_B/4 with no input, mirrored by four, cancels the
-pedestal I_B at the averaging node. The trim adds (32 - code) x 125 nA there.
+pedestal I_B at the averaging node. Q5 and the copy's QR5 are cascoded from
+one line, so both collectors sit near 0.3 V at every level. The trim adds
+(32 - code) x 125 nA there from an array of equal unit devices, one per LSB.
 Q6 on 70 pF averages the squared current with a time constant of
 C_AV V_T / I_SQ (65 ns at full scale), and the rooter loop Q8 to Q11 returns
 I_OUT = sqrt(I_AV I_B).
@@ -35,7 +37,7 @@ typical corner. Its drive, 0.386 V peak per side, is measured by
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VDD | supply | 2.7 to 3.3 V | analog supply |
-| VDDD | supply | 1.08 to 1.32 V | trim logic supply (trim register not built yet) |
+| VDDD | supply | 1.08 to 1.32 V | trim logic supply, also holds the trim reference's switch on (trim register not built yet) |
 | VSS | ground | 0 V | ground and substrate |
 | RFP, RFN | input | 0.386 V peak per side at FS | RF tap, AC coupled inside |
 | IREF | input | 100 uA into the pin | bias reference |
@@ -92,9 +94,18 @@ level and trim code, and the whole sign-off run) are:
 
     make check
 
+`make layout` draws the squarer, averager and rooter (`layout/draw.py`, with
+gdstk and the kit's KLayout PCells) into build/gds/, and writes the extracted
+netlists that the benches simulate into build/extracted/own/. `make
+layout-rules` measures the LU.b tie distance and the wide-line spacing on
+the drawn cells with the project's own script, and `make pictures` redraws
+doc/layout/. `make crossings` runs the chain, stability and stress benches at
+the crossings of the specification's ranges (doc/crossings.rst), outside CI.
 `make tables` writes the gm/ID and npn delay tables under build/tables/.
 CI runs `.ci/run`, which installs the Python packages of `requirements.txt`
-and then runs `make check`.
+into python3 and those of `layout/requirements.txt` (gdstk, matplotlib) into
+the Python that carries the klayout module (`$PYTHON_EXE`, by default
+/opt/eda/bin/python3), and then runs `make check`.
 
 ## 4. Files
 
@@ -102,8 +113,9 @@ and then runs `make check`.
 |---|---|
 | circuits/ | one subcircuit per block, and the two levels above |
 | benches/ | ngspice decks, the shared fixture, start, preset and reading code, generated operating point hints, post scripts |
-| python/ishrms/ | measurement and production trim code |
-| scripts/ | sizing tables, operating point hints, drive calibration, nominal trim code |
-| signoff/ | configuration, locked limits, pending list |
-| doc/ | design review table, design notes, attempt records |
+| layout/ | layout script, extracted-netlist writer, pictures |
+| python/ishrms/ | measurement, production trim code and layout rule measurement |
+| scripts/ | sizing tables, operating point hints, drive calibration, nominal trim code, layout rule command, results table |
+| signoff/ | configurations of the detector and of the drawn core, locked limits, pending list |
+| doc/ | design review table, design notes, attempt records, crossings, layout pictures |
 | tests/ | tests, test inputs and planted faults |
