@@ -231,3 +231,48 @@ The rows that are still missed stand in signoff/pending with their reasons.
        it (gm/ID and ID/W for MOS, fT and capacitances at its current for
        npn), at tt unless another corner is named.
      - the circuit files; the tables are rebuilt by ``make tables``
+
+4. Review of the revised squarer
+================================
+
+The squarer's repairs changed the plan: Q5 and QR5 are cascoded from a new
+bias line VCQ, the pedestal mirror was widened, a copy of the rooter's
+keep-alive sinks at Q5C, and the trim array is built from unit fingers. The
+revised squarer and bias were reviewed against the specification and the
+plan alone, with DC operating points of copies of the cells at tt,
+slow_cold, fast_hot and ss at 70 C and 2.7 V (AV held, and the main pair
+modelled as four copies of the replica's pair). Headroom of the Q5 cascode,
+the VCQ line over corners, the trim LSB against the fixed source, the
+keep-alive copy's tracking, the Q5C pole and leakage at 70 C showed no
+fault. Two minor cases were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - After an exact trim the net current into AV at zero input is minus
+       the keep-alive (0.44 LSB at tt), so Q6 turns off and AV rests near
+       0.33 V. A step from zero input to -14 dB then takes about 20 us to
+       come within 10%, and below about -25 dB FS the output stays at
+       sqrt(I_K I_B), about 2.4 uA.
+     - minor
+     - None in the circuit, since a trim target above zero would cost
+       accuracy at -17 dB. The floor and the recovery time are to be stated
+       in the datasheet and given to the model's averager.
+     - not covered yet; the settle row steps from -14 dB
+   * - R2
+     - The trim's fixed source carries 4.30, 4.23 and 4.37 uA at tt,
+       slow_cold and fast_hot, so the LSB is 132 to 136 nA, not 125 nA.
+       The sink array follows it, so the array is consistent, but a trim
+       script that converts a pedestal to a code with 125 nA would be up
+       to 2 LSB off near the end of the range.
+     - minor
+     - The trim bench measures the trim's own LSB at codes 32 and 0. The
+       production trim script is to take the LSB from its readings as well.
+     - trim bench; the production trim script's tests
