@@ -47,35 +47,39 @@ typical corner. Its drive, 0.386 V peak per side, is measured by
 ## 2. Results
 
 The table below gives every transistor row of the specification at each
-corner. All figures come from the schematic (no layout is drawn yet), in the
-whole sign-off run of `.ci/run` on a clean clone of commit 0a9e375 with an
-empty HOME, and were written by `scripts/results_table.py` from that run's
-folder. That run ended in SIGNOFF OPEN. Every row gives a figure at every
-corner. The transfer row is missed at fast_hot (1.02 dB) and stands in
-`signoff/pending` with its reason. The figures hold at the trim code that
-the trim procedure picks for the nominal die at 27 C and 3.0 V, which is 35
-for every process.
+corner. The squarer, averager and rooter are simulated from their extracted
+layouts (`make layout`) and the bias, attenuator and input pair from their
+schematics. The figures come from the whole sign-off run of `.ci/run` on a
+clean clone of commit a9e7315 with an empty HOME, and were written by
+`scripts/results_table.py` from that run's folder. Every row gives a figure
+at every corner, and every row in the table is met. The figures hold at the
+trim code that the trim procedure picks for the nominal die at 27 C and
+3.0 V, which is 32 for every process.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| function | chain.error_db | within +-1 dB | 0.1333 dB | 0.0257 dB | 0.2752 dB |
-| transfer | transfer.error_db | at most 1 dB | 0.7316 dB | 0.6763 dB | 1.022 dB |
-| range17 | transfer.error17_db | at most 1 dB | 1.341 dB | 1.362 dB | 1.804 dB |
-| crest3 | crest.cf3_error_db | within +-0.3 dB | 0.0234 dB | 0.0229 dB | 0.0202 dB |
-| crest5 | crest.cf5_error_db | within +-0.5 dB | 0.088 dB | 0.0977 dB | 0.0914 dB |
-| flatness | flatness.error_db | within +-1 dB | -0.3158 dB | -0.2907 dB | -0.3254 dB |
-| settle | settle.time_us | at most 0.5 us | 0.3192 us | 0.2662 us | 0.3335 us |
-| supply | supply.idd_ua | at most 1200 uA | 1165 uA | not judged | not judged |
-| vce | stress.vce_max_v | at most 1.4 V | 1.035 V | 1.036 V | 1.103 V |
+| function | chain.error_db | within +-1 dB | 0.0252 dB | -0.1199 dB | 0.1858 dB |
+| transfer | transfer.error_db | at most 1 dB | 0.0567 dB | 0.1815 dB | 0.4534 dB |
+| range17 | transfer.error17_db | at most 1 dB | 0.09 dB | 0.2484 dB | 0.751 dB |
+| crest3 | crest.cf3_error_db | within +-0.3 dB | 0.0176 dB | 0.0215 dB | 0.0208 dB |
+| crest5 | crest.cf5_error_db | within +-0.5 dB | 0.0403 dB | 0.0414 dB | 0.0512 dB |
+| flatness | flatness.error_db | within +-1 dB | -0.4506 dB | -0.4236 dB | -0.4502 dB |
+| settle | settle.time_us | at most 0.5 us | 0.3368 us | 0.284 us | 0.35 us |
+| supply | supply.idd_ua | at most 1200 uA | 1175 uA | not judged | not judged |
+| vce | stress.vce_max_v | at most 1.4 V | 1.035 V | 1.02 V | 1.103 V |
 | input_peak | stress.iin_peak_ratio | at most 0.8 I_B | 0.748 I_B | 0.784 I_B | 0.7412 I_B |
-| stability | stability.phase_margin_deg | at least 45 deg | 52.97 deg | 53.9 deg | 51.38 deg |
+| stability | stability.phase_margin_deg | at least 45 deg | 52.1 deg | 53.31 deg | 50.64 deg |
 
-Range17 and crest5 are stretch rows. The trim rows run over ten mismatch
-seeds at each corner, and every run gives both figures. The untrimmed
-pedestal is measured with AV held at 0.58 V. Most seeds lie far outside the
-trim range, as the plan's mismatch analysis expects, and both rows are
-listed in `signoff/pending`.
-The Verilog-A model, the trim register and the layout are not built yet.
+Range17 and crest5 are stretch rows. The drawn core's own configuration
+(`signoff/ishrms_core.toml`) passes drc, lvs and extraction of the three
+leaves, its core row (extracted, -6 dB) and its planted layout fault. The
+trim rows run over ten mismatch seeds at each corner. In that run 26 of the
+30 runs gave both figures, and most seeds lie far outside the trim range, as
+the plan's mismatch analysis and the three attempts of
+doc/attempts/trim.rst show. Four runs gave no figure because the -6 dB
+shooting failed on dies whose pedestal stays negative at their code. Both
+rows are listed in `signoff/pending`. The Verilog-A model and the trim
+register are not built yet.
 
 ## 3. Use
 
