@@ -98,7 +98,7 @@ while k < length(below)
     let vtarget = vp
     .include benches/preset.inc
     reset
-    save v(xdut.xcore.av) i(vmo) @q.xdut.xcore.xav.xq6_0.qnpn13g2[ic] @q.xdut.xpair.xqp_0.qnpn13g2[ic] @q.xdut.xpair.xqp_1.qnpn13g2[ic] @q.xdut.xpair.xqp_2.qnpn13g2[ic] @q.xdut.xpair.xqp_3.qnpn13g2[ic] @q.xdut.xpair.xqn_0.qnpn13g2[ic] @q.xdut.xpair.xqn_1.qnpn13g2[ic] @q.xdut.xpair.xqn_2.qnpn13g2[ic] @q.xdut.xpair.xqn_3.qnpn13g2[ic]
+    .include benches/record_save.inc
     tran $&tmx $&tend 0 $&tmx
     meas tran iom avg i(vmo) from=$&tmid to=$&tlast
     meas tran va0 find v(xdut.xcore.av) at=$&tmid
@@ -145,13 +145,7 @@ while k < length(below)
     if abs(balt) < 0.01
       if missed < 0.002
         * -------------------------------------------------- record this run
-        let icp  = @q.xdut.xpair.xqp_0.qnpn13g2[ic]+@q.xdut.xpair.xqp_1.qnpn13g2[ic]+@q.xdut.xpair.xqp_2.qnpn13g2[ic]+@q.xdut.xpair.xqp_3.qnpn13g2[ic]
-        let icn  = @q.xdut.xpair.xqn_0.qnpn13g2[ic]+@q.xdut.xpair.xqn_1.qnpn13g2[ic]+@q.xdut.xpair.xqn_2.qnpn13g2[ic]+@q.xdut.xpair.xqn_3.qnpn13g2[ic]
-        let iin  = (icp-icn)/2
-        let ib   = (icp+icn)/2
-        let iout = i(vmo)
-        let vav  = v(xdut.xcore.av)
-        wrdata case$&k iout iin ib vav
+        .include benches/record.inc
       end
     end
     destroy all
@@ -194,13 +188,28 @@ while k < length(below)
       let side       = -1
     end
     * Where C_AV still creeps after two shots, a secant on the balance
-    * of the last two presets takes over until the bounds close.
+    * of the last two presets takes over until the bounds close. The
+    * balance is relative to the diode current, which shrinks with the
+    * preset, so a secant that moves against the balance's sign is dropped.
     if shot > 1
       if have_below + have_above < 2
         if abs(bal - bold) > 1e-6
-          let vnext = vp - bal*(vp - vold)/(bal - bold)
+          let vsecant = vp - bal*(vp - vold)/(bal - bold)
+          if (vsecant - vp)*bal > 0
+            let vnext = vsecant
+          end
         end
       end
+    end
+    * A balanced run has found its own equilibrium, and only the preset
+    * still misses it. Its estimate is taken as it is, and the bounds are
+    * cleared, because a kick at the start of a run can leave them on the
+    * wrong side of that equilibrium and stall false position.
+    if abs(bal) < 0.01
+      let vnext = $carry_next
+      let have_below = 0
+      let have_above = 0
+      let side       = 0
     end
     if vnext > vp + 3*vtz
       let vnext = vp + 3*vtz

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from ngspice_run import run_deck  # noqa: E402,F401
 
 CELLS = ["ishrms_bias", "ishrms_atten", "ishrms_pair", "ishrms_squarer",
-         "ishrms_averager", "ishrms_rooter", "ishrms_core", "ishrms"]
+         "ishrms_averager", "ishrms_rooter", "ishrms_core", "ishrms_chain"]
 
 # Process and passives of each corner, at the trim's 27 C and 3.0 V
 PROCESSES = {

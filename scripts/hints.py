@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-TOP        = "ishrms"
+TOP        = "ishrms_chain"
 INSTANCE   = "XDUT"
 FIXTURE    = "benches/fixture.inc"
 SUPPLIES   = {"0", "vdd", "vddd"}
