@@ -4,11 +4,7 @@
 
 import math
 import os
-import re
-import shutil
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +12,8 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 from ishrms import trim                 # noqa: E402
+from ishrms.bench import BenchError, START, deck, inline, printed_value, setting, simulate  # noqa: E402
+from ishrms.bench import log_failures   # noqa: E402,F401
 from readings import reading, report    # noqa: E402
 
 
@@ -23,10 +21,6 @@ from readings import reading, report    # noqa: E402
 # Settings
 # ---------------------------------------------------------------------------
 
-CONFIG          = ROOT / "signoff" / "ishrms.toml"
-FIXTURE         = ROOT / "benches" / "fixture.inc"
-READING         = ROOT / "benches" / "reading.inc"
-START           = ROOT / "benches" / "start.inc"
 AVERAGER_UNITS  = 16
 HOLD_V          = 0.58
 TRIM_TEMP       = 27
@@ -35,53 +29,11 @@ TRIM_BELOW_DB   = -trim.LEVEL_DB
 GAIN_BELOW_DB   = 6
 CARRIER_HZ      = 100e6
 PERIODS         = 10
-MAX_DEPTH       = 8
-
-INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))\s*$", re.IGNORECASE)
-SUBCKT  = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-BENIGN  = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
-TROUBLE = re.compile(r"error|failed|aborted|not available|did not balance", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
 
 
 # ---------------------------------------------------------------------------
 # Deck text
 # ---------------------------------------------------------------------------
-
-def inline(path, depth=0):
-    if depth > MAX_DEPTH:
-        raise BenchError(f"{path}: includes nest deeper than {MAX_DEPTH}")
-    if not path.is_file():
-        raise BenchError(f"{path}: missing")
-    lines = []
-    for line in path.read_text().splitlines():
-        match = INCLUDE.match(line)
-        if match is None:
-            lines.append(line)
-            continue
-        name = Path(next(group for group in match.groups() if group))
-        lines += inline(name if name.is_absolute() else ROOT / name, depth + 1)
-    return lines
-
-
-def leaf_cells(netlist):
-    if not netlist.is_file():
-        raise BenchError(f"{netlist}: missing")
-    defined = {name.lower() for name in SUBCKT.findall(netlist.read_text())}
-    if not defined:
-        raise BenchError(f"{netlist}: defines no subcircuit")
-    library = tomllib.loads(CONFIG.read_text())["library"]
-
-    # Cells that the bench does not name come from their schematics
-    lines = []
-    for cell in library["cells"]:
-        if cell.lower() not in defined:
-            lines += inline(ROOT / library["schematic"].format(cell=cell))
-    return lines
-
 
 def drive(below_db):
     return [f"compose below     values {below_db:g}",
@@ -94,14 +46,6 @@ def drive(below_db):
 def zero_input(name, code):
     return ([f"alterparam code={code}", f"echo \"bench step {name}\""] + inline(START)
             + [f"echo \"i(vmo) = $&ifree\" > {name}"])
-
-
-def deck(title, header, netlist, overrides, steps, elements=(), readings=True):
-    lines = [f"* {title}", f".include {header}"] + overrides + [f".include {netlist}"]
-    lines += leaf_cells(netlist) + inline(FIXTURE) + list(elements)
-    lines += [".control", "set num_threads=1", "set numdgt=10"] + steps
-    lines += (inline(READING) if readings else []) + [".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def averager_current():
@@ -128,65 +72,8 @@ def untrimmed(p32, p0):
 
 
 # ---------------------------------------------------------------------------
-# Simulation
-# ---------------------------------------------------------------------------
-
-def log_failures(text):
-    return [line.strip() for line in text.splitlines()
-            if TROUBLE.search(line) and not BENIGN.search(line)]
-
-
-def printed_value(path, name):
-    if not path.is_file():
-        raise BenchError(f"{path}: missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) != 1:
-        raise BenchError(f"{path}: {len(lines)} lines, one expected")
-    match = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*(\S+)\s*", lines[0])
-    if match is None:
-        raise BenchError(f"{path}: '{lines[0]}' does not give {name}")
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        raise BenchError(f"{path}: '{match.group(1)}' is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{path}: {name} = {value}")
-    return value
-
-
-def simulate(folder, text):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(kit, folder / ".spiceinit")
-    deck_path = folder / f"{folder.name}.sp"
-    log_path = folder / f"{folder.name}.log"
-    deck_path.write_text(text)
-
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    with open(log_path, "w") as log:
-        run = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck_path.name], cwd=folder,
-                             stdout=log, stderr=subprocess.STDOUT, env=environment)
-    log_text = log_path.read_text(errors="replace")
-    problems = log_failures(log_text)
-    if run.returncode != 0:
-        problems.insert(0, f"ngspice exited with {run.returncode}")
-    if problems:
-        raise BenchError(f"{log_path}: " + " | ".join(problems[:4]))
-    return log_text
-
-
-# ---------------------------------------------------------------------------
 # Procedure
 # ---------------------------------------------------------------------------
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
 
 def figure(value):
     return "none" if value is None else f"{value:.4g}"

@@ -110,6 +110,12 @@ def solve(r0, r16, r14, lsb=LSB, ib=IB, ms=None, floor=None):
                 margin_lsb=margin, method=method)
 
 
+# Zero-input reading at code 0 and the -14 dB reading alone. With no code 16
+# reading the solver takes its fallback path, which holds the nominal LSB.
+def solve_two(r0, r14, lsb=LSB, ib=IB, ms=None, floor=None):
+    return solve(r0, 0.0, r14, lsb=lsb, ib=ib, ms=ms, floor=floor)
+
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
