@@ -9,9 +9,9 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include scripts/tables/Makefile.fragment
 
-.PHONY: all hints fs trim-code layout layout-rules pictures test signoff check chain sweep crossings clean
+.PHONY: all hints fs trim-code logic model layout layout-rules pictures test signoff load check chain sweep datasheet crossings clean
 
-all: tables hints fs trim-code layout
+all: tables hints fs trim-code logic model layout
 
 # ---------------------------------------------------------------- operating point hints
 hints:
@@ -27,6 +27,18 @@ fs:
 trim-code:
 	mkdir -p build/trim
 	$(PYTHON) scripts/nominal_trim.py --out build/trim/trim_code.inc --work build/trim/work
+
+# ---------------------------------------------------------------- trim register
+# The flow's synthesized netlist on the kit's standard cells, for the
+# transistor-level top level
+logic:
+	$(PYTHON) logic/flow.py --synth-only --out build/logic/synth
+	$(PYTHON) scripts/gate_spice.py build/logic/synth/ishrms_trim.v --out build/logic/ishrms_trim.sp
+
+# ---------------------------------------------------------------- behavioural model
+model:
+	mkdir -p build/model
+	openvaf model/ishrms.va -o build/model/ishrms.osdi
 
 # ---------------------------------------------------------------- drawn core
 # The simulated netlists are Magic's with the schematic's selft put back.
@@ -48,14 +60,27 @@ test:
 signoff:
 	bash scripts/signoff_all.sh $(CONFIGS)
 
-check: all test layout-rules signoff
+# The whole circuit with the register loads a word through its strobe at
+# every corner. No row of the specification reads it, so it runs here.
+load: logic
+	signoff sim signoff/ishrms.toml load --corner tt,slow_cold,fast_hot --out build/load -j 3 | tee build/load.log
+	$(PYTHON) scripts/load_check.py build/load.log
+
+check: all test layout-rules signoff load
 
 # ---------------------------------------------------------------- main job and long records
 chain:
 	signoff sim signoff/ishrms.toml chain --corner tt
 
-sweep:
-	signoff sim signoff/ishrms.toml sweep --corner tt
+# Model from full scale to 20 dB below at each corner, parameters from the model bench
+sweep: model
+	$(PYTHON) scripts/sweep.py --out build/sweep --doc doc/sweep
+
+# Plots and tables of doc/datasheet from a whole sign-off run
+RUN ?= build/signoff/ishrms
+
+datasheet:
+	$(PYTHON_EXE) scripts/datasheet.py --run $(RUN) $(if $(COMMIT),--commit $(COMMIT)) $(if $(LABEL),--label "$(LABEL)")
 
 # Crossings of the specification's ranges, outside CI
 CROSSINGS := ff_hot_low,ss_hot_low,ff_cold_high,ss_passives_bcs,ff_passives_wcs

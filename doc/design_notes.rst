@@ -293,3 +293,77 @@ extracted netlist as no extraction of the patched schematic, and the fault
 counted as not caught. The fault now patches the layout script as well,
 which leaves that unit's place in the quads as a dummy tied to VSS, and
 remakes the layout. The chain's -6 dB reading then moves by 11.2 dB at tt.
+
+21. Register start in the whole-circuit run
+===========================================
+
+The first whole-circuit run with the trim register on the kit's standard
+cells stalled in gmin stepping at the first preset of C_AV, because the
+flip-flops' inner nodes had no hint and Newton lost the chain's operating
+point. The load bench now solves the register alone, with reset asserted
+and the word applied, and sets the register's nodes to that solution in
+every operating point of the chain, where reset is asserted too. The
+presets then converge at once.
+
+22. Shooting after a word is loaded
+===================================
+
+With the register in reset through the operating point, the chain starts at
+code 32 and the word moves the pedestal 5 ns into every run. C_AV then
+settles within the first window away from its preset, the balance reads
+exactly zero, and false position between bounds that the start kick had
+placed on the wrong side of the equilibrium kept the preset where it was
+for all 20 shots. The same stall left one fast_hot die of the trim bench
+without a figure. Two changes were made. The load bench reads the loaded
+word in one six-window run that starts from the equilibrium of the same
+word held on the trim inputs, and the post script checks its last two
+windows as for any reading. The reading procedure now takes a balanced
+run's own estimate as the next preset and clears the bounds, and it drops
+a secant step that moves against the balance's sign, which had walked the
+preset upward on trim-bench dies whose pedestal exceeds the signal.
+
+23. Trim register through the OpenROAD flow
+===========================================
+
+The first flow run sized the core from a utilization target, and the power
+grid stopped with PDN-0185, because a core that small has no room for the
+stock TopMetal1 straps (13.6 um offset, 40 um of straps). The core is now
+fixed at 60 um on the site and row grid. The register is timed with LOAD as
+a 100 ns clock, the tester's strobe, and the flow routes it with no
+violation at 39.50 ns of setup slack and 0.199 ns of hold slack over the
+slow and fast corners with a 5% derate (flow bench, run of the flow
+script in build/hB/final_flow). The logic bench's last reading window first
+ended exactly at the last simulated time point and failed its window check
+by rounding, so the run now goes on 1 us past it.
+
+24. Model fits from block runs
+==============================
+
+The model (model/ishrms.va) solves the pair from u = (1 - c) x + c atanh(x)
+with x = I_IN/I_B, adds gain I_IN^2/I_B, a small quartic term and the
+pedestal lsb (residual + 32 - code) at the squarer, runs the averager as a
+log-domain node with a time constant of C_AV V_T/I, and gives I_OUT =
+scale sqrt(I_B (I_AV + keep-alive)). The model bench fits every parameter at
+each corner from block runs on the extracted leaves. Four failures were met
+on the way. The model decks first printed the drive level with too few
+digits, so the model ran a different level from the transistors, and the
+level is now printed in full. At slow_cold the DC sweep of the squarer fell
+back to a transient operating point and landed with the averager off, so the
+code-32 sweep now runs downwards and the averager fit refuses such points.
+At fast_hot the averager's output compresses above about 40 uA, so the
+averager and rooter are fitted up to 32 uA, above the full-scale mean square
+of 28 uA, while the squarer keeps the whole sweep. A first planted fault
+that doubled Q9's source made the chain bench fail to converge, which does
+not count as a catch, and the planted fault now gives the rooter's output
+mirror a third unit instead.
+
+25. Two layouts drawn at once
+=============================
+
+With two planted faults that remake the layout, the sign-off drew two
+copies of the core at the same time, and one draw stopped on a missing
+/tmp/ptap1_code_pre.py. The kit's PCell library writes its preprocessed
+modules under fixed names in the temporary folder and removes them after
+loading, so one draw deleted the other's file. layout/draw.py now loads the
+library through a temporary folder of its own. Three draws run at once then
+gave the same cells.

@@ -7,6 +7,7 @@
 import argparse
 import math
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -57,7 +58,19 @@ class Kit:
         sys.path[:0] = [str(PCELL_PATH), str(PCELL_PATH / "pycell4klayout-api" / "source" / "python")]
         import klayout.db
         sys.modules["pya"] = klayout.db
-        import sg13g2_pycell_lib  # noqa: F401
+
+        # The kit's PCell library writes its preprocessed modules under fixed
+        # names in the temporary folder and removes them, so two layouts drawn
+        # at once (the planted faults) delete each other's files. Each draw
+        # loads the library through a folder of its own.
+        previous = tempfile.tempdir
+        scratch = tempfile.mkdtemp(prefix="ishrms-pcells-")
+        tempfile.tempdir = scratch
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = previous
+            shutil.rmtree(scratch, ignore_errors=True)
         self.db = klayout.db
 
     def pcell(self, name, **params):
