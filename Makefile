@@ -9,7 +9,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include scripts/tables/Makefile.fragment
 
-.PHONY: all hints fs trim-code logic model layout layout-rules pictures test signoff load check chain sweep datasheet crossings clean
+.PHONY: all hints fs trim-code logic model layout layout-rules pictures test signoff load recovery check chain sweep datasheet crossings clean
 
 all: tables hints fs trim-code logic model layout
 
@@ -66,7 +66,13 @@ load: logic
 	signoff sim signoff/ishrms.toml load --corner tt,slow_cold,fast_hot --out build/load -j 3 | tee build/load.log
 	$(PYTHON) scripts/load_check.py build/load.log
 
-check: all test layout-rules signoff load
+# The zero-input floor and the recovery from zero input, the design review's
+# case R1. No row of the specification reads them, so they run here.
+recovery:
+	signoff sim signoff/ishrms.toml recovery --corner tt,slow_cold,fast_hot --out build/recovery -j 3 | tee build/recovery.log
+	$(PYTHON) scripts/recovery_check.py build/recovery.log
+
+check: all test layout-rules signoff load recovery
 
 # ---------------------------------------------------------------- main job and long records
 chain:

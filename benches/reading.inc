@@ -50,12 +50,18 @@ while k < length(below)
   if dt > 0
     let a      = vfs*exp(ln(10)*lev/20)/sqrt(dt)
     let ims    = 0.75*0.75*ibn/2*exp(ln(10)*lev/10)
-    * Q6 may be off at zero input, so its current is floored, not skipped
-    let qstart = qfree
-    if qstart < 1e-15
-      let qstart = 1e-15
+    * Only a die outside the trim range rests below 0.2 V (0.06 to 0.10 V
+    * at tt, against 0.33 to 0.40 V where the keep-alive alone turns Q6
+    * off). Its pedestal is negative by more than Q6's current shows, part
+    * or all of the mean square goes to make it up, and the estimate would
+    * start the case far above its equilibrium, so it starts from the rest.
+    if vfree >= 0.2
+      let qstart = qfree
+      if qstart < 1e-15
+        let qstart = 1e-15
+      end
+      let vfirst = vfree + vtz*ln(1 + ims/qstart)
     end
-    let vfirst = vfree + vtz*ln(1 + ims/qstart)
   else
     let a  = 0
     let dt = 1

@@ -288,6 +288,20 @@ faster than a falling one.
 
 .. include:: datasheet/settle.rst
 
+6.5 Zero-input floor and recovery
+---------------------------------
+
+After an exact trim the net current into AV at zero input is minus the
+rooter's keep-alive, so Q6 turns off, C_AV rests low, and the keep-alive
+sets the output. A step from zero input therefore recovers more slowly than
+the step of Section 6.4, and most slowly to a low level, where little more
+than the level's own mean square charges C_AV. These figures are not rows of
+the specification.
+
+.. include:: datasheet/recovery_table.rst
+
+.. include:: datasheet/recovery.rst
+
 7. Layout
 =========
 
@@ -306,12 +320,6 @@ attenuator and pair are not drawn yet.
 
 The following parts are not characterized in this datasheet:
 
-- The zero-input floor and the recovery from zero input. After an exact trim
-  the averager is off at zero input and the rooter's keep-alive sets the
-  output, so a step from zero input is slow. The design review table
-  estimates both by hand (Review of the revised squarer, case R1), and no
-  bench measures them yet. The clipped seeds of the trim table show the
-  keep-alive reading of dies in that state.
 - The model's agreement with the transistors and the model's transfer sweep
   (Section 6.1), which have no figure in the run named in the tables.
 - Loading a code through the trim register is not a row of the sign-off

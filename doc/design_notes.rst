@@ -367,3 +367,19 @@ modules under fixed names in the temporary folder and removes them after
 loading, so one draw deleted the other's file. layout/draw.py now loads the
 library through a temporary folder of its own. Three draws run at once then
 gave the same cells.
+
+26. First preset of a die outside the trim range
+================================================
+
+The trim bench gave no figure within its 30 minutes for the dies outside
+the trim range (tt sample 7 and fast_hot samples 7 and 10 in the clean-clone
+runs of 4faff41 and a040eac). At code 0 their pedestal is far below zero,
+C_AV runs down to 0.06 to 0.10 V at zero input, and Q6 still carries about
+1 fA there, so the first preset of note 17 put the -14 dB case 0.53 V above
+a rest of 0.060 V. The walk up to that preset needed gmin stepping at each
+of its 45 steps, and the shots then came down 3 V_T at a time to an
+equilibrium 1.3 mV above the rest, after 12 shots. The gain run at the
+clipped code repeated it. A die rests below 0.2 V only when it is outside
+the trim range (0.33 to 0.40 V where the keep-alive alone turns Q6 off), so
+such a die now starts each case at its rest. At tt sample 7 the -14 dB case
+then settled in 6 shots without a walk.

@@ -265,7 +265,8 @@ fault. Two minor cases were raised.
      - None in the circuit, since a trim target above zero would cost
        accuracy at -17 dB. The floor and the recovery time are to be stated
        in the datasheet and given to the model's averager.
-     - not covered yet; the settle row steps from -14 dB
+     - recovery bench (``make recovery``), tt, slow_cold, fast_hot; the
+       figures are in the datasheet, Section 6.5
    * - R2
      - The trim's fixed source carries 4.30, 4.23 and 4.37 uA at tt,
        slow_cold and fast_hot, so the LSB is 132 to 136 nA, not 125 nA.

@@ -43,6 +43,7 @@ CREST_LOWEST    = math.sqrt(2)
 CREST_HIGHEST   = 6.0
 STEP_S          = 50e-9
 SETTLE_BAND     = 0.10
+RECOVERY_FIGURES = ("floor_ua", "rest_v", "recoveryfs_us", "recovery14_us")
 
 FIGURE_WIDTH    = 6.4
 FIGURE_HEIGHT   = 3.4
@@ -611,6 +612,60 @@ def plot_settle(run, work, path, source):
     return command
 
 
+def recovery_runs(folder):
+    """Figures and step files of each corner of a `make recovery` run."""
+    runs = {}
+    for corner in CORNERS:
+        place = folder / "spec" / "recovery" / corner
+        if not place.is_dir():
+            continue
+        cases, figures = bench_log(folder, "recovery", corner)
+        # the floor and the rest are the deck's own echoes
+        for line in require(place / "run.log").read_text(errors="replace").splitlines():
+            match = FIGURE.match(line.strip())
+            if match and match.group(1) in RECOVERY_FIGURES:
+                figures[match.group(1)] = float(match.group(2))
+        missing = [name for name in RECOVERY_FIGURES if name not in figures]
+        if missing:
+            raise DatasheetError(f"{place / 'post.log'}: {', '.join(missing)} missing")
+        finals = {case["level"]: case["reading"] for case in cases}
+        if set(finals) != {0.0, -14.0}:
+            raise DatasheetError(f"{place / 'post.log'}: settled readings at FS and -14 dB missing")
+        runs[corner] = (place, figures, finals)
+    if not runs:
+        raise DatasheetError(f"{folder / 'spec' / 'recovery'}: no corner")
+    return runs
+
+
+def recovery_rst(runs, origin):
+    rows = []
+    for corner, (_, figures, _) in runs.items():
+        rows.append([corner, f"{figures['floor_ua']:.3f}", f"{figures['rest_v']:.3f}",
+                     f"{figures['recoveryfs_us']:.3f}", f"{figures['recovery14_us']:.2f}"])
+    table = list_table(["Corner", "Floor (uA)", "C_AV at rest (V)", "Zero input to FS (us)",
+                        "Zero input to -14 dB (us)"], rows, (16, 16, 18, 25, 25))
+    return (f"Figures from {origin}, with the squarer, averager and rooter extracted. The floor is I_OUT at zero input, and "
+            "each recovery is the time after the step for the output, averaged over one carrier "
+            "period, to stay within 10% of the settled reading of its level.\n\n" + table)
+
+
+def plot_recovery(runs, path, source):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(FIGURE_WIDTH, FIGURE_HEIGHT))
+    for corner, (place, figures, finals) in runs.items():
+        data = wrdata.read(place / "step14", ["iout"])
+        axes.plot(data["time"] * 1e6, data["iout"] * 1e6, color=COLOURS[corner], linewidth=0.6,
+                  label=f"{corner}, within 10% after {figures['recovery14_us']:.2f} us")
+        for bound in (1 - SETTLE_BAND, 1 + SETTLE_BAND):
+            axes.axhline(finals[-14.0] * bound, color=COLOURS[corner], linewidth=0.5, linestyle=":")
+    axes.axvline(STEP_S * 1e6, color="0.4", linewidth=0.6)
+    axes.set_xlabel("Time (us), step at 0.05 us")
+    axes.set_ylabel("I_OUT (uA)")
+    axes.legend(fontsize=6, loc="lower right")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    save(figure, path, source)
+
+
 def cropped(pixels, level=0.98):
     ink = np.any(pixels[..., :3] < level, axis=2)
     rows, columns = np.flatnonzero(ink.any(axis=1)), np.flatnonzero(ink.any(axis=0))
@@ -697,6 +752,8 @@ def main(arguments=None):
     parser.add_argument("--commit", help="commit of the run (default: the run folder's HEAD)")
     parser.add_argument("--label", help="what the run was (default: sign-off run)")
     parser.add_argument("--run-name", help="where the run was made, printed in place of --run")
+    parser.add_argument("--recovery", type=Path, default=ROOT / "build" / "recovery",
+                        help="output folder of `make recovery`, made from the same commit as the run")
     options = parser.parse_args(arguments)
 
     run, out = options.run, options.out
@@ -766,6 +823,17 @@ def main(arguments=None):
             "settle", "Output after a step from -14 dB FS to FS at 0.05 us, settle bench, with the "
             f"band of 10% about the final reading.{origin}", source))
 
+    def recovery():
+        runs = recovery_runs(options.recovery)
+        place = options.recovery.resolve()
+        shown = place.relative_to(ROOT) if place.is_relative_to(ROOT) else place
+        origin = f"the `make recovery` run in {shown}, commit {source.commit}"
+        write_rst(out / "recovery_table.rst", source, recovery_rst(runs, origin))
+        plot_recovery(runs, out / "recovery.png", source)
+        write_rst(out / "recovery.rst", source, figure_rst(
+            "recovery", "Output after a step from zero input to -14 dB FS at 0.05 us, recovery bench, "
+            "with the band of 10% about the settled reading.", source))
+
     def core():
         plot_core(options.layout, out / "core.png", drawing_source(source, "the layout pictures in doc/layout"))
 
@@ -778,7 +846,7 @@ def main(arguments=None):
         write_rst(out / "transfer.rst", source, f"The transfer curve was not drawn ({reason}).\n")
 
     for name, action in (("crest", crest), ("flatness", flatness),
-                         ("settle", settle), ("core", core), ("blocks", blocks)):
+                         ("settle", settle), ("recovery", recovery), ("core", core), ("blocks", blocks)):
         part(name, action)
 
     for failure in failures:

@@ -2,42 +2,25 @@
 # load_check.py : every corner of the load bench gave its figures
 # ---------------------------------------------------------------------------
 
-import re
 import sys
 from pathlib import Path
+
+import corner_figures
 
 CORNERS       = ("tt", "slow_cold", "fast_hot")
 FIGURES       = ("strobed_error_db", "held_error_db", "difference_db")
 AGREEMENT_DB  = 0.05
 
-LINE = re.compile(r"^load (\S+): (.*)$")
-
 
 def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if match is None:
-            continue
-        values = {}
-        for item in match.group(2).split(","):
-            name, _, value = item.strip().partition("=")
-            values[name] = float(value)
-        found[match.group(1)] = values
-    return found
+    return corner_figures.figures(text, "load")
 
 
 def problems(found):
-    messages = []
+    messages = corner_figures.missing(found, CORNERS, FIGURES)
     for corner in CORNERS:
-        values = found.get(corner)
-        if values is None:
-            messages.append(f"{corner}: no figures")
-            continue
-        missing = [name for name in FIGURES if name not in values]
-        if missing:
-            messages.append(f"{corner}: {', '.join(missing)} missing")
-        elif not abs(values["difference_db"]) <= AGREEMENT_DB:
+        values = found.get(corner, {})
+        if "difference_db" in values and not abs(values["difference_db"]) <= AGREEMENT_DB:
             messages.append(f"{corner}: loaded and held words differ by {values['difference_db']} dB")
     return messages
 

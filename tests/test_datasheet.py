@@ -176,6 +176,44 @@ def test_trim_runs(tmp_path):
     assert "no figure" in seeds
 
 
+RECOVERY_LOG = (
+    "# case -0.0 dB duty 1.0000 at 100 MHz: reading 52.015 uA, RMS(I_IN) 51.730 uA, error +0.048 dB\n"
+    "# case -14.0 dB duty 1.0000 at 100 MHz: reading 10.773 uA, RMS(I_IN) 10.703 uA, error +0.057 dB\n"
+    "recoveryfs_us = 0.9485\n"
+    "recovery14_us = 17.1251\n")
+
+
+RUN_LOG = "zero-input operating point: AV 0.364944 V\nfloor_ua = 2.08687\nrest_v = 0.364944\n"
+
+
+def test_recovery_runs(tmp_path):
+    folder = tmp_path / "spec" / "recovery" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(RECOVERY_LOG)
+    (folder / "run.log").write_text(RUN_LOG)
+    runs = datasheet.recovery_runs(tmp_path)
+    assert list(runs) == ["tt"]
+    _, figures, finals = runs["tt"]
+    assert figures["recovery14_us"] == 17.1251
+    assert finals[-14.0] == 10.773
+    text = datasheet.recovery_rst(runs, "a test run")
+    assert "17.13" in text and "2.087" in text and "a test run" in text
+
+
+def test_recovery_figure_missing_fails(tmp_path):
+    folder = tmp_path / "spec" / "recovery" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(RECOVERY_LOG.replace("recovery14_us = 17.1251\n", ""))
+    (folder / "run.log").write_text(RUN_LOG)
+    with pytest.raises(datasheet.DatasheetError, match="recovery14_us missing"):
+        datasheet.recovery_runs(tmp_path)
+
+
+def test_recovery_without_corners_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no corner"):
+        datasheet.recovery_runs(tmp_path)
+
+
 def test_limit_text():
     assert datasheet.limit_text({"min": -0.3, "max": 0.3}) == "\u00b10.3"
     assert datasheet.limit_text({"min": 0}) == "\u2265 0"

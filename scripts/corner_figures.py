@@ -1,0 +1,36 @@
+# ---------------------------------------------------------------------------
+# corner_figures.py : figures that `signoff sim` prints for a bench, by corner
+# ---------------------------------------------------------------------------
+# `signoff sim` prints one line a corner, "BENCH CORNER: name=value, ...".
+# A value that does not parse raises ValueError, so that it cannot pass.
+
+import re
+
+
+def figures(text, bench):
+    line_form = re.compile(rf"^{re.escape(bench)} (\S+): (.*)$")
+    found = {}
+    for line in text.splitlines():
+        match = line_form.match(line.strip())
+        if match is None:
+            continue
+        values = {}
+        for item in match.group(2).split(","):
+            name, _, value = item.strip().partition("=")
+            values[name] = float(value)
+        found[match.group(1)] = values
+    return found
+
+
+def missing(found, corners, names):
+    """One message for each corner without a line or with figures missing."""
+    messages = []
+    for corner in corners:
+        values = found.get(corner)
+        if values is None:
+            messages.append(f"{corner}: no figures")
+            continue
+        absent = [name for name in names if name not in values]
+        if absent:
+            messages.append(f"{corner}: {', '.join(absent)} missing")
+    return messages

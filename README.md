@@ -132,7 +132,9 @@ The whole flow, placed and routed at the slow and fast corners with a 5%
 derate, is the flow bench (`python3 logic/flow.py`). `make load` runs the
 whole circuit with that netlist at every corner. It loads code 21 through
 the register's strobe after reset and reads the chain at -6 dB against the
-same word held on the trim inputs. `make model` compiles the Verilog-A model
+same word held on the trim inputs. `make recovery` measures, at the same
+corners, the output at zero input and the time from zero input to within 10%
+of the settled reading at FS and at -14 dB (datasheet, Section 6.5). `make model` compiles the Verilog-A model
 (model/ishrms.va) with OpenVAF. The production trim script reads the
 tester's readings, one die a line, and writes each die's code:
 
@@ -145,7 +147,8 @@ Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts, installs the Pyth
 into python3 and those of `layout/requirements.txt` (gdstk, matplotlib) into
 the Python that carries the klayout module (`$PYTHON_EXE`, by default
 /opt/eda/bin/python3), and then runs `make check` (all of the above, the tests, the layout rule
-measurement, the whole sign-off run of every configuration and `make load`).
+measurement, the whole sign-off run of every configuration, `make load` and
+`make recovery`).
 
 ## 4. Files
 
@@ -157,7 +160,7 @@ measurement, the whole sign-off run of every configuration and `make load`).
 | benches/ | ngspice decks, the shared fixture, start, preset and reading code, generated operating point hints, post scripts |
 | layout/ | layout script, extracted-netlist writer, pictures |
 | python/ishrms/ | measurement, production trim code and layout rule measurement |
-| scripts/ | sizing tables, operating point hints, drive calibration, nominal trim code, layout rule command, results table, gate-level SPICE writer, load check, production trim script, datasheet generator |
+| scripts/ | sizing tables, operating point hints, drive calibration, nominal trim code, layout rule command, results table, gate-level SPICE writer, load and recovery checks, production trim script, datasheet generator |
 | signoff/ | configurations of the detector and of the drawn core, locked limits, pending list |
 | doc/ | design review table, design notes, attempt records, crossings, layout pictures |
 | tests/ | tests, test inputs and planted faults |
