@@ -86,7 +86,7 @@ sweep: model
 RUN ?= build/signoff/ishrms
 
 datasheet:
-	$(PYTHON_EXE) scripts/datasheet.py --run $(RUN) $(if $(COMMIT),--commit $(COMMIT)) $(if $(LABEL),--label "$(LABEL)")
+	$(PYTHON_EXE) scripts/datasheet.py --run $(RUN) $(if $(COMMIT),--commit $(COMMIT)) $(if $(LABEL),--label "$(LABEL)") $(if $(RECOVERY),--recovery $(RECOVERY))
 
 # Crossings of the specification's ranges, outside CI
 CROSSINGS := ff_hot_low,ss_hot_low,ff_cold_high,ss_passives_bcs,ff_passives_wcs

@@ -140,8 +140,9 @@ tester's readings, one die a line, and writes each die's code:
 
     python3 scripts/trim_dies.py READINGS [--out CODES]
 
-`make datasheet RUN=FOLDER` writes the datasheet's plots and tables under
-doc/datasheet/ from a whole sign-off run.
+`make datasheet RUN=FOLDER [RECOVERY=FOLDER]` writes the datasheet's plots and
+tables under doc/datasheet/ from a whole sign-off run and a `make recovery` run
+(by default build/recovery).
 CI runs `.ci/run`, which checks for the machine's ngspice, signoff, OpenVAF,
 Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts, installs the Python packages of `requirements.txt`
 into python3 and those of `layout/requirements.txt` (gdstk, matplotlib) into
