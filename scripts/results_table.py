@@ -21,6 +21,7 @@ ROWS = (
     ("vce",        "stress.vce_max_v",        "at most 1.4",  "V",   CORNERS),
     ("input_peak", "stress.iin_peak_ratio",   "at most 0.8",  "I_B", CORNERS),
     ("stability",  "stability.phase_margin_deg", "at least 45", "deg", CORNERS),
+    ("model",      "model.agreement_db",      "at most 0.2",  "dB",  CORNERS),
 )
 
 FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.eE+-]+)\s*$")
@@ -32,7 +33,8 @@ def figures(folder):
     if log.is_file() and any(line.startswith("Error") for line in log.read_text(errors="replace").splitlines()):
         return {}
     found = {}
-    for name in ("run.log", "post.log"):
+    # command benches (model) print their figures into command.log
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():

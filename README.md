@@ -54,11 +54,11 @@ typical corner. Its drive, 0.386 V peak per side, is measured by
 
 ## 2. Results
 
-The table below gives every transistor row of the specification at each
-corner. The squarer, averager and rooter are simulated from their extracted
+The table below gives every transistor row of the specification and the
+model row at each corner. The squarer, averager and rooter are simulated from their extracted
 layouts (`make layout`) and the bias, attenuator and input pair from their
 schematics. The figures come from the whole sign-off run of `.ci/run` on a
-clean clone of commit 4faff41 with an empty HOME, and were written by
+clean clone of commit 1155873 with an empty HOME, and were written by
 `scripts/results_table.py` from that run's folder. Every row gives a figure
 at every corner, and every row in the table is met. The figures hold at the
 trim code that the trim procedure picks for the nominal die at 27 C and
@@ -77,28 +77,36 @@ trim code that the trim procedure picks for the nominal die at 27 C and
 | vce | stress.vce_max_v | at most 1.4 V | 1.035 V | 1.02 V | 1.103 V |
 | input_peak | stress.iin_peak_ratio | at most 0.8 I_B | 0.748 I_B | 0.784 I_B | 0.7412 I_B |
 | stability | stability.phase_margin_deg | at least 45 deg | 52.1 deg | 53.31 deg | 50.64 deg |
+| model | model.agreement_db | at most 0.2 dB | 0.0255 dB | 0.0174 dB | 0.0398 dB |
 
-Range17 and crest5 are stretch rows. The drawn core's own configuration
-(`signoff/ishrms_core.toml`) passes drc, lvs and extraction of the three
-leaves, its core row (extracted, -6 dB) and its planted layout fault, and
-ends in SIGNOFF PASS. The detector's configuration ends in SIGNOFF OPEN, with
-trim_cover, trim_gain and model open and listed in `signoff/pending`. The
-trim rows run over ten mismatch seeds at each corner. In that run 29 of the
-30 runs gave both figures, and most seeds lie far outside the trim range, as
-the plan's mismatch analysis and the three attempts in the trim attempts
-record show. The run at fast_hot sample 7 gave no figure because it did not
-finish within the bench's 30 minutes. The model row has no figure, because
-the model bench is not built yet.
+Range17 and crest5 are stretch rows. The model row compares the Verilog-A
+model with the transistor chain (extracted leaves) over FS, -6, -10 and
+-14 dB at each corner, with parameters fitted from block runs at that corner.
+The drawn core's own configuration (`signoff/ishrms_core.toml`) passes drc,
+lvs and extraction of the three leaves, its core row (extracted, -6 dB) and
+its planted layout fault, and ends in SIGNOFF PASS. The detector's
+configuration ends in SIGNOFF OPEN, with trim_cover and trim_gain open and
+listed in `signoff/pending`. The trim rows run over ten mismatch seeds at
+each corner. In that run all 30 runs gave both figures: the trim margin lay
+between -245.7 and +11.03 LSB with 25 of 30 outside its limit, and the
+trimmed gain error between -22.52 and +7.82 dB with 26 of 30 outside, because
+most seeds lie far outside the trim range, as the plan's mismatch analysis
+and the three attempts in the trim attempts record show.
 
 The trim register's rows come from the same run. The logic bench and the
 Icarus reset test gave 0 failures and 0 unknown outputs, and the flow routed
 the register with 0 violations at 39.50 ns setup slack and 0.199 ns hold
-slack over the slow and fast corners with a 5% derate. Both planted faults of
-the detector's configuration (the missing replica unit and the reset to code
-31) were caught. `make load`, in the same CI run, read the whole circuit with
+slack over the slow and fast corners with a 5% derate. All three planted
+faults of the detector's configuration (the missing replica unit, a rooter
+output mirror with three units in place of two, and the reset to code 31)
+were caught. `make load`, in the same CI run, read the whole circuit with
 code 21 loaded through the register's strobe within -0.026, -0.018 and
 -0.030 dB of the same word held on the trim inputs at tt, slow_cold and
 fast_hot (extracted leaves, register on the kit's standard-cell SPICE).
+`make recovery`, in the same CI run, measured the zero-input floor, the rest
+voltage of the averager and the recovery after full scale and after -14 dB
+at the three corners (extracted leaves); Section 6.5 of the datasheet gives
+its figures.
 
 ## 3. Use
 
