@@ -318,13 +318,18 @@ attenuator and pair are not drawn yet.
 8. Open items
 =============
 
-The following parts are not characterized in this datasheet:
+The following items are open or lie outside the sign-off run's rows:
 
-- The model's agreement with the transistors and the model's transfer sweep
-  (Section 6.1), which have no figure in the run named in the tables.
+- Trim range (trim_cover) and trimmed gain (trim_gain) are not met: most
+  mismatch seeds lie outside the 6-bit range (Section 5), and both rows stand
+  in the project's pending list with the three recorded attempts.
+- The bias, attenuator and input pair are simulated from their schematics
+  and are not drawn (Section 7).
 - Loading a code through the trim register is not a row of the sign-off
   run. `make load` runs it at every corner on the extracted core with the
   register's gate-level netlist on the kit's standard cells. In the CI run of
-  4faff41 the reading with code 21 loaded through the strobe was within
+  7d38523 the reading with code 21 loaded through the strobe was within
   -0.026, -0.018 and -0.030 dB of the same word held on the trim inputs at
   tt, slow_cold and fast_hot.
+- The zero-input floor and the recovery of Section 6.5 have no limit in the
+  specification.

@@ -383,3 +383,15 @@ clipped code repeated it. A die rests below 0.2 V only when it is outside
 the trim range (0.33 to 0.40 V where the keep-alive alone turns Q6 off), so
 such a die now starts each case at its rest. At tt sample 7 the -14 dB case
 then settled in 6 shots without a walk.
+
+27. Measures printed as ranges
+==============================
+
+In the clean-clone CI run of 7d38523 every recovery corner gave its four
+figures, but the recovery check then stopped on "could not convert string to
+float". The reading include takes its meas statements (iom, va0, va1) once a
+shot, and `signoff sim` prints a measure taken more than once as its range,
+"least..greatest", beside the figures; the check's own test had only lines
+without them. The figure reader now keeps such a range as a pair, still
+refuses any other value that does not parse, and refuses a required figure
+given as a range. Its test carries the lines of that run.

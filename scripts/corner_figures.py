@@ -2,7 +2,9 @@
 # corner_figures.py : figures that `signoff sim` prints for a bench, by corner
 # ---------------------------------------------------------------------------
 # `signoff sim` prints one line a corner, "BENCH CORNER: name=value, ...".
-# A value that does not parse raises ValueError, so that it cannot pass.
+# A measure that the deck takes more than once (a meas inside a loop) is
+# printed as its range, "least..greatest", and is kept as a pair. Any other
+# value that does not parse raises ValueError, so that it cannot pass.
 
 import re
 
@@ -17,9 +19,16 @@ def figures(text, bench):
         values = {}
         for item in match.group(2).split(","):
             name, _, value = item.strip().partition("=")
-            values[name] = float(value)
+            values[name] = _value(value)
         found[match.group(1)] = values
     return found
+
+
+def _value(text):
+    least, dots, greatest = text.partition("..")
+    if dots:
+        return (float(least), float(greatest))
+    return float(text)
 
 
 def missing(found, corners, names):
@@ -33,4 +42,7 @@ def missing(found, corners, names):
         absent = [name for name in names if name not in values]
         if absent:
             messages.append(f"{corner}: {', '.join(absent)} missing")
+        ranges = [name for name in names if isinstance(values.get(name), tuple)]
+        if ranges:
+            messages.append(f"{corner}: {', '.join(ranges)} printed as a range, not one figure")
     return messages

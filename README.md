@@ -58,7 +58,7 @@ The table below gives every transistor row of the specification and the
 model row at each corner. The squarer, averager and rooter are simulated from their extracted
 layouts (`make layout`) and the bias, attenuator and input pair from their
 schematics. The figures come from the whole sign-off run of `.ci/run` on a
-clean clone of commit 1155873 with an empty HOME, and were written by
+clean clone of commit 7d38523 with an empty HOME, and were written by
 `scripts/results_table.py` from that run's folder. Every row gives a figure
 at every corner, and every row in the table is met. The figures hold at the
 trim code that the trim procedure picks for the nominal die at 27 C and
@@ -103,10 +103,13 @@ were caught. `make load`, in the same CI run, read the whole circuit with
 code 21 loaded through the register's strobe within -0.026, -0.018 and
 -0.030 dB of the same word held on the trim inputs at tt, slow_cold and
 fast_hot (extracted leaves, register on the kit's standard-cell SPICE).
-`make recovery`, in the same CI run, measured the zero-input floor, the rest
-voltage of the averager and the recovery after full scale and after -14 dB
-at the three corners (extracted leaves); Section 6.5 of the datasheet gives
-its figures.
+`make recovery`, in the same CI run (extracted leaves), measured a zero-input
+floor of 2.09, 2.06 and 3.11 uA with C_AV resting at 0.365, 0.340 and
+0.421 V, and a recovery from zero input to within 10% of the settled reading
+of 0.95, 1.18 and 0.59 us to FS and 17.4, 24.4 and 7.7 us to -14 dB at tt,
+slow_cold and fast_hot (Section 6.5 of the datasheet). That run's own check
+then failed on the reading include's repeated measures, which `signoff sim`
+prints as ranges; the check now reads them (design note 27).
 
 ## 3. Use
 
