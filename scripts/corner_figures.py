@@ -7,6 +7,8 @@
 # value that does not parse raises ValueError, so that it cannot pass.
 
 import re
+import sys
+from pathlib import Path
 
 
 def figures(text, bench):
@@ -46,3 +48,22 @@ def missing(found, corners, names):
         if ranges:
             messages.append(f"{corner}: {', '.join(ranges)} printed as a range, not one figure")
     return messages
+
+
+def run(arguments, bench, problems, passed):
+    """Command-line body of a corner check: usage, read, judge, report, status."""
+    if len(arguments) != 1:
+        print(f"usage: {bench}_check.py LOG", file=sys.stderr)
+        return 2
+    try:
+        found = figures(Path(arguments[0]).read_text(), bench)
+    except (OSError, ValueError) as error:
+        print(f"{bench} check: {error}", file=sys.stderr)
+        return 1
+    messages = problems(found)
+    for message in messages:
+        print(f"{bench} check: {message}", file=sys.stderr)
+    if messages:
+        return 1
+    print(f"{bench} check: {passed}")
+    return 0

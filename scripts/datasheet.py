@@ -601,15 +601,25 @@ def plot_settle(run, work, path, source):
         cases, _ = bench_log(folder.parents[2], "settle", corner)
         final = [case["reading"] for case in cases if case["level"] == 0]
         if final:
-            for bound in (1 - SETTLE_BAND, 1 + SETTLE_BAND):
-                axes.axhline(final[0] * bound, color=COLOURS[corner], linewidth=0.5, linestyle=":")
+            band(axes, final[0], corner)
+    finish_step(figure, axes, path, source)
+    return command
+
+
+def band(axes, final, corner):
+    """Dotted lines of the settling band about a corner's settled reading."""
+    for bound in (1 - SETTLE_BAND, 1 + SETTLE_BAND):
+        axes.axhline(final * bound, color=COLOURS[corner], linewidth=0.5, linestyle=":")
+
+
+def finish_step(figure, axes, path, source):
+    """Step marker, axes and legend of an output step plot, then save it."""
     axes.axvline(STEP_S * 1e6, color="0.4", linewidth=0.6)
     axes.set_xlabel("Time (us), step at 0.05 us")
     axes.set_ylabel("I_OUT (uA)")
     axes.legend(fontsize=6, loc="lower right")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     save(figure, path, source)
-    return command
 
 
 def recovery_runs(folder):
@@ -656,14 +666,8 @@ def plot_recovery(runs, path, source):
         data = wrdata.read(place / "step14", ["iout"])
         axes.plot(data["time"] * 1e6, data["iout"] * 1e6, color=COLOURS[corner], linewidth=0.6,
                   label=f"{corner}, within 10% after {figures['recovery14_us']:.2f} us")
-        for bound in (1 - SETTLE_BAND, 1 + SETTLE_BAND):
-            axes.axhline(finals[-14.0] * bound, color=COLOURS[corner], linewidth=0.5, linestyle=":")
-    axes.axvline(STEP_S * 1e6, color="0.4", linewidth=0.6)
-    axes.set_xlabel("Time (us), step at 0.05 us")
-    axes.set_ylabel("I_OUT (uA)")
-    axes.legend(fontsize=6, loc="lower right")
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    save(figure, path, source)
+        band(axes, finals[-14.0], corner)
+    finish_step(figure, axes, path, source)
 
 
 def cropped(pixels, level=0.98):

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import sys
-from pathlib import Path
 
 import corner_figures
 
@@ -26,21 +25,8 @@ def problems(found):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: load_check.py LOG", file=sys.stderr)
-        return 2
-    try:
-        found = figures(Path(arguments[0]).read_text())
-    except (OSError, ValueError) as error:
-        print(f"load check: {error}", file=sys.stderr)
-        return 1
-    messages = problems(found)
-    for message in messages:
-        print(f"load check: {message}", file=sys.stderr)
-    if messages:
-        return 1
-    print(f"load check: {len(CORNERS)} corners, loaded word within {AGREEMENT_DB} dB of the held word")
-    return 0
+    return corner_figures.run(arguments, "load", problems,
+                              f"{len(CORNERS)} corners, loaded word within {AGREEMENT_DB} dB of the held word")
 
 
 if __name__ == "__main__":
