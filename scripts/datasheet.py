@@ -801,8 +801,9 @@ def main(arguments=None):
         count = len(refused)
         note = f" The sweep gave no figure at {count} point{'s' if count > 1 else ''}." if refused else ""
         write_rst(out / "transfer.rst", source, figure_rst(
-            "transfer", "Transfer error against input level, 100 MHz sine. Lines: model sweep from "
-            f"the sweep record. Points: transfer bench.{note} The shaded band is the specification's limit.",
+            "transfer", "Transfer error against input level, 100 MHz sine. Lines: Verilog-A model, from "
+            "the Model transfer sweep record and the run that it names. Points: transfer bench "
+            f"of the run named below.{note} The shaded band is the specification's limit.",
             source))
         for corner, below, status in refused:
             print(f"datasheet: sweep point {below} dB at {corner} has status {status}", file=sys.stderr)

@@ -19,8 +19,10 @@ def problems(found):
     messages = corner_figures.missing(found, CORNERS, FIGURES)
     for corner in CORNERS:
         values = found.get(corner, {})
-        if "difference_db" in values and not abs(values["difference_db"]) <= AGREEMENT_DB:
-            messages.append(f"{corner}: loaded and held words differ by {values['difference_db']} dB")
+        difference = values.get("difference_db")
+        # a missing figure or one printed as a range is already reported by missing()
+        if isinstance(difference, float) and not abs(difference) <= AGREEMENT_DB:
+            messages.append(f"{corner}: loaded and held words differ by {difference} dB")
     return messages
 
 

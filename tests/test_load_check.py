@@ -40,3 +40,8 @@ def test_empty_log_fails(tmp_path):
     log = tmp_path / "load.log"
     log.write_text("")
     assert load_check.main([str(log)]) == 1
+
+
+def test_difference_printed_as_range_fails():
+    text = GOOD.replace("difference_db=0.01", "difference_db=0.01..0.02")
+    assert load_check.problems(load_check.figures(text)) == ["fast_hot: difference_db printed as a range, not one figure"]

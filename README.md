@@ -80,7 +80,8 @@ trim code that the trim procedure picks for the nominal die at 27 C and
 | model | model.agreement_db | at most 0.2 dB | 0.0255 dB | 0.0174 dB | 0.0398 dB |
 
 Range17 and crest5 are stretch rows. The model row compares the Verilog-A
-model with the transistor chain (extracted leaves) over FS, -6, -10 and
+model with the transistor chain (the same extracted leaves and schematics as
+the other rows) over FS, -6, -10 and
 -14 dB at each corner, with parameters fitted from block runs at that corner.
 The drawn core's own configuration (`signoff/ishrms_core.toml`) passes drc,
 lvs and extraction of the three leaves, its core row (extracted, -6 dB) and
@@ -102,8 +103,9 @@ output mirror with three units in place of two, and the reset to code 31)
 were caught. `make load`, in the same CI run, read the whole circuit with
 code 21 loaded through the register's strobe within -0.026, -0.018 and
 -0.030 dB of the same word held on the trim inputs at tt, slow_cold and
-fast_hot (extracted leaves, register on the kit's standard-cell SPICE).
-`make recovery`, in the same CI run (extracted leaves), measured a zero-input
+fast_hot (extracted leaves, bias, attenuator and pair from schematics, register on the kit's standard-cell SPICE).
+`make recovery`, in the same CI run (squarer, averager and rooter
+extracted, bias, attenuator and pair from schematics), measured a zero-input
 floor of 2.09, 2.06 and 3.11 uA with C_AV resting at 0.365, 0.340 and
 0.421 V, and a recovery from zero input to within 10% of the settled reading
 of 0.95, 1.18 and 0.59 us to FS and 17.4, 24.4 and 7.7 us to -14 dB at tt,
