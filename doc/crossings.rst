@@ -29,8 +29,8 @@ ff_passives_wcs      ff       27         3.0 V   wcs                    bcs
 2. Results
 ==========
 
-The figures below come from one ``make crossings`` run of commit aa3ed3d
-(``build/crossings``), on the extracted squarer, averager and rooter and the
+The figures below come from one ``make crossings`` run of commit 127e7ba
+(``build/crossings`` of a clean clone after its CI run), on the extracted squarer, averager and rooter and the
 schematic of the bias, attenuator and pair. The chain figure is the -6 dB
 reading against RMS(I_IN), vce the largest collector-emitter voltage of any
 npn13G2 and input_peak the pair's peak input current at full scale, both from
@@ -54,11 +54,13 @@ ss_passives_bcs (input_peak_crossings). The full-scale
 drive is a fixed voltage, calibrated at the typical corner, and the pair's
 transconductance rises with low rsil sheet resistance and at the cold end,
 so its peak current follows them. The repair, a bias that makes I_B follow
-the pair's degeneration, is listed as pair_gain.
+the pair's degeneration, is not built; it is part of the reason of
+input_peak_crossings.
 
 At the same two crossings the stability bench gives no figure
-(stability_crossings). At
-ss_passives_bcs the first operating point after the supply sweep fails
-with a singular matrix at a Q1 collector, and at ff_cold_high the walk of
-the DC input loses its operating point after the zero-input point. The
-other three crossings give 52 to 55 degrees.
+(stability_crossings), a bench fault not repaired yet. At ss_passives_bcs
+the walk's first operating point at zero input converges and the second,
+at the same input from the hints of the first, fails with a singular matrix
+at a Q1 collector; at ff_cold_high the walk's step from zero to -0.005 I_B
+fails the same way (design notes, 28). The other three crossings give 52.4
+to 54.9 degrees.

@@ -395,3 +395,19 @@ shot, and `signoff sim` prints a measure taken more than once as its range,
 without them. The figure reader now keeps such a range as a pair, still
 refuses any other value that does not parse, and refuses a required figure
 given as a range. Its test carries the lines of that run.
+
+28. Stability bench at two range crossings
+==========================================
+
+The ``make crossings`` run of commit 127e7ba gave the same figures as the
+one recorded in Crossings of the ranges, Section 2, and again no stability
+figure at ss_passives_bcs and ff_cold_high. At ss_passives_bcs the supply
+sweep and the walk's first operating point at zero input converge, and the
+second point, at the same zero input from the hints of the first, fails
+every fallback with a singular matrix at the collector of a Q1 unit. At
+ff_cold_high the walk fails at its step from zero to -0.005 I_B with the
+same message. Two scratch tries on a copy of the bench, each run at both
+crossings, changed nothing: a 1e12 ohm shunt at every node (rshunt), and
+1000 Newton iterations with 200 gmin and 200 source steps. The cause is not
+found, so the bench fault is not repaired; stability_crossings stays in the
+pending list with it.
