@@ -37,7 +37,7 @@ WALK_RATIO      = 1.25
 AC_POINTS       = 20
 FLOOR_CODE      = 63
 NOMINAL_IB      = 100e-6
-NOMINAL_CAV     = 70e-12
+NOMINAL_CAV     = 60e-12
 FS_PEAK         = 0.75
 
 FALLBACK = re.compile(r"transient op", re.IGNORECASE)

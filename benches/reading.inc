@@ -9,7 +9,7 @@
 
 set wr_singlescale
 set wr_vecnames
-let cav      = 70e-12
+let cav      = 60e-12
 let shots    = 20
 
 * ---------------------------------------------------------------- first presets

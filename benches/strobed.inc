@@ -8,7 +8,7 @@
 * script checks the last two for balance and agreement.
 set wr_singlescale
 set wr_vecnames
-let cav   = 70e-12
+let cav   = 60e-12
 let tc    = $temp
 let vtz   = 8.617333e-5*(tc + 273.15)
 let fcar  = 100e6

@@ -1,10 +1,11 @@
 * ---------------------------------------------------------------------------
 * ishrms_averager.sp : log-domain averaging mirror on C_AV
 * ---------------------------------------------------------------------------
-* Q6 on C_AV gives tau = C_AV V_T / I_SQ, 65 ns at full scale with 70 pF.
+* Q6 on C_AV gives tau = C_AV V_T / I_SQ, 55 ns at full scale with 60 pF.
 * Sixteen units carry 1.8 uA each at full scale (tt table: fT 2.3 GHz,
 * Cbe 2.8 fF), far above the 20 MHz that the loop needs.
-* C_AV is fourteen 5 pF cap_cmim, each under the 5625 um2 limit of one device.
+* C_AV is twelve 5 pF cap_cmim, each under the 5625 um2 limit of one device.
+* 66 pF at wcs keeps tau under 95 ns at the lowest I_B of the ranges.
 * Q7 mirrors the mean and a PMOS pair turns its sink into a source for the rooter.
 
 .subckt ishrms_averager AV IAV VDD VSS VCASN
@@ -38,8 +39,6 @@ XCAV_8   AV   VSS            cap_cmim     w=57.7u l=57.7u
 XCAV_9   AV   VSS            cap_cmim     w=57.7u l=57.7u
 XCAV_10  AV   VSS            cap_cmim     w=57.7u l=57.7u
 XCAV_11  AV   VSS            cap_cmim     w=57.7u l=57.7u
-XCAV_12  AV   VSS            cap_cmim     w=57.7u l=57.7u
-XCAV_13  AV   VSS            cap_cmim     w=57.7u l=57.7u
 
 * ---------------------------------------------------------------- Q7 and turn-around
 * L = 2 um PMOS at 2.8 uA/um at full scale, gm/gds 420 (tt table)

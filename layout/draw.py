@@ -522,7 +522,7 @@ def averager(kit):
     top = mos_row(sheet, "nmosHV", [("TD", "VCASN", "Q7C", "2u", "1u", 1)], top + BLOCK_GAP)
     top = mos_row(sheet, "pmosHV", [("TD", "TD", "VDD", "10u", "2u", 1),
                                     ("IAV", "TD", "VDD", "10u", "2u", 1)], top + BLOCK_GAP)
-    mim_block(sheet, [("AV", 57.7, 14, 4)], "VSS", top + BLOCK_GAP)
+    mim_block(sheet, [("AV", 57.7, 12, 4)], "VSS", top + BLOCK_GAP)
     sheet.finish()
     sheet.ports(["AV", "IAV", "VDD", "VSS", "VCASN"])
     return sheet.cell

@@ -22,7 +22,7 @@ module ishrms_model(rfp, rfn, iref, iout, vdd, vddd, vss, t0, t1, t2, t3, t4, t5
     parameter real quartic     = 0;
     parameter real gm          = 98.6e-6  from (0:inf);
     parameter real compression = 0.18     from [0:1);
-    parameter real c_av        = 70e-12   from (0:inf);
+    parameter real c_av        = 60e-12   from (0:inf);
     parameter real f_hp        = 2.8e6    from (0:inf);
     parameter real c_in        = 0.3e-12  from [0:inf);
     parameter real r_ref       = 6e3      from (0:inf);
