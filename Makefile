@@ -9,7 +9,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include scripts/tables/Makefile.fragment
 
-.PHONY: all hints fs trim-code logic model layout layout-rules pictures test signoff load recovery check chain sweep datasheet crossings clean
+.PHONY: all hints fs trim-code logic model layout layout-rules pictures test signoff load recovery check chain sweep datasheet crossings clean gain-temperature
 
 all: tables hints fs trim-code logic model layout
 
@@ -96,3 +96,8 @@ crossings:
 
 clean:
 	rm -rf build
+
+# Reading at the committed drive from -20 to 70 C at each process, outside CI
+gain-temperature:
+	signoff sim signoff/ishrms.toml chain --corner tt,slow_cold,fast_hot --at temp=-20,27,70 --out build/gain_temperature -j 3
+	$(PYTHON) scripts/gain_temperature.py build/gain_temperature --out doc/gain_temperature_table.rst
