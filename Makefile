@@ -4,7 +4,9 @@
 
 PYTHON      ?= python3
 PYTHON_EXE  ?= /opt/eda/bin/python3
-LEAVES      := ishrms_squarer ishrms_averager ishrms_rooter
+CORE        := ishrms_squarer ishrms_averager ishrms_rooter
+FRONT_END   := ishrms_atten ishrms_pair
+LEAVES      := $(CORE) $(FRONT_END)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include scripts/tables/Makefile.fragment
@@ -40,15 +42,17 @@ model:
 	mkdir -p build/model
 	openvaf model/ishrms.va -o build/model/ishrms.osdi
 
-# ---------------------------------------------------------------- drawn core
+# ---------------------------------------------------------------- drawn leaves
 # The simulated netlists are Magic's with the schematic's selft put back.
 layout:
 	$(PYTHON_EXE) layout/draw.py --out build/gds
 	signoff extract -D netlist= signoff/ishrms_core.toml
+	signoff extract -D netlist= signoff/ishrms_frontend.toml
 	$(PYTHON) layout/netlist.py $(LEAVES)
 
+# The attenuator holds only capacitors, resistors and a substrate tie.
 layout-rules: layout
-	$(PYTHON) scripts/layout_rules.py $(LEAVES:%=build/gds/%.gds)
+	$(PYTHON) scripts/layout_rules.py --without-nplus ishrms_atten $(LEAVES:%=build/gds/%.gds)
 
 pictures: layout
 	$(PYTHON_EXE) layout/plot.py $(LEAVES)

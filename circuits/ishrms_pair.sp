@@ -5,7 +5,7 @@
 * Cbc 1.8 fF). R_E of 1.2 kohm is 4.6 V_T at I_B. The tail of 2 I_B is eight
 * unit NMOS from VBN (5 uA/um at L 1 um, gm/ID 6.3 at tt).
 
-.subckt ishrms_pair INP INN CP CN VBN VSS
+.subckt ishrms_pair INP INN CP CN VBN VSS RREF
 
 * ---------------------------------------------------------------- positive side
 XQP_0   CP   INP  EP   VSS  npn13G2 Nx=1 selft=0
@@ -24,9 +24,8 @@ XREN    EN   TAIL VSS       rsil         w=1u   l=34u b=4
 * ---------------------------------------------------------------- tail
 XMT     TAIL VBN  VSS  VSS  sg13_hv_nmos w=40u  l=1u ng=8 as=11.6p ad=11.6p ps=83.2u pd=83.2u
 
-* ---------------------------------------------------------------- wire load estimate
-XWP     CP   VSS            cparasitic   c=8f
-XWN     CN   VSS            cparasitic   c=8f
-XWT     TAIL VSS            cparasitic   c=10f
+* ---------------------------------------------------------------- reference resistor
+* 80 of R_E's unit segments, drawn among them, so that I_B R_E follows V_REF
+XRREF   RREF VSS  VSS       rsil         w=1u   l=34u b=79
 
 .ends ishrms_pair

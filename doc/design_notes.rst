@@ -411,3 +411,33 @@ crossings, changed nothing: a 1e12 ohm shunt at every node (rshunt), and
 1000 Newton iterations with 200 gmin and 200 source steps. The cause is not
 found, so the bench fault is not repaired; stability_crossings stays in the
 pending list with it.
+
+29. Emitter wiring of the drawn input pair
+==========================================
+
+The first drawn pair ran the links between the unit segments of R_E+ and
+R_E- on neighbouring Metal2 tracks at 0.6 um pitch, and both emitter nets out
+to spines at the cell's edge. An AC run of the drawn attenuator and pair at
+tt, with the collectors held at 1.9 V, gave a transconductance 0.30 dB higher
+at 1 GHz than at 100 MHz, against -0.02 dB for the schematics, and the
+flatness bench read -0.10 dB at tt where it had read -0.45 dB. Removing the
+extracted capacitance of the eight inner R_E nodes alone brought the rise
+back to 0.05 dB. Those nodes carried 4.3 to 5.0 fF between R_E+ and R_E-
+links, which move in opposite phase and so count twice, and the capacitance
+bypasses part of R_E at 1 GHz. The R_E links of each side now sit in a group
+of their own at 1.6 um pitch, 2 um from the other groups and from the outer
+channels, both chains start at neighbouring segments under the npn array, and
+the emitter spines stand over those segments. The inner nodes now carry 2.7
+to 6.2 fF, EP and EN 10.5 and 9.7 fF, and the rise is 0.08 dB. The flatness
+bench then read -0.331 dB at tt (``build/sim_flatness``, extracted leaves
+but the bias).
+
+30. Layout rule script on a cell of passives
+============================================
+
+``scripts/layout_rules.py`` stopped on the drawn attenuator, because LU.b
+needs an N+ area outside NWell and the cell holds only MIM capacitors, rppd
+resistors and a substrate tie. The script now takes ``--without-nplus CELL``
+for such a cell. It then confirms that the cell holds no N+ area, fails if it
+does, prints that LU.b has nothing to measure, and still measures the
+wide-line space.

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import gdstk
 
+from matching import RESISTOR_CHAINS, pack, resistor_heads, resistor_slots
+
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_GDS = KIT / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"
 PCELL_PATH = KIT / "libs.tech" / "klayout" / "python"
@@ -127,8 +129,11 @@ class Sheet:
         self.channels = []
         self.lifts = []
         self.origin = len(self.spines) * SPINE_PITCH + BLOCK_GAP
+        self.spine_at = {}
 
     def spine_x(self, net):
+        if net in self.spine_at:
+            return self.spine_at[net]
         return (self.spines.index(net) + 0.5) * SPINE_PITCH
 
     def rect(self, layer, x0, y0, x1, y1):
@@ -185,7 +190,11 @@ class Sheet:
             for net, (low, high) in chan.reach.items():
                 y = chan.y(net)
                 xs = self.spine_x(net)
-                self.rect(METAL[2], min(xs, low) - WIRE / 2, y - WIRE / 2, max(xs, high) + WIRE / 2, y + WIRE / 2)
+                # A track that ends at its own spine still needs the Metal2 area of M2.d.
+                left, right = min(xs, low), max(xs, high)
+                if right - left < 0.2:
+                    left, right = (left + right) / 2 - 0.1, (left + right) / 2 + 0.1
+                self.rect(METAL[2], left - WIRE / 2, y - WIRE / 2, right + WIRE / 2, y + WIRE / 2)
                 self.cuts(2, xs - WIRE / 2, y - WIRE / 2, xs + WIRE / 2, y + WIRE / 2)
                 bottom, top = extent.get(net, (y, y))
                 extent[net] = (min(bottom, y), max(top, y))
@@ -245,7 +254,7 @@ def ordered(nets, under):
 
 
 def npn_array(sheet, grid, terminals, bottom, pitch=TRACK_PITCH, row_pitch=NPN_PITCH_Y, quiet=None, tie=False,
-              flip=(), against=()):
+              flip=(), against=(), shift=()):
     """npn13G2 units on a grid with a ptap1 column beside each column.
 
     grid holds a group name (or None) for each place, bottom row first, and
@@ -256,7 +265,9 @@ def npn_array(sheet, grid, terminals, bottom, pitch=TRACK_PITCH, row_pitch=NPN_P
     beside its emitter and wired from the base alone. The rows in flip are
     mirrored, so that two rows can share a channel's emitter and base nets
     or its collector nets, and the groups in against face the other way
-    from their row. Returns the top of the array's last channel.
+    from their row. The rows in shift take their collector stubs on the base's
+    side of the emitter, so that two rows can face one collector channel with
+    different nets in a column. Returns the top of the array's last channel.
     """
     rows, columns = len(grid), max(len(line) for line in grid)
     x0 = sheet.origin + NPN_PITCH_X / 2
@@ -282,7 +293,8 @@ def npn_array(sheet, grid, terminals, bottom, pitch=TRACK_PITCH, row_pitch=NPN_P
                 ends[k].setdefault((c, "base"), {})[side] = terminals[g][1]
                 ends[k].setdefault((c, "emitter"), {})[side] = terminals[g][2]
             for c, g in backing:
-                ends[k].setdefault((c, "collector"), {})[side] = terminals[g][0]
+                place = "base" if r in shift else "collector"
+                ends[k].setdefault((c, place), {})[side] = terminals[g][0]
     channels[0] += ["VSS"]
     for k, nets in enumerate(channels):
         order = spread(nets, quiet) if quiet else list(dict.fromkeys(nets))
@@ -320,7 +332,7 @@ def npn_array(sheet, grid, terminals, bottom, pitch=TRACK_PITCH, row_pitch=NPN_P
             if group in tied:
                 sheet.rect(METAL[1], x + 0.8, y - 1.26 * up, x + 1.1, y + 1.25 * up)
             else:
-                sheet.stub(collector_side, collector, x + 0.6, y + 1.1 * up, 1)
+                sheet.stub(collector_side, collector, x + (-0.6 if r in shift else 0.6), y + 1.1 * up, 1)
             sheet.stub(base_side, base, x - 0.6, y - 1.1 * up, 1)
             sheet.cuts(2, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
             sheet.stub(base_side, emitter, x, y, 3)
@@ -641,8 +653,189 @@ def squarer(kit):
     return sheet.cell
 
 
+# ---------------------------------------------------------------- matched rsil row
+SEGMENT_PITCH = 2.0
+SEGMENT_L     = 34.0
+EMITTER_PITCH = 1.6     # R_E link tracks
+GROUP_GAP     = 2.0
+
+
+def matched_resistors(sheet, bottom, quiet):
+    """R_E+, R_E- and R_REF as one row of rsil unit segments with dummies.
+
+    Neighbouring segments of one chain are joined on Metal1 at their heads,
+    the other links run on local Metal2 tracks above and below the row, and
+    the chains' ends and the dummies go out to sheet channels beyond those.
+    Returns the top of the upper channel.
+    """
+    slots = resistor_slots()
+    heads = resistor_heads(slots)
+    x0 = sheet.origin
+    centre = {k: x0 + k * SEGMENT_PITCH + 0.5 for k in range(len(slots))}
+
+    local = {"top": [], "bottom": []}
+    outer = {"top": [], "bottom": []}
+    bridges = []
+    for side in ("bottom", "top"):
+        nets = {}
+        for (k, where), net in heads.items():
+            if where == side:
+                nets.setdefault(net, []).append(k)
+        for net, places in nets.items():
+            if net in ("EP", "EN", "TAIL", "RREF", "VSS"):
+                outer[side] += [(net, k) for k in places]
+            elif max(places) - min(places) == 1:
+                bridges.append((side, min(places)))
+            else:
+                local[side].append((net, centre[min(places)], centre[max(places)]))
+    # R_E+ and R_E- links move in opposite phase, and any capacitance on
+    # them bypasses part of R_E at 1 GHz, twice over between the two sides.
+    # Their tracks are therefore spread out, each side in a group of its own.
+    lanes = {}
+    for side in local:
+        placed, offset = [], 1.0 + WIRE / 2
+        for name, pitch in (("RREF", TRACK_PITCH), ("EP", EMITTER_PITCH), ("EN", EMITTER_PITCH)):
+            group = pack([item for item in local[side] if item[0].rsplit("_", 1)[0] == name], TRACK_PITCH)
+            if group and placed:
+                offset += GROUP_GAP
+            for track in group:
+                placed.append((offset, track))
+                offset += pitch
+            if group:
+                offset -= pitch
+        lanes[side] = placed
+    depth = {side: max((offset for offset, _ in lanes[side]), default=0.0) + WIRE / 2 for side in lanes}
+
+    below = sheet.channel(spread([net for net, _ in outer["bottom"]], quiet), bottom)
+    row = below.top + GROUP_GAP + depth["bottom"] + 0.33
+    device = sheet.kit.pcell("rsil", w="1u", l=f"{SEGMENT_L:g}u", NumberOfSegments=len(slots),
+                             SegmentConnection="None", SegmentSpacing=f"{SEGMENT_PITCH:g}u")
+    sheet.place(device, x0, row)
+    edge = {"bottom": row - 0.33, "top": row + SEGMENT_L + 0.33}
+    head_y = {"bottom": (row - 0.33, row - 0.07), "top": (row + SEGMENT_L + 0.07, row + SEGMENT_L + 0.33)}
+
+    for side, k in bridges:
+        y0, y1 = head_y[side]
+        sheet.rect(METAL[1], x0 + k * SEGMENT_PITCH + 0.02, y0, x0 + (k + 1) * SEGMENT_PITCH + 0.98, y1)
+
+    for side, sign in (("bottom", -1), ("top", 1)):
+        for offset, track in lanes[side]:
+            y = edge[side] + sign * offset
+            for net, left, right in track:
+                sheet.rect(METAL[2], left - WIRE / 2, y - WIRE / 2, right + WIRE / 2, y + WIRE / 2)
+                for x in (left, right):
+                    sheet.rect(METAL[1], x - WIRE / 2, min(edge[side], y), x + WIRE / 2, max(edge[side], y))
+                    sheet.cuts(1, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+
+    for net, k in outer["bottom"]:
+        sheet.stub(below, net, centre[k], edge["bottom"], 1)
+    reach = edge["top"] + depth["top"] + GROUP_GAP
+    above = sheet.channel(spread([net for net, _ in outer["top"]], quiet), reach, LOOP_PITCH)
+    for net, k in outer["top"]:
+        sheet.stub(above, net, centre[k], edge["top"], 1)
+    return above.top
+
+
+# ---------------------------------------------------------------- attenuator
+# The two sides are mirror images about the RF axis (x = 0), the positive
+# side at negative x. Series caps sit at the RF end (bottom), the shunt caps
+# above them, and the base resistors between the sides with their VB ends
+# joined across the axis.
+SERIES_CAP  = 17.0
+SHUNT_CAP   = 26.0
+CAP_X       = 10.0      # inner edge of the MIM areas
+SHUNT_Y     = 23.0      # leaves TopMetal1 and Metal5 space between the plates
+BASE_X      = 1.5       # inner edge of the base resistors
+JOIN_Y      = (18.5, 20.5)
+
+
+def atten(kit):
+    sheet = Sheet(kit, "ishrms_atten", [])
+    series = kit.pcell("cmim", w=f"{SERIES_CAP:g}u", l=f"{SERIES_CAP:g}u")
+    shunt = kit.pcell("cmim", w=f"{SHUNT_CAP:g}u", l=f"{SHUNT_CAP:g}u")
+    base = kit.pcell("rppd", w="1u", l="30u", b=4)
+    (_, _), (_, top_end) = [b for b in shapes(base, METAL[1])][-1]
+    join = sum(JOIN_Y) / 2
+    base_y = join - (top_end - 0.15)
+
+    for sign, rf, node in ((-1, "RFP", "INP"), (1, "RFN", "INN")):
+        def box(layer, x0, y0, x1, y1):
+            sheet.rect(layer, sign * x0, y0, sign * x1, y1)
+
+        def cut_stack(low, high, x0, y0, x1, y1):
+            sheet.stack(low, high, min(sign * x0, sign * x1), y0, max(sign * x0, sign * x1), y1)
+
+        # caps, top plate first: series RF over node, shunt node over VSS
+        if sign > 0:
+            sheet.place(series, CAP_X, 0.0)
+            sheet.place(shunt, CAP_X, SHUNT_Y)
+            sheet.place(base, BASE_X, base_y)
+        else:
+            sheet.cell.add(gdstk.Reference(series, (-CAP_X - SERIES_CAP, 0.0)))
+            sheet.cell.add(gdstk.Reference(shunt, (-CAP_X - SHUNT_CAP, SHUNT_Y)))
+            sheet.cell.add(gdstk.Reference(base, (-BASE_X, base_y), rotation=math.pi, x_reflection=True))
+
+        # node: series bottom plate up to the shunt's top plate
+        x0, x1 = CAP_X + 0.2, CAP_X + 3.8
+        box(METAL[5], x0, SERIES_CAP, x1, JOIN_Y[1])
+        cut_stack(5, 6, x0, JOIN_Y[0], x1, JOIN_Y[1])
+        box(METAL[6], x0, JOIN_Y[0], x1, SHUNT_Y + 1.0)
+
+        # node down to Metal1 for the base resistor, and out on Metal3
+        cut_stack(1, 5, x0, JOIN_Y[0], x0 + 2.2, JOIN_Y[1])
+        end_x = BASE_X + 4.74
+        box(METAL[1], end_x, join - 0.15, x0 + 0.5, join + 0.15)
+        out_x = CAP_X - 1.9
+        box(METAL[3], out_x, JOIN_Y[0], x0 + 2.2, JOIN_Y[1])
+        box(METAL[3], out_x, JOIN_Y[0], out_x + 0.6, SHUNT_Y + SHUNT_CAP + 1.0)
+        sheet.label(node, 3, sign * (out_x + 0.3), SHUNT_Y + SHUNT_CAP + 0.7)
+        sheet.label(rf, 6, sign * (CAP_X + SERIES_CAP / 2), SERIES_CAP / 2)
+
+    # VB ends joined across the axis
+    sheet.rect(METAL[1], -BASE_X - 0.98, base_y - 0.43, BASE_X + 0.98, base_y - 0.13)
+    sheet.label("VB", 1, 0.0, base_y - 0.28)
+
+    # shunt bottom plates joined across the axis and tied down to a ptap1
+    strap = (SHUNT_Y + 15.0, SHUNT_Y + 17.2)
+    sheet.rect(METAL[5], -CAP_X, strap[0], CAP_X, strap[1])
+    sheet.stack(1, 5, -1.1, strap[0], 1.1, strap[1])
+    tap = kit.pcell("ptap1", w="2u", l="1u")
+    sheet.place(tap, -1.0, strap[0] - 4.0)
+    sheet.rect(METAL[1], -0.15, strap[0] - 3.7, 0.15, strap[0])
+    sheet.label("VSS", 1, 0.0, strap[0] - 3.4)
+    return sheet.cell
+
+
+# ---------------------------------------------------------------- input pair
+# Quiet spines lie between the RF ones. The emitters' spines stand over
+# their chains' first segments, between the npn columns, so that EP and EN
+# reach R_E without a run to the cell's edge.
+PAIR_SPINES = ["VBN", "TAIL", "RREF", "INN", "VSS", "INP", "CN", "CP"]
+PAIR_QUIET  = {"VSS", "TAIL", "RREF", "VBN"}
+
+
+def pair(kit):
+    sheet = Sheet(kit, "ishrms_pair", PAIR_SPINES)
+    slots = resistor_slots()
+    for net in ("EP", "EN"):
+        first = slots.index(net)
+        sheet.spine_at[net] = sheet.origin + first * SEGMENT_PITCH + 0.5
+    top = mos_row(sheet, "nmosHV", [("TAIL", "VBN", "VSS", "40u", "1u", 8)], 0.0)
+    top = matched_resistors(sheet, top + BLOCK_GAP, PAIR_QUIET)
+
+    # Collectors of both rows face the middle channel, so that CP and CN run
+    # side by side over one short stretch.
+    terminals = {"QP": ("CP", "INP", "EP"), "QN": ("CN", "INN", "EN")}
+    npn_array(sheet, quads(["QP", "QN"], 2, 4), terminals, top + BLOCK_GAP, LOOP_PITCH, quiet=PAIR_QUIET,
+              flip={1}, shift={1})
+    sheet.finish()
+    sheet.ports(["INP", "INN", "CP", "CN", "VBN", "VSS", "RREF"])
+    return sheet.cell
+
+
 # ---------------------------------------------------------------- main
-CELLS = {"ishrms_averager": averager, "ishrms_rooter": rooter, "ishrms_squarer": squarer}
+CELLS = {"ishrms_averager": averager, "ishrms_rooter": rooter, "ishrms_squarer": squarer,
+         "ishrms_atten": atten, "ishrms_pair": pair}
 
 
 def main():

@@ -20,7 +20,10 @@ SELFT = re.compile(r"\bselft\s*=\s*(\S+)", re.IGNORECASE)
 
 
 def schematic_units(path):
-    """The one selft value of the schematic's npn13G2 units, and their names by nets."""
+    """The one selft value of the schematic's npn13G2 units, and their names by nets.
+
+    A cell without npn13G2 (the attenuator) gives no value and a count of zero.
+    """
     values, names = [], {}
     for line in Path(path).read_text().splitlines():
         if NPN.match(line):
@@ -29,7 +32,7 @@ def schematic_units(path):
             words = line.split()
             names.setdefault(tuple(net.lower() for net in words[1:5]), []).append(words[0])
     if not values:
-        raise ValueError(f"{path}: no npn13G2 instance")
+        return None, 0, names
     if len(set(values)) != 1 or values[0] is None:
         raise ValueError(f"{path}: npn13G2 instances differ in selft: {sorted(set(map(str, values)))}")
     return values[0], len(values), names
@@ -61,6 +64,8 @@ def restore(extracted, schematic, out):
                 raise ValueError(f"{extracted}: npn13G2 already carries selft: {line.strip()}")
             words = line.split()
             nets = tuple(net.lower() for net in words[1:5])
+            if value is None:
+                raise ValueError(f"{extracted}: npn13G2 in the layout, none in the schematic: {line.strip()}")
             # a dummy with every terminal on one net carries nothing, and LVS drops it too
             if len(set(nets)) == 1:
                 lines[k] = f"{line.rstrip()} selft={value}"

@@ -312,6 +312,39 @@ def test_script_clean_and_violating(tmp_path):
     assert "LU.b" in run.stdout and "M1.e" in run.stdout
 
 
+def test_script_cell_without_nplus(tmp_path):
+    passive = draw(tmp_path / "passive.gds", tie(0, 0, 1, 1) + lines("Metal1", 0.5, 0.2, 0.3, 5.0, True),
+                   cell="passive")
+
+    run = run_script(passive)
+    assert run.returncode == 1
+    assert "no N+ area" in run.stderr
+
+    run = run_script(passive, "--without-nplus", "passive")
+    assert run.returncode == 0, run.stderr
+    assert "passive: no N+ area outside NWell, so LU.b has nothing to measure" in run.stdout
+    assert "passive.wide_space_min_um = 0.300" in run.stdout
+    assert "lub_max_um" not in run.stdout
+
+
+def test_script_declared_without_nplus_but_has_it(tmp_path):
+    cell = draw(tmp_path / "mixed.gds", tie(0, 0, 1, 1) + nplus(3, 0, 4, 1)
+                + lines("Metal1", 0.5, 0.2, 0.3, 5.0, True), cell="mixed")
+
+    run = run_script(cell, "--without-nplus", "mixed")
+    assert run.returncode == 1
+    assert "declared without N+ area, but N+ lies at (3.500, 0.500)" in run.stderr
+
+
+def test_declaration_names_its_cell_only(tmp_path):
+    clean = draw(tmp_path / "clean.gds", tie(0, 0, 1, 1) + nplus(3, 0, 4, 1)
+                 + lines("Metal1", 0.5, 0.2, 0.3, 5.0, True), cell="clean")
+
+    run = run_script(clean, "--without-nplus", "other")
+    assert run.returncode == 0, run.stderr
+    assert "clean.lub_max_um = 3.000" in run.stdout
+
+
 def test_script_missing_file(tmp_path):
     run = run_script(tmp_path / "absent.gds")
 

@@ -92,9 +92,24 @@ def test_missing_extracted_netlist_fails(tmp_path):
         netlist.restore(tmp_path / "absent.spice", schematic, out)
 
 
-def test_schematic_without_npn_fails(tmp_path):
-    extracted, schematic, out = files(tmp_path, ".subckt cell A\n.ends cell\n")
-    with pytest.raises(ValueError, match="no npn13G2"):
+def test_cell_without_npn_is_copied(tmp_path):
+    extracted = ".subckt cell A B VSS\nX0 A B cap_cmim l=17u w=17u\nCw0 A VSS 1e-15\n.ends\n"
+    extracted, schematic, out = files(tmp_path, ".subckt cell A B VSS\nXC A B cap_cmim w=17u l=17u\n.ends cell\n",
+                                      extracted)
+    assert netlist.restore(extracted, schematic, out) == 0
+    assert out.read_text() == extracted.read_text()
+
+
+def test_npn_the_schematic_lacks_fails(tmp_path):
+    extracted, schematic, out = files(tmp_path, ".subckt cell A B VSS\n.ends cell\n")
+    with pytest.raises(ValueError, match="none in the schematic"):
+        netlist.restore(extracted, schematic, out)
+
+
+def test_dummy_without_npn_in_the_schematic_fails(tmp_path):
+    extracted, schematic, out = files(tmp_path, ".subckt cell A B VSS\n.ends cell\n",
+                                      ".subckt cell A B VSS\nX9 VSS VSS VSS VSS npn13G2 Nx=1\n.ends\n")
+    with pytest.raises(ValueError, match="none in the schematic"):
         netlist.restore(extracted, schematic, out)
 
 

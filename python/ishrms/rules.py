@@ -90,12 +90,12 @@ class RuleResult:
 @dataclass
 class CellReport:
     cell:       str
-    tie:        RuleResult
+    tie:        RuleResult | None
     wide_space: RuleResult
 
     @property
     def violations(self):
-        return self.tie.violations + self.wide_space.violations
+        return (self.tie.violations if self.tie else []) + self.wide_space.violations
 
 
 # ---------------------------------------------------------------------------
@@ -188,18 +188,32 @@ def farthest(area, ties, low=0, high=None):
     return high, rest.bbox().center()
 
 
-def tie_areas(layout, cell):
+def split_activ(layout, cell):
     activ = shapes(layout, cell, ACTIV)
-    if activ.is_empty():
-        raise LayoutError(f"{cell.name}: no Activ shapes, LU.b cannot be measured")
-
     no_pwell = shapes(layout, cell, NWELL) + shapes(layout, cell, PWELL_BLOCK)
     psd = shapes(layout, cell, PSD)
     nplus = activ - psd - shapes(layout, cell, NSD_BLOCK) - no_pwell
     ties = (activ & psd) - no_pwell
+    return activ, nplus, ties
+
+
+def tie_areas(layout, cell):
+    activ, nplus, ties = split_activ(layout, cell)
+    if activ.is_empty():
+        raise LayoutError(f"{cell.name}: no Activ shapes, LU.b cannot be measured")
     if nplus.is_empty():
         raise LayoutError(f"{cell.name}: no N+ area outside NWell, LU.b cannot be measured")
     return nplus, ties
+
+
+def without_nplus(layout, cell):
+    """Confirms a cell declared to hold no N+ area outside NWell (passives only)."""
+    _, nplus, _ = split_activ(layout, cell)
+    if not nplus.is_empty():
+        centre = nplus.bbox().center()
+        raise LayoutError(f"{cell.name}: declared without N+ area, but N+ lies at "
+                          f"({centre.x * layout.dbu:.3f}, {centre.y * layout.dbu:.3f})")
+    return None
 
 
 def tie_distance(layout, cell):
@@ -297,6 +311,9 @@ def wide_space(layout, cell):
 # Both rules
 # ---------------------------------------------------------------------------
 
-def check(path, cell_name=None):
+def check(path, cell_name=None, nplus=True):
+    """Both rules on one cell. With nplus false the cell must hold no N+ area
+    outside NWell, and LU.b, which then has nothing to measure, is left out."""
     layout, cell = read_cell(path, cell_name)
-    return CellReport(cell.name, tie_distance(layout, cell), wide_space(layout, cell))
+    tie = tie_distance(layout, cell) if nplus else without_nplus(layout, cell)
+    return CellReport(cell.name, tie, wide_space(layout, cell))

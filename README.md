@@ -130,12 +130,13 @@ level and trim code, and the whole sign-off run) are:
 
     make check
 
-`make layout` draws the squarer, averager and rooter (`layout/draw.py`, with
-gdstk and the kit's KLayout PCells) into build/gds/, and writes the extracted
-netlists that the benches simulate into build/extracted/own/. `make
-layout-rules` measures the LU.b tie distance and the wide-line spacing on
-the drawn cells with the project's own script, and `make pictures` redraws
-doc/layout/. `make crossings` runs the chain, stability and stress benches at
+`make layout` draws the squarer, averager, rooter, attenuator and input pair
+(`layout/draw.py`, with gdstk and the kit's KLayout PCells) into build/gds/,
+and writes the extracted netlists that the benches simulate into
+build/extracted/own/. The bias block is still simulated from its schematic.
+`make layout-rules` measures the LU.b tie distance and the wide-line spacing
+on the drawn cells with the project's own script (the attenuator, which holds
+no N+ area, has no LU.b figure), and `make pictures` redraws doc/layout/. `make crossings` runs the chain, stability and stress benches at
 the crossings of the specification's ranges (doc/crossings.rst), outside CI.
 `make tables` writes the gm/ID and npn delay tables under build/tables/.
 `make logic` synthesizes the trim register through the kit's OpenROAD flow
@@ -175,6 +176,6 @@ measurement, the whole sign-off run of every configuration, `make load` and
 | layout/ | layout script, extracted-netlist writer, pictures |
 | python/ishrms/ | measurement, production trim code and layout rule measurement |
 | scripts/ | sizing tables, operating point hints, drive calibration, nominal trim code, layout rule command, results table, gate-level SPICE writer, load and recovery checks, production trim script, datasheet generator |
-| signoff/ | configurations of the detector and of the drawn core, locked limits, pending list |
+| signoff/ | configurations of the detector, the drawn core and the drawn front end, locked limits, pending list |
 | doc/ | design review table, design notes, attempt records, crossings, layout pictures |
 | tests/ | tests, test inputs and planted faults |
