@@ -53,9 +53,9 @@ XLOAD   iol   0    0    rppd w=1u l=3.8u
 
 * ---------------------------------------------------------------- detector with current drive
 .subckt core_fixture RFP RFN IREF IOUT VDD VDDD VSS T0 T1 T2 T3 T4 T5
-XBIAS   VDD VSS IREF VBN VBP VBPC VB VCASN VCOL VCQ               ishrms_bias
+XBIAS   VDD VSS IREF VBN VBP VBPC VB VCASN VCOL VCQ RREF          ishrms_bias
 XATT    RFP RFN INP INN VB VSS                                    ishrms_atten
-XPAIR   INP INN CP CN VBN VSS                                     ishrms_pair
+XPAIR   INP INN CP CN VBN VSS RREF                                ishrms_pair
 IIN     CP  CN  sin(0 {amp} {fc})
 BDC     CP  CN  i = {idc}*pow(max(v(VDD, VSS) - 1, 0)/({vdd} - 1), 2)
 XCORE   CP CN IOUT VDD VDDD VCOL VSS VB VBN VBP VBPC VCASN VCQ T0 T1 T2 T3 T4 T5  ishrms_core

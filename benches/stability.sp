@@ -17,6 +17,12 @@ IPRA    0    xdut.xcore.xsq.ra    dc 0  ac 0
 IPIAV   0    xdut.xcore.iav       dc 0  ac 0
 IPA8    0    xdut.xcore.xrt.a8    dc 0  ac 0
 
+* The bandgap loop (G1, VBG) and the reference loop (GR, RREF) in the bias
+IPG1    0    xdut.xbias.g1        dc 0  ac 0
+IPBG    0    xdut.xbias.vbg       dc 0  ac 0
+IPGR    0    xdut.xbias.gr        dc 0  ac 0
+IPRF    0    xdut.rref            dc 0  ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -38,6 +44,9 @@ compose measured values 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 1 0 0 0 0 0 0 0 0 0 
 let perdecade = 40
 let fstart    = 1e3
 let fstop     = 1e11
+* The bias loops have their dominant poles near 10 Hz and 1 kHz.
+let fbias     = 0.1
+let fbiasstop = 1e10
 let ib        = 0
 let p         = 0
 
@@ -67,7 +76,9 @@ while k < length(path)
     let q1  = @q.xdut.xcore.xsq.xq1_0.qnpn13g2[ic]+@q.xdut.xcore.xsq.xq1_1.qnpn13g2[ic]+@q.xdut.xcore.xsq.xq1_2.qnpn13g2[ic]+@q.xdut.xcore.xsq.xq1_3.qnpn13g2[ic]+@q.xdut.xcore.xsq.xq1_4.qnpn13g2[ic]+@q.xdut.xcore.xsq.xq1_5.qnpn13g2[ic]+@q.xdut.xcore.xsq.xq1_6.qnpn13g2[ic]+@q.xdut.xcore.xsq.xq1_7.qnpn13g2[ic]
     let qr1 = @q.xdut.xcore.xsq.xqr1_0.qnpn13g2[ic]+@q.xdut.xcore.xsq.xqr1_1.qnpn13g2[ic]
     let qc8 = @q.xdut.xcore.xrt.xqc8_0.qnpn13g2[ic]+@q.xdut.xcore.xrt.xqc8_1.qnpn13g2[ic]
-    echo "$&iin $&q1 $&qr1 $&qc8" > point$&p
+    let ir  = @n.xdut.xbias.xmr.nsg13_hv_nmos[ids]
+    let ibg = @n.xdut.xbias.xma.nsg13_hv_pmos[ids]
+    echo "$&iin $&q1 $&qr1 $&qc8 $&ir $&ibg" > point$&p
   end
 
   * ---------------------------------------------------------- hints for the next step
@@ -98,6 +109,21 @@ while k < length(path)
       let a8_re  = real(v(xdut.xcore.xrt.a8))
       let a8_im  = imag(v(xdut.xcore.xrt.a8))
       wrdata $probe$&p k_re k_im a_re a_im rk_re rk_im ra_re ra_im iav_re iav_im a8_re a8_im
+      destroy all
+      alter $probe acmag = 0
+    end
+    foreach probe ipg1 ipbg ipgr iprf
+      alter $probe acmag = 1
+      ac dec $&perdecade $&fbias $&fbiasstop
+      let g1_re   = real(v(xdut.xbias.g1))
+      let g1_im   = imag(v(xdut.xbias.g1))
+      let vbg_re  = real(v(xdut.xbias.vbg))
+      let vbg_im  = imag(v(xdut.xbias.vbg))
+      let gr_re   = real(v(xdut.xbias.gr))
+      let gr_im   = imag(v(xdut.xbias.gr))
+      let rref_re = real(v(xdut.rref))
+      let rref_im = imag(v(xdut.rref))
+      wrdata $probe$&p g1_re g1_im vbg_re vbg_im gr_re gr_im rref_re rref_im
       destroy all
       alter $probe acmag = 0
     end

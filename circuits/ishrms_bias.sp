@@ -1,23 +1,113 @@
 * ---------------------------------------------------------------------------
-* ishrms_bias.sp : reference mirror and bias lines
+* ishrms_bias.sp : bandgap reference, I_R into R_REF, bias lines
 * ---------------------------------------------------------------------------
-* Unit NMOS is 5u/1u at 25 uA (gm/ID 6.3 at tt, 6.7 at slow_cold), unit PMOS
-* 10u/1u at 25 uA (gm/ID 4.7 at tt), both from the L = 1 um tables.
+* A current-mode bandgap makes V_REF = 0.24 V, flat over process and
+* temperature. The reference amplifier holds RREF, sixteen times R_E in the
+* pair, at V_REF, so I_R = V_REF/R_REF (12.4 uA at tt) follows rsil and
+* I_B R_E stays at about 0.12 V. I_R itself is the VBP master's current, and
+* every line of the block and of the chain is a copy of it. IREF biases the
+* two amplifiers and the start-up alone, so the bandgap core is the only
+* self-biased loop.
+* Unit NMOS of the lines is 5u/1u at 25 uA (gm/ID 6.3 at tt, 6.7 at
+* slow_cold), unit PMOS 10u/1u at 26.6 uA (gm/ID 4.6 at tt), both from the
+* L = 1 um tables.
 * VB doubles as the base line of the npn cascodes (two V_BE).
 * VCOL is the collector rail, one V_BE plus 0.8 V, so that a collector on it
 * stays under 1.4 V even when its emitter node collapses.
 
-.subckt ishrms_bias VDD VSS IREF VBN VBP VBPC VB VCASN VCOL VCQ
+.subckt ishrms_bias VDD VSS IREF VBN VBP VBPC VB VCASN VCOL VCQ RREF
 
-* ---------------------------------------------------------------- reference
+* ---------------------------------------------------------------- amplifier bias from IREF
+* 100 uA at 5 uA/um. The L = 8 um copy gives 0.62 uA for the PMOS line VBI.
 XMN0    IREF IREF VSS  VSS  sg13_hv_nmos w=20u  l=1u ng=4 as=5.8p  ad=5.8p  ps=41.2u pd=41.2u
-XRF     IREF VBN  VSS       rppd         w=1u   l=15u b=4
-XCF     VBN  VSS            cap_cmim     w=20u  l=20u
+XMNB    VBI  IREF VSS  VSS  sg13_hv_nmos w=1u   l=8u ng=1 as=0.29p ad=0.29p ps=2.6u  pd=2.6u
+XMPB    VBI  VBI  VDD  VDD  sg13_hv_pmos w=4u   l=2u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
 
-* ---------------------------------------------------------------- pmos master
-XMN1    VBP  VBN  VSS  VSS  sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
-XMP1    VBP  VBP  VDD  VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
+* ---------------------------------------------------------------- bandgap core
+* 0.94 uA a branch, of which 0.36 uA is the PTAT part, V_T ln 8 across R0
+* (150 kohm). R1A is ten segments longer than R1B. Below the diodes' knee
+* the two branches are then two unequal resistors, A stands above B and the
+* amplifier raises the current, so the core has no second operating point
+* with the diodes off. With equal R1 it settled at 0.25 V on A and B with a
+* quarter of its current. R0 and XROUT are set for a flat V_REF.
+* PMOS at 0.12 uA/um (L = 4 um), gm/ID 9.4.
+XMA     A    VBG  VDD  VDD  sg13_hv_pmos w=8u   l=4u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+XMB     B    VBG  VDD  VDD  sg13_hv_pmos w=8u   l=4u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+XQA     A    A    VSS  VSS  npn13G2 Nx=1 selft=0
+XR1A    A    VSS  VSS       rhigh        w=1u   l=10u b=75
+XR0     B    B8   VSS       rhigh        w=1u   l=9.5u b=9
+XQB_0   B8   B8   VSS  VSS  npn13G2 Nx=1 selft=0
+XQB_1   B8   B8   VSS  VSS  npn13G2 Nx=1 selft=0
+XQB_2   B8   B8   VSS  VSS  npn13G2 Nx=1 selft=0
+XQB_3   B8   B8   VSS  VSS  npn13G2 Nx=1 selft=0
+XQB_4   B8   B8   VSS  VSS  npn13G2 Nx=1 selft=0
+XQB_5   B8   B8   VSS  VSS  npn13G2 Nx=1 selft=0
+XQB_6   B8   B8   VSS  VSS  npn13G2 Nx=1 selft=0
+XQB_7   B8   B8   VSS  VSS  npn13G2 Nx=1 selft=0
+XR1B    B    VSS  VSS       rhigh        w=1u   l=10u b=68
+
+* ---------------------------------------------------------------- bandgap amplifier
+* PMOS inputs, because A and B sit at 0.58 to 0.72 V. Input pair in weak
+* inversion (gm/ID 17.7), loads at gm/ID 12.6. XMD1 matches the loads' density
+* and drives the gate line through a quarter-width diode.
+* 1.35 pF behind 140 kohm sets the dominant pole near 1 kHz and a zero near
+* 0.8 MHz, ahead of the gate line and core poles of a few MHz.
+XMT1    T1   VBI  VDD  VDD  sg13_hv_pmos w=4u   l=2u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
+XMI1A   D1   A    T1   VDD  sg13_hv_pmos w=8u   l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+XMI1B   G1   B    T1   VDD  sg13_hv_pmos w=8u   l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+XML1D   D1   D1   VSS  VSS  sg13_hv_nmos w=2u   l=4u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
+XML1O   G1   D1   VSS  VSS  sg13_hv_nmos w=2u   l=4u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
+XRZ1    G1   GZ   VSS       rhigh        w=1u   l=10u b=8
+XCG1    GZ   VSS            cap_cmim     w=30u  l=30u
+XMD1    VBG  G1   VSS  VSS  sg13_hv_nmos w=2u   l=4u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
+XMPD    VBG  VBG  VDD  VDD  sg13_hv_pmos w=2u   l=4u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
+
+* ---------------------------------------------------------------- start-up
+* A copy of the core current against a 0.14 uA sink from IREF. Under about
+* 15% of its current ST falls and XMS1 lifts G1 with at most 1.25 uA from
+* XMSB. Running, ST sits within 15 mV of VDD and XMS1 carries femtoamperes.
+XMSC    ST   VBG  VDD  VDD  sg13_hv_pmos w=8u   l=4u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+XMSI    ST   IREF VSS  VSS  sg13_hv_nmos w=0.5u l=16u ng=1 as=0.15p ad=0.15p ps=1.6u  pd=1.6u
+XMSB    SK   VBI  VDD  VDD  sg13_hv_pmos w=8u   l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+XMS1    G1   ST   SK   VDD  sg13_hv_pmos w=1u   l=1u ng=1 as=0.29p ad=0.29p ps=2.6u  pd=2.6u
+
+* ---------------------------------------------------------------- V_REF
+* A third core branch into the same rhigh, 0.24 V at 0.94 uA
+XMO     VREF VBG  VDD  VDD  sg13_hv_pmos w=8u   l=4u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+XROUT   VREF VSS  VSS       rhigh        w=1u   l=10.4u b=14
+XCREF   VREF VSS            cap_cmim     w=20u  l=20u
+
+* ---------------------------------------------------------------- reference amplifier
+* Two stages, because the gate of XMR sits one V_GS above 0.24 V, higher
+* than a PMOS-input stage's output can reach. Miller capacitor 0.6 pF.
+* The same densities as the bandgap amplifier, second stage at 0.63 uA.
+XMT2    T2   VBI  VDD  VDD  sg13_hv_pmos w=4u   l=2u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
+XMI2R   D2   RREF T2   VDD  sg13_hv_pmos w=8u   l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+XMI2V   O2   VREF T2   VDD  sg13_hv_pmos w=8u   l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+XML2D   D2   D2   VSS  VSS  sg13_hv_nmos w=2u   l=4u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
+XML2O   O2   D2   VSS  VSS  sg13_hv_nmos w=2u   l=4u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
+XM2     GR   O2   VSS  VSS  sg13_hv_nmos w=4u   l=4u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
+XM2L    GR   VBI  VDD  VDD  sg13_hv_pmos w=4u   l=2u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
+XCC2    GR   O2             cap_cmim     w=20u  l=20u
+
+* ---------------------------------------------------------------- I_R into R_REF and the pmos master
+* XMR follows at 1.24 uA/um, gm/ID 11. Its drain is the VBP diode, so the
+* diode carries I_R and nothing of the diode's load reaches the loop.
+* The diode runs at 2.66 uA/um, the density that the 10 um master had
+* with its old NMOS feed, so that every VBP copy keeps its current.
+XMR     VBP  GR   RREF VSS  sg13_hv_nmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
+XMP1    VBP  VBP  VDD  VDD  sg13_hv_pmos w=4.65u l=1u ng=1 as=1.35p ad=1.35p ps=9.9u  pd=9.9u
 XCP     VDD  VBP            cap_cmim     w=20u  l=20u
+
+* ---------------------------------------------------------------- nmos master
+* One 5 um finger like the tail's, at 25 uA. Narrower fingers run up to 58%
+* denser at the same V_GS. XMPN is 9.35 um, not 10 um, so that a fold over
+* the pair's tail keeps the ratio of the IREF mirrors (1.016 at tt), whose
+* NMOS feed ran about 7% high through its drain voltage.
+XMPN    VBD  VBP  VDD  VDD  sg13_hv_pmos w=9.35u l=1u ng=1 as=2.71p ad=2.71p ps=19.3u pd=19.3u
+XMNN    VBD  VBD  VSS  VSS  sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
+XRF     VBD  VBN  VSS       rppd         w=1u   l=15u b=4
+XCF     VBN  VSS            cap_cmim     w=20u  l=20u
 
 * ---------------------------------------------------------------- pmos cascode line
 * quarter-width diode sets about 0.3 V across the mirror devices

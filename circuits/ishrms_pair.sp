@@ -5,7 +5,7 @@
 * Cbc 1.8 fF). R_E of 1.2 kohm is 4.6 V_T at I_B. The tail of 2 I_B is eight
 * unit NMOS from VBN (5 uA/um at L 1 um, gm/ID 6.3 at tt).
 
-.subckt ishrms_pair INP INN CP CN VBN VSS
+.subckt ishrms_pair INP INN CP CN VBN VSS RREF
 
 * ---------------------------------------------------------------- positive side
 XQP_0   CP   INP  EP   VSS  npn13G2 Nx=1 selft=0
@@ -23,6 +23,11 @@ XREN    EN   TAIL VSS       rsil         w=1u   l=34u b=4
 
 * ---------------------------------------------------------------- tail
 XMT     TAIL VBN  VSS  VSS  sg13_hv_nmos w=40u  l=1u ng=8 as=11.6p ad=11.6p ps=83.2u pd=83.2u
+
+* ---------------------------------------------------------------- reference resistor
+* Sixteen times R_E from the same 34 um segments, drawn beside XREP and XREN,
+* so that I_B R_E follows V_REF alone.
+XRREF   RREF VSS  VSS       rsil         w=1u   l=34u b=79
 
 * ---------------------------------------------------------------- wire load estimate
 XWP     CP   VSS            cparasitic   c=8f

@@ -14,7 +14,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "post")
 import stability  # noqa: E402
 
 FREQUENCY = np.logspace(3, 11, 321)
+BIAS_FREQ = np.logspace(-1, 10, 441)
 NODES     = ("k", "a", "rk", "ra", "iav", "a8")
+BIAS      = ("g1", "vbg", "gr", "rref")
+LOOP_NAMES = ("squarer", "replica", "rooter", "bandgap", "reference")
 
 
 # ---------------------------------------------------------------------------
@@ -133,12 +136,12 @@ def test_non_finite_ratio_raises():
 # Run folder
 # ---------------------------------------------------------------------------
 
-def write_sweep(path, columns, frequency=FREQUENCY):
-    names = [f"{node}_{part}" for node in NODES for part in ("re", "im")]
+def write_sweep(path, columns, frequency=FREQUENCY, nodes=NODES):
+    names = [f"{node}_{part}" for node in nodes for part in ("re", "im")]
     rows = [" frequency " + " ".join(names)]
     for index, value in enumerate(frequency):
         fields = [value]
-        for node in NODES:
+        for node in nodes:
             fields += [columns[node][index].real, columns[node][index].imag] if node in columns else [0.0, 0.0]
         rows.append(" ".join(f"{field:.10e}" for field in fields))
     path.write_text("\n".join(rows) + "\n")
@@ -148,17 +151,19 @@ def write_folder(folder, loops, bias=1e-4):
     (folder / "bias").write_text(f"{bias:.6e}\n")
     for index, point in enumerate(stability.POINTS):
         iin = point * bias
-        (folder / f"point{index}").write_text(f"{iin:.8e} {1.2e-4 + iin:.8e} 2.9e-05 2.6e-05\n")
+        (folder / f"point{index}").write_text(f"{iin:.8e} {1.2e-4 + iin:.8e} 2.9e-05 2.6e-05 1.2e-05 9e-07\n")
         for loop in stability.LOOPS:
-            z11, z21, z12, z22 = two_pole(*loops[loop.name])
+            bias_loop = loop.sweep == stability.BIAS_SWEEP
+            frequency, nodes = (BIAS_FREQ, BIAS) if bias_loop else (FREQUENCY, NODES)
+            z11, z21, z12, z22 = two_pole(*loops[loop.name], frequency=frequency)
             first, second = loop.nodes
-            write_sweep(folder / f"{loop.probes[0]}{index}", {first: z11, second: z21})
-            write_sweep(folder / f"{loop.probes[1]}{index}", {first: z12, second: z22})
+            write_sweep(folder / f"{loop.probes[0]}{index}", {first: z11, second: z21}, frequency, nodes)
+            write_sweep(folder / f"{loop.probes[1]}{index}", {first: z12, second: z22}, frequency, nodes)
 
 
-@pytest.mark.parametrize("worst", ["squarer", "rooter"])
+@pytest.mark.parametrize("worst", ["squarer", "rooter", "bandgap", "reference"])
 def test_folder_least_loop(tmp_path, worst):
-    loops = {name: HIGH for name in ("squarer", "replica", "rooter")}
+    loops = {name: HIGH for name in LOOP_NAMES}
     loops[worst] = LOW
     write_folder(tmp_path, loops)
     found, below = stability.margins(tmp_path)
@@ -170,24 +175,25 @@ def test_folder_least_loop(tmp_path, worst):
 
 
 def test_folder_loop_below_unity_listed_apart(tmp_path):
-    loops = {"squarer": HIGH, "replica": LOW, "rooter": (0.5, 1e5, 3e7)}
+    loops = {name: HIGH for name in LOOP_NAMES}
+    loops.update(replica=LOW, rooter=(0.5, 1e5, 3e7))
     write_folder(tmp_path, loops)
     found, below = stability.margins(tmp_path)
     assert stability.least(found).loop == "replica"
-    assert {item.loop for item in found} == {"squarer", "replica"}
+    assert {item.loop for item in found} == {"squarer", "replica", "bandgap", "reference"}
     assert [item[0] for item in below] == ["rooter"] * len(stability.POINTS)
     assert below[0][3] == pytest.approx(0.5, rel=1e-3)
 
 
 def test_missing_sweep_raises(tmp_path):
-    write_folder(tmp_path, {name: HIGH for name in ("squarer", "replica", "rooter")})
+    write_folder(tmp_path, {name: HIGH for name in LOOP_NAMES})
     (tmp_path / "ipa82").unlink()
     with pytest.raises(ValueError, match="ipa82"):
         stability.margins(tmp_path)
 
 
 def test_garbled_sweep_raises(tmp_path):
-    write_folder(tmp_path, {name: HIGH for name in ("squarer", "replica", "rooter")})
+    write_folder(tmp_path, {name: HIGH for name in LOOP_NAMES})
     path = tmp_path / "ipk1"
     lines = path.read_text().splitlines()
     lines[7] = lines[7].replace("e", "x", 1)
@@ -204,28 +210,28 @@ def test_short_sweep_raises(tmp_path):
 
 
 def test_injection_not_taken_up_raises(tmp_path):
-    write_folder(tmp_path, {name: HIGH for name in ("squarer", "replica", "rooter")})
-    (tmp_path / "point4").write_text("7.5e-05 1.2e-04 2.9e-05 2.6e-05\n")
+    write_folder(tmp_path, {name: HIGH for name in LOOP_NAMES})
+    (tmp_path / "point4").write_text("7.5e-05 1.2e-04 2.9e-05 2.6e-05 1.2e-05 9e-07\n")
     with pytest.raises(ValueError, match="point 4: Q1 moved"):
         stability.read_points(tmp_path)
 
 
 def test_point_off_the_list_raises(tmp_path):
-    write_folder(tmp_path, {name: HIGH for name in ("squarer", "replica", "rooter")})
-    (tmp_path / "point3").write_text("6.0e-05 1.8e-04 2.9e-05 2.6e-05\n")
+    write_folder(tmp_path, {name: HIGH for name in LOOP_NAMES})
+    (tmp_path / "point3").write_text("6.0e-05 1.8e-04 2.9e-05 2.6e-05 1.2e-05 9e-07\n")
     with pytest.raises(ValueError, match="point 3: I_IN 6e-05 A is none of"):
         stability.read_points(tmp_path)
 
 
 def test_point_measured_twice_raises(tmp_path):
-    write_folder(tmp_path, {name: HIGH for name in ("squarer", "replica", "rooter")})
-    (tmp_path / "point4").write_text("5.3e-05 1.73e-04 2.9e-05 2.6e-05\n")
+    write_folder(tmp_path, {name: HIGH for name in LOOP_NAMES})
+    (tmp_path / "point4").write_text("5.3e-05 1.73e-04 2.9e-05 2.6e-05 1.2e-05 9e-07\n")
     with pytest.raises(ValueError, match="0.53 I_B measured twice"):
         stability.read_points(tmp_path)
 
 
 def test_points_in_walk_order(tmp_path):
-    write_folder(tmp_path, {name: HIGH for name in ("squarer", "replica", "rooter")})
+    write_folder(tmp_path, {name: HIGH for name in LOOP_NAMES})
     first = (tmp_path / "point0").read_text()
     (tmp_path / "point0").write_text((tmp_path / "point2").read_text())
     (tmp_path / "point2").write_text(first)
@@ -236,3 +242,19 @@ def test_points_in_walk_order(tmp_path):
 def test_missing_bias_raises(tmp_path):
     with pytest.raises(ValueError, match="bias: missing"):
         stability.read_points(tmp_path)
+
+
+def test_bias_sweep_has_its_own_range(tmp_path):
+    z11, z21, _, _ = two_pole(*HIGH, frequency=BIAS_FREQ)
+    write_sweep(tmp_path / "ipg10", {"g1": z11, "vbg": z21}, BIAS_FREQ, BIAS)
+    frequency, _ = stability.read_sweep(tmp_path / "ipg10", ("g1", "vbg"), stability.BIAS_SWEEP)
+    assert len(frequency) == stability.BIAS_SWEEP.count == 441
+    with pytest.raises(ValueError, match="441 frequencies, expected 321"):
+        stability.read_sweep(tmp_path / "ipg10", ("g1", "vbg"))
+
+
+def test_missing_bias_sweep_raises(tmp_path):
+    write_folder(tmp_path, {name: HIGH for name in LOOP_NAMES})
+    (tmp_path / "iprf3").unlink()
+    with pytest.raises(ValueError, match="iprf3"):
+        stability.margins(tmp_path)

@@ -15,11 +15,23 @@ from ishrms import wrdata  # noqa: E402
 from readings import read_numbers, run_folder  # noqa: E402
 
 POINTS              = (-0.75, -0.5, 0.0, 0.53, 0.75)
-SWEEP_START_HZ      = 1e3
-SWEEP_STOP_HZ       = 1e11
-SWEEP_PER_DECADE    = 40
 START_PHASE_DEG     = 30.0
 INJECTION_TOLERANCE = 0.02
+
+
+@dataclass(frozen=True)
+class Sweep:
+    start_hz: float
+    stop_hz: float
+    per_decade: int
+
+    @property
+    def count(self):
+        return int(round(math.log10(self.stop_hz / self.start_hz) * self.per_decade)) + 1
+
+
+CHAIN_SWEEP = Sweep(1e3, 1e11, 40)
+BIAS_SWEEP  = Sweep(0.1, 1e10, 40)
 
 
 @dataclass(frozen=True)
@@ -28,6 +40,7 @@ class Loop:
     probes: tuple
     nodes: tuple
     device: str
+    sweep: Sweep
 
 
 @dataclass(frozen=True)
@@ -40,12 +53,14 @@ class Margin:
 
 
 LOOPS = (
-    Loop("squarer", ("ipk", "ipa"),     ("k", "a"),    "q1"),
-    Loop("replica", ("iprk", "ipra"),   ("rk", "ra"),  "qr1"),
-    Loop("rooter",  ("ipiav", "ipa8"),  ("iav", "a8"), "qc8"),
+    Loop("squarer",   ("ipk", "ipa"),    ("k", "a"),    "q1",  CHAIN_SWEEP),
+    Loop("replica",   ("iprk", "ipra"),  ("rk", "ra"),  "qr1", CHAIN_SWEEP),
+    Loop("rooter",    ("ipiav", "ipa8"), ("iav", "a8"), "qc8", CHAIN_SWEEP),
+    Loop("bandgap",   ("ipg1", "ipbg"),  ("g1", "vbg"), "ibg", BIAS_SWEEP),
+    Loop("reference", ("ipgr", "iprf"),  ("gr", "rref"), "ir", BIAS_SWEEP),
 )
 
-POINT_FIELDS = ("iin", "q1", "qr1", "qc8")
+POINT_FIELDS = ("iin", "q1", "qr1", "qc8", "ir", "ibg")
 
 
 # ---------------------------------------------------------------------------
@@ -117,23 +132,22 @@ def least(margins):
 # Run folder
 # ---------------------------------------------------------------------------
 
-def read_sweep(path, nodes):
+def read_sweep(path, nodes, sweep=CHAIN_SWEEP):
     names = [f"{node}_{part}" for node in nodes for part in ("re", "im")]
     data = wrdata.read(path, names)
     frequency = data["frequency"]
-    count = int(round(math.log10(SWEEP_STOP_HZ / SWEEP_START_HZ) * SWEEP_PER_DECADE)) + 1
-    if len(frequency) != count:
-        raise ValueError(f"{path}: {len(frequency)} frequencies, expected {count}")
-    if not (math.isclose(frequency[0], SWEEP_START_HZ, rel_tol=1e-6)
-            and math.isclose(frequency[-1], SWEEP_STOP_HZ, rel_tol=1e-6)):
+    if len(frequency) != sweep.count:
+        raise ValueError(f"{path}: {len(frequency)} frequencies, expected {sweep.count}")
+    if not (math.isclose(frequency[0], sweep.start_hz, rel_tol=1e-6)
+            and math.isclose(frequency[-1], sweep.stop_hz, rel_tol=1e-6)):
         raise ValueError(f"{path}: sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
     return frequency, {node: data[f"{node}_re"] + 1j * data[f"{node}_im"] for node in nodes}
 
 
 def loop_ratio(folder, loop, index):
     first, second = loop.probes
-    frequency, column1 = read_sweep(folder / f"{first}{index}", loop.nodes)
-    other, column2 = read_sweep(folder / f"{second}{index}", loop.nodes)
+    frequency, column1 = read_sweep(folder / f"{first}{index}", loop.nodes, loop.sweep)
+    other, column2 = read_sweep(folder / f"{second}{index}", loop.nodes, loop.sweep)
     if not np.array_equal(frequency, other):
         raise ValueError(f"{loop.name} point {index}: the two sweeps differ in frequency")
     node1, node2 = loop.nodes
@@ -190,14 +204,14 @@ def main():
     print("# return ratio -z12 z21 / (z11 z22) of each loop's node pair, from unit current injections")
     print("# at both nodes, linearised at DC input points. Not a broken-loop probe and not a second-order estimate.")
     for name, point, current, peak in below:
-        print(f"# {name:8s} I_IN {point:+.2f} I_B   loop device {current * 1e6:7.2f} uA"
+        print(f"# {name:9s} I_IN {point:+.2f} I_B   loop device {current * 1e6:7.2f} uA"
               f"   no crossover, gain at most {peak:.3g}")
     for item in found:
-        print(f"# {item.loop:8s} I_IN {item.point:+.2f} I_B   loop device {item.current * 1e6:7.2f} uA"
+        print(f"# {item.loop:9s} I_IN {item.point:+.2f} I_B   loop device {item.current * 1e6:7.2f} uA"
               f"   crossover {item.crossover_hz / 1e6:9.2f} MHz   margin {item.margin_deg:6.2f} deg")
     for loop in LOOPS:
         worst = least([item for item in found if item.loop == loop.name])
-        print(f"# {loop.name:8s} least margin {worst.margin_deg:6.2f} deg at I_IN {worst.point:+.2f} I_B")
+        print(f"# {loop.name:9s} least margin {worst.margin_deg:6.2f} deg at I_IN {worst.point:+.2f} I_B")
     print(f"phase_margin_deg = {least(found).margin_deg:.2f}")
 
 

@@ -53,22 +53,25 @@ def run_deck(text, folder, name, tolerate=None):
 
     # The machine default PDK breaks the kit's osdi loads in .spiceinit.
     environment = dict(os.environ, PDK="ihp-sg13g2")
+    # Notes on stderr and the models' warnings on buffered stdout land in one
+    # file out of order and split each other's lines, so each has its own.
     log_path = folder / f"{name}.log"
-    with open(log_path, "w") as log:
+    error_path = folder / f"{name}.err"
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
         result = subprocess.run(
             [executable, "-b", f"{name}.cir"],
             cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-            stdout=log, stderr=subprocess.STDOUT,
+            stdout=log, stderr=errors,
         )
 
-    log_text = log_path.read_text(errors="replace")
     if result.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
-    for line in log_text.splitlines():
-        if tolerate and re.search(tolerate, line):
-            continue
-        if LOG_FAILURES.search(line):
-            raise SpiceError(f"{name}: ngspice reported '{line.strip()}', see {log_path}")
+        raise SpiceError(f"{name}: ngspice exited with {result.returncode}, see {log_path} and {error_path}")
+    for path in (log_path, error_path):
+        for line in path.read_text(errors="replace").splitlines():
+            if tolerate and re.search(tolerate, line):
+                continue
+            if LOG_FAILURES.search(line):
+                raise SpiceError(f"{name}: ngspice reported '{line.strip()}', see {path}")
     return folder
 
 
