@@ -25,7 +25,8 @@ XREN    EN   TAIL VSS       rsil         w=1u   l=34u b=4
 XMT     TAIL VBN  VSS  VSS  sg13_hv_nmos w=40u  l=1u ng=8 as=11.6p ad=11.6p ps=83.2u pd=83.2u
 
 * ---------------------------------------------------------------- reference resistor
-* 80 of R_E's unit segments, drawn among them, so that I_B R_E follows V_REF
+* Sixteen times R_E from the same 34 um segments, drawn beside XREP and XREN,
+* so that I_B R_E follows V_REF alone.
 XRREF   RREF VSS  VSS       rsil         w=1u   l=34u b=79
 
 .ends ishrms_pair
