@@ -5,7 +5,7 @@
 PYTHON      ?= python3
 PYTHON_EXE  ?= /opt/eda/bin/python3
 CORE        := ishrms_squarer ishrms_averager ishrms_rooter
-FRONT_END   := ishrms_atten ishrms_pair
+FRONT_END   := ishrms_atten ishrms_pair ishrms_bias
 LEAVES      := $(CORE) $(FRONT_END)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -42,20 +42,24 @@ model:
 	mkdir -p build/model
 	openvaf model/ishrms.va -o build/model/ishrms.osdi
 
-# ---------------------------------------------------------------- drawn leaves
+# ---------------------------------------------------------------- drawn leaves and chain
 # The simulated netlists are Magic's with the schematic's selft put back.
+# The chain is extracted flat, and its bench reads it through copies of the
+# reading code with the flat names (build/chain).
 layout:
 	$(PYTHON_EXE) layout/draw.py --out build/gds
 	signoff extract -D netlist= signoff/ishrms_core.toml
 	signoff extract -D netlist= signoff/ishrms_frontend.toml
-	$(PYTHON) layout/netlist.py $(LEAVES)
+	signoff extract -D netlist= signoff/ishrms_chain.toml
+	$(PYTHON) layout/netlist.py $(LEAVES) ishrms_chain
+	$(PYTHON) layout/flat_bench.py --out build/chain
 
 # The attenuator holds only capacitors, resistors and a substrate tie.
 layout-rules: layout
-	$(PYTHON) scripts/layout_rules.py --without-nplus ishrms_atten $(LEAVES:%=build/gds/%.gds)
+	$(PYTHON) scripts/layout_rules.py --without-nplus ishrms_atten $(LEAVES:%=build/gds/%.gds) build/gds/ishrms_chain.gds
 
 pictures: layout
-	$(PYTHON_EXE) layout/plot.py $(LEAVES)
+	$(PYTHON_EXE) layout/plot.py $(LEAVES) ishrms_chain
 
 # ---------------------------------------------------------------- tests and sign-off
 test:

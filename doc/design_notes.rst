@@ -441,3 +441,32 @@ resistors and a substrate tie. The script now takes ``--without-nplus CELL``
 for such a cell. It then confirms that the cell holds no N+ area, fails if it
 does, prints that LU.b has nothing to measure, and still measures the
 wide-line space.
+
+31. Bias block over an npn array with an empty top channel
+==========================================================
+
+The first drawn bias block failed DRC with three pSD.b notches of 0.29 um
+against 0.31 um, between the top row of the bandgap's npn array and the
+bottom row of the line diodes above it. The diode-connected units face only
+the channels below their rows, so the array's top channel held no net, and
+the layout script took that channel's top, 1.2 um above the top row's
+emitters, for the top of the array, which left the next array's pSD 2.6 um
+into the first one's. An array whose top channel is empty now ends 3.8 um
+above its top row, at the edge of the npn13G2 cell's pSD. The core's cells,
+whose top channels all carry nets, were drawn again and came out unchanged.
+
+32. Supply sweep of the flat chain at slow_cold
+===============================================
+
+The drawn chain is extracted flat and holds the same devices as the six
+extracted leaves (181 npn13G2 units, 282 NMOS and 99 PMOS fingers, 135 rsil
+segments, the same widths in all), with the wiring between the leaves
+added. Its chain bench gave no figure at slow_cold: the supply sweep of the
+start lost its way at 2.067 V, near where the bandgap turns on, in a Q5 unit
+after gmin stepping, source stepping and the transient operating point had
+failed, while the chain of six extracted leaves in the detector's
+configuration started and read -0.034 dB there. The same deck run again
+outside the sign-off failed at the same point, and with 5 mV steps in place
+of 20 mV it started and read -0.033 dB. The copy of the start that
+``layout/flat_bench.py`` writes for the flat chain now sweeps in 5 mV steps,
+and fails if the step it replaces is no longer in the start.

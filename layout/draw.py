@@ -350,6 +350,9 @@ def npn_array(sheet, grid, terminals, bottom, pitch=TRACK_PITCH, row_pitch=NPN_P
                 sheet.cuts(1, xt + 0.24, y - WIRE / 2, xt + 0.54, y + WIRE / 2)
                 lo, hi = chan.reach.get("VSS", (xt + 0.39, xt + 0.39))
                 chan.reach["VSS"] = (min(lo, xt + 0.39), max(hi, xt + 0.39))
+    # an empty last channel would put the next block over the top row
+    if not chans[-1].nets:
+        return y0 + (rows - 1) * row_pitch + 3.8
     return chans[-1].top
 
 
@@ -470,6 +473,46 @@ def resistor_row(sheet, devices, bottom):
         x += bx1 - bx0 + 2.0
         top = max(top, oy + by1)
     return top
+
+
+def resistor_bank(sheet, devices, bottom):
+    """Resistor PCells side by side, each end wired to the channel on its side.
+
+    devices: (PCell, parameters, net at the first end, net at the other end).
+    A meander with an odd number of legs ends at the top, and that end goes
+    up to a channel over the row. Returns the top of the bank.
+    """
+    x = sheet.origin
+    placed = []
+    for name, params, first, second in devices:
+        device = sheet.kit.pcell(name, **params)
+        (bx0, by0), (bx1, by1) = device.bounding_box()
+        ends = sorted(shapes(device, METAL[1]), key=lambda box: box[0][0])
+        sides = ["bottom" if (y0 + y1) / 2 < (by0 + by1) / 2 else "top" for (_, y0), (_, y1) in ends]
+        placed.append((device, x - bx0, by0, by1, list(zip((first, second), (ends[0], ends[-1]), sides))))
+        x += bx1 - bx0 + 2.0
+
+    below = sheet.channel([net for *_, ends in placed for net, _, side in ends if side == "bottom"], bottom)
+    y = below.top + 1.5
+    top = y
+    for device, ox, by0, by1, ends in placed:
+        oy = y - by0
+        sheet.place(device, ox, oy)
+        top = max(top, oy + by1)
+        for net, ((px0, py0), (px1, _)), side in ends:
+            if side == "bottom":
+                sheet.stub(below, net, ox + (px0 + px1) / 2, oy + py0, 1)
+
+    nets = [net for *_, ends in placed for net, _, side in ends if side == "top"]
+    if not nets:
+        return top
+    above = sheet.channel(nets, top + 1.0)
+    for device, ox, by0, by1, ends in placed:
+        oy = y - by0
+        for net, ((px0, _), (px1, py1)), side in ends:
+            if side == "top":
+                sheet.stub(above, net, ox + (px0 + px1) / 2, oy + py1, 1)
+    return above.top
 
 
 # ---------------------------------------------------------------- MIM arrays
@@ -747,6 +790,7 @@ CAP_X       = 10.0      # inner edge of the MIM areas
 SHUNT_Y     = 23.0      # leaves TopMetal1 and Metal5 space between the plates
 BASE_X      = 1.5       # inner edge of the base resistors
 JOIN_Y      = (18.5, 20.5)
+VB_PORT_X   = 2.0
 
 
 def atten(kit):
@@ -791,9 +835,10 @@ def atten(kit):
         sheet.label(node, 3, sign * (out_x + 0.3), SHUNT_Y + SHUNT_CAP + 0.7)
         sheet.label(rf, 6, sign * (CAP_X + SERIES_CAP / 2), SERIES_CAP / 2)
 
-    # VB ends joined across the axis
+    # VB ends joined across the axis, port up on Metal3 beside the axis
     sheet.rect(METAL[1], -BASE_X - 0.98, base_y - 0.43, BASE_X + 0.98, base_y - 0.13)
-    sheet.label("VB", 1, 0.0, base_y - 0.28)
+    sheet.stack(1, 3, VB_PORT_X - 0.45, base_y - 0.43, VB_PORT_X + 0.45, base_y - 0.13)
+    sheet.label("VB", 3, VB_PORT_X, base_y - 0.28)
 
     # shunt bottom plates joined across the axis and tied down to a ptap1
     strap = (SHUNT_Y + 15.0, SHUNT_Y + 17.2)
@@ -802,15 +847,16 @@ def atten(kit):
     tap = kit.pcell("ptap1", w="2u", l="1u")
     sheet.place(tap, -1.0, strap[0] - 4.0)
     sheet.rect(METAL[1], -0.15, strap[0] - 3.7, 0.15, strap[0])
-    sheet.label("VSS", 1, 0.0, strap[0] - 3.4)
+    sheet.label("VSS", 3, 0.0, sum(strap) / 2)
     return sheet.cell
 
 
 # ---------------------------------------------------------------- input pair
-# Quiet spines lie between the RF ones. The emitters' spines stand over
-# their chains' first segments, between the npn columns, so that EP and EN
-# reach R_E without a run to the cell's edge.
-PAIR_SPINES = ["VBN", "TAIL", "RREF", "INN", "VSS", "INP", "CN", "CP"]
+# Quiet spines lie between the RF ones, and CN and CP stand 1.6 um apart,
+# as K and X do in the squarer, so that the chain joins them straight up. The
+# emitters' spines stand over their chains' first segments, between the npn
+# columns, so that EP and EN reach R_E without a run to the cell's edge.
+PAIR_SPINES = ["VBN", "INN", "TAIL", "INP", "RREF", "CN", "VSS", "CP"]
 PAIR_QUIET  = {"VSS", "TAIL", "RREF", "VBN"}
 
 
@@ -833,24 +879,294 @@ def pair(kit):
     return sheet.cell
 
 
+# ---------------------------------------------------------------- bias block
+# Rows of (drain, gate, source, w, l, ng), as in the schematic
+BIAS_PMOS_CORE = [("VBI", "VBI", "VDD", "4u", "2u", 1), ("A", "VBG", "VDD", "8u", "4u", 1),
+                  ("VREF", "VBG", "VDD", "8u", "4u", 1), ("B", "VBG", "VDD", "8u", "4u", 1),
+                  ("ST", "VBG", "VDD", "8u", "4u", 1), ("VBG", "VBG", "VDD", "2u", "4u", 1),
+                  ("SK", "VBI", "VDD", "8u", "2u", 1), ("G1", "ST", "SK", "1u", "1u", 1)]
+BIAS_PMOS_AMPS = [("T1", "VBI", "VDD", "4u", "2u", 1), ("D1", "A", "T1", "8u", "2u", 1),
+                  ("G1", "B", "T1", "8u", "2u", 1), ("T2", "VBI", "VDD", "4u", "2u", 1),
+                  ("D2", "RREF", "T2", "8u", "2u", 1), ("O2", "VREF", "T2", "8u", "2u", 1),
+                  ("GR", "VBI", "VDD", "4u", "2u", 1)]
+BIAS_PMOS_LINES = [("VBP", "VBP", "VDD", "4.65u", "1u", 1), ("VBD", "VBP", "VDD", "9.35u", "1u", 1),
+                   ("VBPC", "VBPC", "VDD", "1u", "1u", 1), ("VB", "VBP", "VDD", "4u", "1u", 1),
+                   ("VCASN", "VBP", "VDD", "4u", "1u", 1), ("VGCOL", "VBP", "VDD", "4u", "1u", 1),
+                   ("VCQ", "VBP", "VDD", "4u", "1u", 1)]
+BIAS_NMOS_AMPS = [("IREF", "IREF", "VSS", "20u", "1u", 4), ("VBI", "IREF", "VSS", "1u", "8u", 1),
+                  ("ST", "IREF", "VSS", "0.5u", "16u", 1), ("D1", "D1", "VSS", "2u", "4u", 1),
+                  ("G1", "D1", "VSS", "2u", "4u", 1), ("VBG", "G1", "VSS", "2u", "4u", 1),
+                  ("D2", "D2", "VSS", "2u", "4u", 1), ("O2", "D2", "VSS", "2u", "4u", 1),
+                  ("GR", "O2", "VSS", "4u", "4u", 1)]
+BIAS_NMOS_LINES = [("VBP", "GR", "RREF", "10u", "1u", 1), ("VBD", "VBD", "VSS", "5u", "1u", 1),
+                   ("VBPC", "VBN", "VSS", "2u", "1u", 1), ("VCASN", "VCASN", "NC1", "20u", "1u", 4),
+                   ("VGCOL", "VGCOL", "NG2", "2u", "1u", 1), ("VCQ", "VCQ", "NQ", "20u", "1u", 2),
+                   ("VDD", "VGCOL", "VCOL", "80u", "1u", 16)]
+
+# first net, other net
+BIAS_RESISTORS = [("rhigh", {"w": "1u", "l": "10u", "b": 75}, "A", "VSS"),
+                  ("rhigh", {"w": "1u", "l": "9.5u", "b": 9}, "B", "B8"),
+                  ("rhigh", {"w": "1u", "l": "10u", "b": 68}, "B", "VSS"),
+                  ("rhigh", {"w": "1u", "l": "10.4u", "b": 14}, "VREF", "VSS"),
+                  ("rhigh", {"w": "1u", "l": "10u", "b": 8}, "G1", "GZ")]
+BIAS_RPPD = [("rppd", {"w": "1u", "l": "15u", "b": 4}, "VBD", "VBN"),
+             ("rppd", {"w": "1u", "l": "77u", "b": 3}, "NG2", "NG1"),
+             ("rppd", {"w": "1u", "l": "31u", "b": 3}, "NQ", "VSS")]
+
+# top net, size, count, columns, over a VSS bottom plate
+BIAS_CAPS = [("GZ", 30, 1, 1), ("VB", 30, 1, 1), ("VCOL", 40, 1, 1), ("VREF", 20, 1, 1), ("VBN", 20, 1, 1),
+             ("VCASN", 20, 1, 1), ("VGCOL", 20, 1, 1), ("VCQ", 20, 1, 1)]
+
+BIAS_SPINES = ["IREF", "VBI", "VBG", "A", "B", "B8", "T1", "D1", "G1", "GZ", "ST", "SK", "VREF", "T2", "D2",
+               "O2", "GR", "RREF", "VBD", "NB1", "NC1", "NG1", "NG2", "NQ", "VSS", "VDD", "VBP", "VBPC", "VBN",
+               "VB", "VCASN", "VGCOL", "VCOL", "VCQ"]
+
+
+def bias(kit):
+    sheet = Sheet(kit, "ishrms_bias", BIAS_SPINES)
+
+    # bandgap core: QA amid the eight QB units, then the line diodes
+    terminals = {"QA": ("A", "A", "VSS"), "QB": ("B8", "B8", "VSS"), "QB1": ("VB", "VB", "NB1"),
+                 "QB0": ("NB1", "NB1", "VSS"), "QC": ("NC1", "NC1", "VSS"), "QG": ("NG1", "NG1", "VSS")}
+    core = [["QB", "QB", "QB"], ["QB", "QA", "QB"], ["QB", "QB", "QB"]]
+    top = npn_array(sheet, core, terminals, 0.0, tie=True)
+    lines = [["QB1", "QB0", "QB1", "QB0", "QC", "QG"], ["QB0", "QB1", "QB0", "QB1", "QC", None]]
+    top = npn_array(sheet, lines, terminals, top + BLOCK_GAP, tie=True)
+
+    top = resistor_bank(sheet, BIAS_RESISTORS, top + BLOCK_GAP)
+    top = resistor_bank(sheet, BIAS_RPPD, top + BLOCK_GAP)
+    for kind, group in (("nmosHV", BIAS_NMOS_AMPS), ("nmosHV", BIAS_NMOS_LINES), ("pmosHV", BIAS_PMOS_CORE),
+                        ("pmosHV", BIAS_PMOS_AMPS), ("pmosHV", BIAS_PMOS_LINES)):
+        top = mos_row(sheet, kind, group, top + BLOCK_GAP)
+
+    top = mim_block(sheet, BIAS_CAPS, "VSS", top + BLOCK_GAP)
+    top = mim_block(sheet, [("VDD", 20, 1, 1)], "VBP", top + BLOCK_GAP)
+    mim_block(sheet, [("GR", 20, 1, 1)], "O2", top + BLOCK_GAP)
+    sheet.finish()
+    sheet.ports(["VDD", "VSS", "IREF", "VBN", "VBP", "VBPC", "VB", "VCASN", "VCOL", "VCQ", "RREF"])
+    return sheet.cell
+
+
+# ---------------------------------------------------------------- analog chain
+# The leaves stand in one column with their spines on the left. Each leaf's
+# ports run down their spines into a band of Metal4 tracks under the leaf and
+# out to a bus of Metal3 lines left of the column. The RF path skips the
+# bands: INP and INN go from the attenuator's outputs up into the band under
+# the pair, and CP and CN run straight up from the pair into the squarer's X
+# and K spines, which stand right above them.
+CHAIN_PORTS = ["RFP", "RFN", "IREF", "IOUT", "VDD", "VDDD", "VSS"] + [f"T{k}" for k in range(6)]
+CHAIN_DIRECTIONS = {"RFP": "INPUT", "RFN": "INPUT", "IREF": "INPUT", "IOUT": "OUTPUT", "VDD": "INOUT",
+                    "VDDD": "INOUT", "VSS": "INOUT", **{f"T{k}": "INPUT" for k in range(6)}}
+CHAIN_USES = {"VDD": "POWER", "VDDD": "POWER", "VSS": "GROUND", **{f"T{k}": "SIGNAL" for k in range(6)}}
+
+# leaf, x of its spine origin, {leaf port: chain net}; bottom leaf first
+CHAIN_LEAVES = [
+    ("ishrms_bias", 0.0, {}),
+    ("ishrms_atten", None, {}),
+    ("ishrms_pair", None, {}),
+    ("ishrms_squarer", 0.0, {"X": "CP", "K": "CN"}),
+    ("ishrms_averager", 0.0, {}),
+    ("ishrms_rooter", 0.0, {}),
+]
+# ports that the bands leave out: (leaf, port)
+CHAIN_DIRECT = {("ishrms_atten", "RFP"), ("ishrms_atten", "RFN"), ("ishrms_atten", "INP"), ("ishrms_atten", "INN"),
+                ("ishrms_pair", "CP"), ("ishrms_pair", "CN"), ("ishrms_squarer", "X"), ("ishrms_squarer", "K")}
+LOCAL_NETS = {"INP", "INN"}
+CHAIN_GAP = 2.0
+BUS_PITCH = 0.8
+
+
+def port_points(cell):
+    """{port: (x, y, level)} of a leaf's labels on Metal1 to TopMetal1."""
+    levels = {layer: level for level, (layer, _) in METAL.items()}
+    return {label.text: (label.origin[0], label.origin[1], levels[label.layer])
+            for label in cell.labels if label.texttype == TEXT and label.layer in levels}
+
+
+def chain(kit, leaves):
+    sheet = Sheet(kit, "ishrms_chain", [])
+    points = {name: port_points(cell) for name, cell in leaves.items()}
+
+    # x of each leaf: the pair under the squarer with CP under X, the
+    # attenuator centred under the pair's INN and INP spines
+    pair_x = points["ishrms_squarer"]["X"][0] - points["ishrms_pair"]["CP"][0]
+    xs = {name: x for name, x, _ in CHAIN_LEAVES}
+    xs["ishrms_pair"] = pair_x
+    xs["ishrms_atten"] = pair_x + (points["ishrms_pair"]["INP"][0] + points["ishrms_pair"]["INN"][0]) / 2
+
+    # nets of each band, in order of the leaves' spines
+    bands = {}
+    for name, _, rename in CHAIN_LEAVES:
+        nets = []
+        for port, (x, _, _) in sorted(points[name].items(), key=lambda item: item[1][0]):
+            if (name, port) not in CHAIN_DIRECT:
+                nets.append((rename.get(port, port), port))
+        bands[name] = nets
+
+    # stack: band, leaf, band, leaf, ...
+    y = 0.0
+    track_y, origin = {}, {}
+    for name, _, _ in CHAIN_LEAVES:
+        nets = list(dict.fromkeys(net for net, _ in bands[name]))
+        for k, net in enumerate(nets):
+            track_y[(name, net)] = y + WIRE / 2 + k * TRACK_PITCH
+        y += len(nets) * TRACK_PITCH + CHAIN_GAP
+        (x0, y0), (x1, y1) = leaves[name].bounding_box()
+        origin[name] = (xs[name], y - y0)
+        sheet.place(leaves[name], xs[name], y - y0)
+        y += y1 - y0 + CHAIN_GAP
+    top = y
+
+    # bus lines left of the column, ports first so that their pins line the top edge
+    bus_nets = list(dict.fromkeys([net for net in CHAIN_PORTS if net not in ("RFP", "RFN")]
+                                  + [net for (_, net) in track_y if net not in LOCAL_NETS]))
+    bus_x = {net: -CHAIN_GAP - (k + 0.5) * BUS_PITCH for k, net in enumerate(bus_nets)}
+    reach = {}
+
+    # leaf ports down to their band tracks
+    for name, _, rename in CHAIN_LEAVES:
+        ox, oy = origin[name]
+        for net, port in bands[name]:
+            px, py, level = points[name][port]
+            x, ty = ox + px, track_y[(name, net)]
+            if level != 3:
+                raise ValueError(f"{name}: port {port} is not on Metal3")
+            sheet.rect(METAL[3], x - WIRE / 2, ty - WIRE / 2, x + WIRE / 2, oy + py)
+            sheet.cuts(3, x - WIRE / 2, ty - WIRE / 2, x + WIRE / 2, ty + WIRE / 2)
+            low, high = reach.get((name, net), (x, x))
+            reach[(name, net)] = (min(low, x), max(high, x))
+
+    # attenuator outputs up into the pair's band
+    ax, ay = origin["ishrms_atten"]
+    for net in ("INP", "INN"):
+        px, py, _ = points["ishrms_atten"][net]
+        x, ty = ax + px, track_y[("ishrms_pair", net)]
+        sheet.rect(METAL[3], x - WIRE / 2, ay + py, x + WIRE / 2, ty + WIRE / 2)
+        sheet.cuts(3, x - WIRE / 2, ty - WIRE / 2, x + WIRE / 2, ty + WIRE / 2)
+        low, high = reach[("ishrms_pair", net)]
+        reach[("ishrms_pair", net)] = (min(low, x), max(high, x))
+
+    # collectors straight up into X and K
+    px_, py_ = origin["ishrms_pair"]
+    sx, sy = origin["ishrms_squarer"]
+    spines = {net: [p for p in leaves["ishrms_squarer"].get_polygons(layer=METAL[3][0], datatype=METAL[3][1], depth=0)
+                    if abs(p.bounding_box()[0][0] + WIRE / 2 - points["ishrms_squarer"][net][0]) < 1e-3]
+              for net in ("X", "K")}
+    for pair_port, squarer_port in (("CP", "X"), ("CN", "K")):
+        x0, y0, _ = points["ishrms_pair"][pair_port]
+        bottom = min(p.bounding_box()[0][1] for p in spines[squarer_port])
+        x = px_ + x0
+        if abs(x - (sx + points["ishrms_squarer"][squarer_port][0])) > 1e-6:
+            raise ValueError(f"{pair_port} does not stand under {squarer_port}")
+        sheet.rect(METAL[3], x - WIRE / 2, py_ + y0, x + WIRE / 2, sy + bottom + 0.3)
+
+    # band tracks, out to the bus for the nets that leave their band
+    extent = {}
+    for (name, net), ty in track_y.items():
+        low, high = reach[(name, net)]
+        if net in bus_x:
+            low = bus_x[net]
+            sheet.cuts(3, low - WIRE / 2, ty - WIRE / 2, low + WIRE / 2, ty + WIRE / 2)
+            bottom, upper = extent.get(net, (ty, ty))
+            extent[net] = (min(bottom, ty), max(upper, ty))
+        sheet.rect(METAL[4], low - WIRE / 2, ty - WIRE / 2, high + WIRE / 2, ty + WIRE / 2)
+
+    # bus lines, the ports' run on to the top edge as pins
+    pins = {}
+    for net, x in bus_x.items():
+        bottom, upper = extent[net]
+        if net in CHAIN_PORTS:
+            upper = top
+            pins[net] = (3, (x - WIRE / 2, top - 1.0, x + WIRE / 2, top))
+            sheet.label(net, 3, x, top - 0.5)
+        sheet.rect(METAL[3], x - WIRE / 2, bottom - WIRE / 2, x + WIRE / 2, upper)
+
+    # RF inputs on the series caps' top plates
+    for net in ("RFP", "RFN"):
+        px, py, level = points["ishrms_atten"][net]
+        x, y = ax + px, ay + py
+        pins[net] = (level, (x - 1.0, y - 1.0, x + 1.0, y + 1.0))
+        sheet.rect(METAL[level], x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+        sheet.label(net, level, x, y)
+
+    # lower left corner to the origin, as the LEF has it
+    (x0, y0), _ = sheet.cell.bounding_box()
+    for polygon in sheet.cell.polygons:
+        polygon.translate(-x0, -y0)
+    for label in sheet.cell.labels:
+        label.origin = (label.origin[0] - x0, label.origin[1] - y0)
+    for reference in sheet.cell.references:
+        reference.origin = (reference.origin[0] - x0, reference.origin[1] - y0)
+    pins = {net: (level, (a - x0, b - y0, c - x0, d - y0)) for net, (level, (a, b, c, d)) in pins.items()}
+    return sheet.cell, pins
+
+
+# ---------------------------------------------------------------- abstract views
+LEF_LAYERS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}
+
+
+def write_lef(cell, pins, path):
+    """Block abstract: the pins on their metal, every routing layer obstructed."""
+    _, (width, height) = cell.bounding_box()
+    lines = ["# Generated by layout/draw.py from the drawn chain.",
+             "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {cell.name}", "  CLASS BLOCK ;", f"  FOREIGN {cell.name} 0 0 ;", "  ORIGIN 0 0 ;",
+             f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;"]
+    for net in CHAIN_PORTS:
+        level, (x0, y0, x1, y1) = pins[net]
+        lines += [f"  PIN {net}", f"    DIRECTION {CHAIN_DIRECTIONS[net]} ;", f"    USE {CHAIN_USES.get(net, 'ANALOG')} ;",
+                  "    PORT", f"      LAYER {LEF_LAYERS[level]} ;", f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;",
+                  "    END", f"  END {net}"]
+    lines += ["  OBS"]
+    for level in sorted(LEF_LAYERS):
+        lines += [f"    LAYER {LEF_LAYERS[level]} ;", f"      RECT 0.000 0.000 {width:.3f} {height:.3f} ;"]
+    lines += ["  END", f"END {cell.name}", "", "END LIBRARY", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def write_verilog(cell, path):
+    """Port-only view of the block."""
+    kinds = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
+    lines = ["// Generated by layout/draw.py from the drawn chain.", f"module {cell.name} ("]
+    lines += [f"    {net}{',' if k < len(CHAIN_PORTS) - 1 else ''}" for k, net in enumerate(CHAIN_PORTS)]
+    lines += [");"]
+    lines += [f"    {kinds[CHAIN_DIRECTIONS[net]]} {net};" for net in CHAIN_PORTS]
+    lines += ["endmodule", ""]
+    Path(path).write_text("\n".join(lines))
+
+
 # ---------------------------------------------------------------- main
 CELLS = {"ishrms_averager": averager, "ishrms_rooter": rooter, "ishrms_squarer": squarer,
-         "ishrms_atten": atten, "ishrms_pair": pair}
+         "ishrms_atten": atten, "ishrms_pair": pair, "ishrms_bias": bias}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="draw the core's leaf cells into GDS")
+    parser = argparse.ArgumentParser(description="draw the leaf cells and the analog chain into GDS")
     parser.add_argument("--out", default="build/gds")
-    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("cells", nargs="*", default=list(CELLS) + ["ishrms_chain"])
     args = parser.parse_args()
     Path(args.out).mkdir(parents=True, exist_ok=True)
     kit = Kit()
-    for name in args.cells:
-        top = CELLS[name](kit)
+    drawn = {}
+
+    def write(top):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))
-        library.write_gds(str(Path(args.out) / f"{name}.gds"))
-        print(f"{name}: {Path(args.out) / name}.gds")
+        library.write_gds(str(Path(args.out) / f"{top.name}.gds"))
+        print(f"{top.name}: {Path(args.out) / top.name}.gds")
+
+    for name in args.cells:
+        if name != "ishrms_chain":
+            drawn[name] = CELLS[name](kit)
+            write(drawn[name])
+    if "ishrms_chain" in args.cells:
+        for name in CELLS:
+            if name not in drawn:
+                drawn[name] = CELLS[name](kit)
+        top, pins = chain(kit, drawn)
+        write(top)
+        write_lef(top, pins, Path(args.out) / "ishrms_chain.lef")
+        write_verilog(top, Path(args.out) / "ishrms_chain.v")
 
 
 if __name__ == "__main__":

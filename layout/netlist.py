@@ -7,7 +7,9 @@
 # again. Magic also numbers the devices, and the benches probe a unit's
 # current by its schematic name, so each unit takes the name of a schematic
 # unit on the same four nets, and a MOS device that is alone on its nets in
-# both takes its schematic name too. Nothing else is changed.
+# both takes its schematic name too. Nothing else is changed. A cell built
+# from other cells (the analog chain) is extracted flat, so its units take
+# the flat names of its flattened schematic.
 
 import argparse
 import re
@@ -80,6 +82,63 @@ def restore(extracted, schematic, out):
     return found
 
 
+def subcircuits(folder):
+    """{name: (ports, instance lines)} of every .subckt in the folder's .sp files."""
+    cells = {}
+    for path in sorted(Path(folder).glob("*.sp")):
+        name = None
+        for raw in path.read_text().splitlines():
+            line = raw.split(";")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                name = words[1].lower()
+                cells[name] = ([port for port in words[2:] if "=" not in port], [])
+            elif keyword == ".ends":
+                name = None
+            elif name and not keyword.startswith("."):
+                cells[name][1].append(words)
+    return cells
+
+
+def flatten(cells, cell, prefix="", mapping=None):
+    """Device lines of a hierarchy with the extractor's flat names.
+
+    An instance path and a net inside it become one name joined by '_' in
+    lower case (XCORE/XSQ/A is xcore_xsq_a), and the top cell's ports keep
+    their own names.
+    """
+    ports, lines = cells[cell]
+    mapping = mapping if mapping is not None else {port.lower(): port for port in ports}
+    flat = []
+    for words in lines:
+        bare = [word for word in words if "=" not in word]
+        name, nets, child = bare[0].lower(), [net.lower() for net in bare[1:-1]], bare[-1].lower()
+        where = [mapping.get(net, prefix + net) for net in nets]
+        if child in cells:
+            child_ports = cells[child][0]
+            if len(child_ports) != len(nets):
+                raise ValueError(f"{prefix}{name}: {len(nets)} nets for the {len(child_ports)} ports of {child}")
+            inner = {port.lower(): net for port, net in zip(child_ports, where)}
+            flat += flatten(cells, child, f"{prefix}{name}_", inner)
+        else:
+            params = [word for word in words if "=" in word]
+            flat.append(" ".join([prefix + name] + where + [bare[-1]] + params))
+    return flat
+
+
+def flat_schematic(folder, cell, out):
+    """Writes the flat device list of a cell built from other cells; returns None for a leaf."""
+    cells = subcircuits(folder)
+    if cell not in cells or not any(words[-1].lower() in cells for words in cells[cell][1]):
+        return None
+    lines = [f".subckt {cell} {' '.join(cells[cell][0])}"] + flatten(cells, cell) + [f".ends {cell}"]
+    Path(out).write_text("\n".join(lines) + "\n")
+    return Path(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description="restore the schematic's selft in extracted netlists")
     parser.add_argument("--extracted", default="build/extracted")
@@ -90,7 +149,9 @@ def main():
     Path(args.out).mkdir(parents=True, exist_ok=True)
     for cell in args.cells:
         try:
-            count = restore(Path(args.extracted) / f"{cell}.spice", Path(args.schematics) / f"{cell}.sp",
+            # a cell built from other cells is matched against its flattened schematic
+            schematic = flat_schematic(args.schematics, cell, Path(args.out) / f"{cell}.flat.sp")
+            count = restore(Path(args.extracted) / f"{cell}.spice", schematic or Path(args.schematics) / f"{cell}.sp",
                             Path(args.out) / f"{cell}.spice")
         except (OSError, ValueError) as error:
             sys.exit(f"netlist.py: {error}")

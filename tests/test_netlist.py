@@ -131,3 +131,48 @@ def test_shorted_dummy_is_left_out_of_the_count(tmp_path):
     extracted, schematic, out = files(tmp_path, extracted=extracted)
     assert netlist.restore(extracted, schematic, out) == 2
     assert "X9 VSS VSS VSS VSS npn13G2 Nx=1 selft=0" in out.read_text()
+
+
+# ---------------------------------------------------------------- a cell built from cells
+HIERARCHY = """\
+.subckt top A VSS
+XL1      A    M    VSS       leaf
+XL2      M    A    VSS       leaf
+XC       A    VSS            cap_cmim w=1u l=1u
+.ends top
+.subckt leaf P Q VSS
+XQ_0     P    Q    E    VSS  npn13G2 Nx=1 selft=0
+.ends leaf
+"""
+
+
+def test_flat_names_join_the_path(tmp_path):
+    (tmp_path / "top.sp").write_text(HIERARCHY)
+    cells = netlist.subcircuits(tmp_path)
+    assert netlist.flatten(cells, "top") == [
+        "xl1_xq_0 A m xl1_e VSS npn13G2 Nx=1 selft=0",
+        "xl2_xq_0 m A xl2_e VSS npn13G2 Nx=1 selft=0",
+        "xc A VSS cap_cmim w=1u l=1u",
+    ]
+
+
+def test_leaf_gets_no_flat_schematic(tmp_path):
+    (tmp_path / "top.sp").write_text(HIERARCHY)
+    assert netlist.flat_schematic(tmp_path, "leaf", tmp_path / "leaf.flat.sp") is None
+    assert netlist.flat_schematic(tmp_path, "top", tmp_path / "top.flat.sp") == tmp_path / "top.flat.sp"
+
+
+def test_flat_units_take_their_paths(tmp_path):
+    (tmp_path / "top.sp").write_text(HIERARCHY)
+    flat = netlist.flat_schematic(tmp_path, "top", tmp_path / "top.flat.sp")
+    extracted = tmp_path / "top.spice"
+    extracted.write_text(".subckt top A VSS\nX7 m A xl2_e VSS npn13g2 nx=1\nX8 A m xl1_e VSS npn13g2 nx=1\n.ends\n")
+    assert netlist.restore(extracted, flat, tmp_path / "out.spice") == 2
+    lines = (tmp_path / "out.spice").read_text().splitlines()
+    assert lines[1].startswith("xl2_xq_0 m A xl2_e") and lines[2].startswith("xl1_xq_0 A m xl1_e")
+
+
+def test_port_count_mismatch_fails(tmp_path):
+    (tmp_path / "top.sp").write_text(HIERARCHY.replace("XL2      M    A    VSS", "XL2      M    A"))
+    with pytest.raises(ValueError, match="2 nets for the 3 ports of leaf"):
+        netlist.flatten(netlist.subcircuits(tmp_path), "top")

@@ -1,0 +1,72 @@
+# ---------------------------------------------------------------------------
+# flat_bench.py : bench includes with the flat chain's names
+# ---------------------------------------------------------------------------
+# The drawn chain is extracted flat, so XCORE/XSQ/A becomes the net
+# xcore_xsq_a and the unit XPAIR/XQP_0 the instance xpair_xqp_0. The reading
+# code, its start and preset and the generated hints probe the hierarchy's
+# names, and this script writes copies of them that probe the flat ones.
+# The copies include each other from the output folder, and the fixture
+# leaves out the schematic hierarchy, which the sign-off supplies as the
+# extracted chain.
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+FILES = ["fixture.inc", "drive.inc", "reading.inc", "start.inc", "preset.inc", "record.inc", "record_save.inc",
+         "hints.inc", "hints_save.inc", "hints_take.inc", "hints_op.inc", "hints_clear.inc"]
+SCHEMATICS = ("circuits/ishrms_core.sp", "circuits/ishrms_chain.sp")
+
+DEVICE = re.compile(r"@q\.xdut\.((?:[a-z0-9_]+\.)+)(qnpn13g2)", re.IGNORECASE)
+NODE = re.compile(r"(?<!@q\.)\bxdut\.([a-z0-9_]+(?:\.[a-z0-9_]+)+)", re.IGNORECASE)
+INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)(.*)$", re.IGNORECASE)
+
+# The flat chain's supply sweep lost its way at slow_cold near 2.07 V with
+# 20 mV steps, where the bandgap turns on, and holds with 5 mV steps.
+SWEEP_STEP = ("start.inc", "ceil((vsupply - 1)/0.02)", "ceil((vsupply - 1)/0.005)")
+
+
+def flat_names(text):
+    text = DEVICE.sub(lambda match: f"@q.xdut.{match.group(1).rstrip('.').replace('.', '_')}.{match.group(2)}", text)
+    return NODE.sub(lambda match: f"xdut.{match.group(1).replace('.', '_')}", text)
+
+
+def rewrite(text, source, out):
+    """One include with flat names, its own includes pointing at the copies."""
+    lines = []
+    for line in text.splitlines():
+        found = INCLUDE.match(line)
+        if found:
+            target = found.group(2)
+            if target in SCHEMATICS:
+                continue
+            if Path(target).parent.name == Path(source).name and Path(target).name in FILES:
+                line = f"{found.group(1)}{Path(out) / Path(target).name}{found.group(3)}"
+        lines.append(flat_names(line))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="copy the bench includes with the flat chain's names")
+    parser.add_argument("--benches", default="benches")
+    parser.add_argument("--out", default="build/chain")
+    args = parser.parse_args(argv)
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    for name in FILES:
+        path = Path(args.benches) / name
+        try:
+            text = path.read_text()
+        except OSError as error:
+            sys.exit(f"flat_bench.py: {error}")
+        if name == SWEEP_STEP[0]:
+            if SWEEP_STEP[1] not in text:
+                sys.exit(f"flat_bench.py: {path} has no supply sweep step {SWEEP_STEP[1]}")
+            text = text.replace(SWEEP_STEP[1], SWEEP_STEP[2])
+        note = f"* Written by layout/flat_bench.py from {path} with the flat chain's names.\n"
+        (Path(args.out) / name).write_text(note + rewrite(text, args.benches, args.out))
+    print(f"{len(FILES)} includes with flat names in {args.out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,65 @@
+# ---------------------------------------------------------------------------
+# test_flat_bench.py : bench includes with the flat chain's names
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+
+import flat_bench  # noqa: E402
+
+
+@pytest.mark.parametrize("before, after", [
+    ("let vav  = v(xdut.xcore.av)", "let vav  = v(xdut.xcore_av)"),
+    (".nodeset v(xdut.xcore.xsq.c1) = {hint_xdut_xcore_xsq_c1}", ".nodeset v(xdut.xcore_xsq_c1) = {hint_xdut_xcore_xsq_c1}"),
+    ("let q6 = @q.xdut.xcore.xav.xq6_0.qnpn13g2[ic]", "let q6 = @q.xdut.xcore_xav_xq6_0.qnpn13g2[ic]"),
+    ("save @q.xdut.xpair.xqp_0.qnpn13g2[ic] v(xdut.cp)", "save @q.xdut.xpair_xqp_0.qnpn13g2[ic] v(xdut.cp)"),
+    ("let hint = v(xdut.vbn)[hintpoint]", "let hint = v(xdut.vbn)[hintpoint]"),
+    ("alterparam hint_xdut_xpair_ep=$&hint", "alterparam hint_xdut_xpair_ep=$&hint"),
+])
+def test_names(before, after):
+    assert flat_bench.flat_names(before) == after
+
+
+def test_includes_point_at_the_copies(tmp_path):
+    text = (".include circuits/ishrms_core.sp\n.include circuits/ishrms_chain.sp\n.include benches/drive.inc\n"
+            ".include benches/fs_drive.inc\n.ic v(xdut.xcore.av)={vpre}\n")
+    out = flat_bench.rewrite(text, "benches", tmp_path).splitlines()
+    assert out == [f".include {tmp_path / 'drive.inc'}", ".include benches/fs_drive.inc", ".ic v(xdut.xcore_av)={vpre}"]
+
+
+def test_every_copy_is_written(tmp_path):
+    benches = Path(__file__).resolve().parents[1] / "benches"
+    flat_bench.main(["--benches", str(benches), "--out", str(tmp_path)])
+    for name in flat_bench.FILES:
+        text = (tmp_path / name).read_text()
+        assert "xdut.xcore." not in text and "xdut.xpair." not in text, name
+    assert f".include {tmp_path / 'hints.inc'}" in (tmp_path / "drive.inc").read_text()
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(SystemExit, match="flat_bench.py"):
+        flat_bench.main(["--benches", str(tmp_path), "--out", str(tmp_path / "out")])
+
+
+def test_start_takes_the_finer_sweep(tmp_path):
+    benches = Path(__file__).resolve().parents[1] / "benches"
+    flat_bench.main(["--benches", str(benches), "--out", str(tmp_path)])
+    text = (tmp_path / "start.inc").read_text()
+    assert "ceil((vsupply - 1)/0.005)" in text and "/0.02)" not in text
+
+
+def test_start_without_its_sweep_step_fails(tmp_path):
+    benches = Path(__file__).resolve().parents[1] / "benches"
+    copy = tmp_path / "benches"
+    copy.mkdir()
+    for name in flat_bench.FILES:
+        text = (benches / name).read_text()
+        if name == "start.inc":
+            text = text.replace("/0.02)", "/0.01)")
+        (copy / name).write_text(text)
+    with pytest.raises(SystemExit, match="no supply sweep step"):
+        flat_bench.main(["--benches", str(copy), "--out", str(tmp_path / "out")])

@@ -130,13 +130,19 @@ level and trim code, and the whole sign-off run) are:
 
     make check
 
-`make layout` draws the squarer, averager, rooter, attenuator and input pair
-(`layout/draw.py`, with gdstk and the kit's KLayout PCells) into build/gds/,
-and writes the extracted netlists that the benches simulate into
-build/extracted/own/. The bias block is still simulated from its schematic.
-`make layout-rules` measures the LU.b tie distance and the wide-line spacing
-on the drawn cells with the project's own script (the attenuator, which holds
-no N+ area, has no LU.b figure), and `make pictures` redraws doc/layout/. `make crossings` runs the chain, stability and stress benches at
+`make layout` draws the six leaves (squarer, averager, rooter, attenuator,
+input pair and bias block) and the analog chain ishrms_chain assembled from
+them (`layout/draw.py`, with gdstk and the kit's KLayout PCells) into
+build/gds/, with the chain's LEF and port-only Verilog view beside it, and
+writes the extracted netlists that the benches simulate into
+build/extracted/own/. The chain is extracted flat, and its bench
+(`benches/chain_drawn.sp`) reads it through copies of the reading code with
+the flat names, which `layout/flat_bench.py` writes into build/chain/. The
+committed views `layout/ishrms_chain.lef` and `layout/ishrms_chain.v` must
+equal the ones just built. `make layout-rules` measures the LU.b tie
+distance and the wide-line spacing on the drawn cells and the chain with the
+project's own script (the attenuator, which holds no N+ area, has no LU.b
+figure), and `make pictures` redraws doc/layout/. `make crossings` runs the chain, stability and stress benches at
 the crossings of the specification's ranges (doc/crossings.rst), outside CI.
 `make tables` writes the gm/ID and npn delay tables under build/tables/.
 `make logic` synthesizes the trim register through the kit's OpenROAD flow
@@ -173,9 +179,9 @@ measurement, the whole sign-off run of every configuration, `make load` and
 | logic/ | trim register RTL, its constraints and the OpenROAD flow script |
 | model/ | Verilog-A model of the chain |
 | benches/ | ngspice decks, the shared fixture, start, preset and reading code, generated operating point hints, post scripts |
-| layout/ | layout script, extracted-netlist writer, pictures |
+| layout/ | layout script, extracted-netlist writer, flat-name bench includes, pictures, the chain's LEF and Verilog views |
 | python/ishrms/ | measurement, production trim code and layout rule measurement |
 | scripts/ | sizing tables, operating point hints, drive calibration, nominal trim code, layout rule command, results table, gate-level SPICE writer, load and recovery checks, production trim script, datasheet generator |
-| signoff/ | configurations of the detector, the drawn core and the drawn front end, locked limits, pending list |
+| signoff/ | configurations of the detector, the drawn core, the drawn front end and the drawn chain, locked limits, pending list |
 | doc/ | design review table, design notes, attempt records, crossings, layout pictures |
 | tests/ | tests, test inputs and planted faults |
