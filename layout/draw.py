@@ -1047,7 +1047,7 @@ def chain(kit, leaves):
         reach[("ishrms_pair", net)] = (min(low, x), max(high, x))
 
     # collectors straight up into X and K
-    px_, py_ = origin["ishrms_pair"]
+    pair_ox, pair_oy = origin["ishrms_pair"]
     sx, sy = origin["ishrms_squarer"]
     spines = {net: [p for p in leaves["ishrms_squarer"].get_polygons(layer=METAL[3][0], datatype=METAL[3][1], depth=0)
                     if abs(p.bounding_box()[0][0] + WIRE / 2 - points["ishrms_squarer"][net][0]) < 1e-3]
@@ -1055,10 +1055,10 @@ def chain(kit, leaves):
     for pair_port, squarer_port in (("CP", "X"), ("CN", "K")):
         x0, y0, _ = points["ishrms_pair"][pair_port]
         bottom = min(p.bounding_box()[0][1] for p in spines[squarer_port])
-        x = px_ + x0
+        x = pair_ox + x0
         if abs(x - (sx + points["ishrms_squarer"][squarer_port][0])) > 1e-6:
             raise ValueError(f"{pair_port} does not stand under {squarer_port}")
-        sheet.rect(METAL[3], x - WIRE / 2, py_ + y0, x + WIRE / 2, sy + bottom + 0.3)
+        sheet.rect(METAL[3], x - WIRE / 2, pair_oy + y0, x + WIRE / 2, sy + bottom + 0.3)
 
     # band tracks, out to the bus for the nets that leave their band
     extent = {}
