@@ -13,7 +13,9 @@ include scripts/tables/Makefile.fragment
 
 .PHONY: all hints fs trim-code logic model layout layout-rules pictures test signoff load recovery check chain sweep datasheet crossings clean
 
-all: tables hints fs trim-code logic model layout
+# The drive level and the trim code are found on the extracted leaves, so
+# layout comes before them.
+all: tables layout hints fs trim-code logic model
 
 # ---------------------------------------------------------------- operating point hints
 hints:

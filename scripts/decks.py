@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,6 +12,10 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 sys.path.insert(0, str(ROOT / "python"))
 
 from ngspice_run import run_deck  # noqa: E402,F401
+
+# The configuration whose netlists the generators simulate, so that the drive
+# level and trim code hold for the same drawn leaves as the sign-off
+CONFIG = ROOT / "signoff" / "ishrms.toml"
 
 CELLS = ["ishrms_bias", "ishrms_atten", "ishrms_pair", "ishrms_squarer",
          "ishrms_averager", "ishrms_rooter", "ishrms_core", "ishrms_chain"]
@@ -38,8 +43,30 @@ def header(process="tt", temperature=27, vdd=3.0, vddd=1.2):
             f".param vdd={vdd} vddd={vddd}\n")
 
 
-def cells():
-    return "\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in CELLS)
+def netlists(config=CONFIG):
+    """{cell: path} of each cell, the extracted netlist where the configuration gives one."""
+    settings = tomllib.loads(Path(config).read_text())
+    library = settings.get("library", {})
+    own = {cell["name"]: cell for cell in settings.get("cell", [])}
+    paths = {}
+    for name in CELLS:
+        extracted = own.get(name, {}).get("extracted", library.get("extracted", ""))
+        if "$" in extracted:
+            raise SystemExit(f"{Path(config).name}: {name} names its netlist through a variable: {extracted}")
+        if extracted and name in library.get("cells", []):
+            paths[name] = ROOT / extracted.replace("{cell}", name)
+        else:
+            paths[name] = ROOT / "circuits" / f"{name}.sp"
+    return paths
+
+
+def cells(config=CONFIG):
+    texts = []
+    for name, path in netlists(config).items():
+        if not path.is_file():
+            raise SystemExit(f"{path.relative_to(ROOT)} is missing; make layout writes the extracted netlists")
+        texts.append(path.read_text())
+    return "\n".join(texts)
 
 
 def inlined(path):

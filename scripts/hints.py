@@ -13,6 +13,7 @@ INSTANCE   = "XDUT"
 FIXTURE    = "benches/fixture.inc"
 SUPPLIES   = {"0", "vdd", "vddd"}
 PER_LINE   = 6
+RESISTORS  = {"rsil", "rppd", "rhigh"}
 
 BANNER = """\
 {comment} ---------------------------------------------------------------------------
@@ -48,12 +49,31 @@ def instance(words):
     return bare[0].lower(), [net.lower() for net in bare[1:-1]], bare[-1].lower()
 
 
+def chained(ports, lines):
+    """Inner nets of a chain of like resistors in series.
+
+    The layout checks merge such a chain into one resistor, so the extracted
+    netlist does not name the nets inside it, and a hint on one would be an
+    error there.
+    """
+    users = {}
+    for words in lines:
+        _, connections, child = instance(words)
+        width = next((word.split("=", 1)[1].lower() for word in words if word.lower().startswith("w=")), None)
+        for net in set(connections):
+            end = child in RESISTORS and net in connections[:2] and net not in connections[2:]
+            users.setdefault(net, []).append((child, width) if end else None)
+    return {net for net, found in users.items()
+            if net not in ports and len(found) == 2 and None not in found and found[0] == found[1]}
+
+
 def flatten(cells, cell, prefix, mapping, nets):
     ports, lines = cells[cell]
+    inner = chained(ports, lines)
     for words in lines:
         name, connections, child = instance(words)
         for net in connections:
-            if net not in mapping and net not in ports:
+            if net not in mapping and net not in ports and net not in inner:
                 full = prefix + net
                 if full not in nets:
                     nets.append(full)

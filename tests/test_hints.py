@@ -35,3 +35,20 @@ def test_port_count_mismatch_fails():
 
 def test_parameter_names_are_plain():
     assert hints.parameter("xdut.xcore.xsq.a") == "hint_xdut_xcore_xsq_a"
+
+
+def test_nets_inside_a_resistor_chain_left_out():
+    # the layout checks merge like resistors in series, so those nets are not extracted
+    nets = hints.node_list()
+    assert "xdut.xpair.ref16" in nets and "xdut.xpair.joinp" in nets
+    assert "xdut.xpair.ref1" not in nets and "xdut.xpair.ref31" not in nets
+
+
+def test_chain_needs_the_same_kind_and_width():
+    lines = [["XR1", "a", "m", "VSS", "rsil", "w=1u", "l=25u"], ["XR2", "m", "b", "VSS", "rsil", "w=1u", "l=25u"],
+             ["XR3", "b", "n", "VSS", "rsil", "w=1u", "l=25u"], ["XR4", "n", "c", "VSS", "rhigh", "w=1u", "l=2u"],
+             ["XR5", "c", "p", "VSS", "rsil", "w=1u", "l=25u"], ["XR6", "p", "d", "VSS", "rsil", "w=2u", "l=25u"],
+             ["XR7", "d", "q", "VSS", "rsil", "w=1u", "l=25u"], ["XR8", "q", "e", "VSS", "rsil", "w=1u", "l=25u"],
+             ["XM1", "q", "g", "VSS", "VSS", "sg13_hv_nmos", "w=1u", "l=1u"]]
+    assert hints.chained(["a", "e", "vss"], [[word.lower() if "=" not in word else word for word in line]
+                                             for line in lines]) == {"m", "b"}
