@@ -277,3 +277,67 @@ fault. Two minor cases were raised.
      - The trim bench measures the trim's own LSB at codes 32 and 0. The
        production trim script is to take the LSB from its readings as well.
      - trim bench; the production trim script's tests
+
+5. Cases from the review of the second stage
+============================================
+
+The second stage makes I_B follow the pair's degeneration through a bandgap
+reference and a copy of R_E, sizes C_AV for the lowest I_B, draws the
+attenuator, pair and bias, and assembles the drawn chain. It was reviewed
+once from the specification, the plan and the built circuits, by working
+cases from the kit's model cards. Nothing was simulated for the review. The
+five cases below were raised, and the plan carries each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A reference with its own VBN diode fed from VDD, a two-branch
+       bandgap, start-up and an amplifier add about 45 uA at tt, which
+       puts the supply at about 1220 uA.
+     - serious
+     - The reference current itself is the VBP master's current, the IREF
+       pin biases the two amplifiers and the start-up, and the bandgap core
+       runs at under 1 uA a branch.
+     - supply bench at tt
+   * - T2
+     - At the lowest I_B (ss, 70 C, 2.7 V, wcs passives) the full-scale
+       mean square falls to about 20.6 uA, and 77 pF of C_AV settles in
+       about 0.57 us.
+     - serious
+     - C_AV is twelve 5 pF devices, at most 66 pF at wcs, so tau stays
+       under 95 ns there.
+     - settle bench at every corner and in the crossing runs
+   * - T3
+     - A bandgap core with PMOS loads leaves npn13G2 collectors up to
+       2.4 V above their emitters and lets them follow VDD in the ramp.
+     - serious
+     - Every bandgap npn13G2 is diode-connected, so its collector sits one
+       V_BE above its emitter at every corner and through the ramp.
+     - stress bench, every npn13G2 of the bias block; start-up bench,
+       largest V_CE during the ramp
+   * - T4
+     - The bench table costs about five CPU hours, one trim run reached
+       its 30-minute limit, and the recovery record runs in CI.
+     - serious
+     - Recovery, load, the sweep, the crossings and the reading against
+       temperature are make targets outside CI, the readings take fewer
+       points and shots, and no run is allowed more than 15 minutes.
+     - CI wall time printed by ``.ci/run``; CI time record
+   * - T5
+     - At 77 uA of I_B the loop-node budget at X and K is 64 fF, not
+       83 fF.
+     - minor
+     - The drawn pair's collectors and their route to X and K carry about
+       16.5 fF each, and the nodes about 50 fF of wiring in all.
+     - flatness bench at every corner and at ss_hot_low
+
+The option of a compound degeneration (rhigh in series with rsil in R_E and
+R_REF) was weighed in the record Conversion gain over temperature and
+adopted.
