@@ -9,7 +9,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include scripts/tables/Makefile.fragment
 
-.PHONY: all hints fs trim-code logic model layout layout-rules pictures test signoff load recovery check chain sweep datasheet crossings clean
+.PHONY: all hints fs trim-code logic model layout layout-rules pictures test signoff load recovery check chain sweep datasheet crossings records clean
 
 all: tables hints fs trim-code logic model layout
 
@@ -60,23 +60,28 @@ test:
 signoff:
 	bash scripts/signoff_all.sh $(CONFIGS)
 
-# The whole circuit with the register loads a word through its strobe at
-# every corner. No row of the specification reads it, so it runs here.
-load: logic
-	signoff sim signoff/ishrms.toml load --corner tt,slow_cold,fast_hot --out build/load -j 3 | tee build/load.log
-	$(PYTHON) scripts/load_check.py build/load.log
-
-# The zero-input floor and the recovery from zero input, the design review's
-# case R1. No row of the specification reads them, so they run here.
-recovery:
-	signoff sim signoff/ishrms.toml recovery --corner tt,slow_cold,fast_hot --out build/recovery -j 3 | tee build/recovery.log
-	$(PYTHON) scripts/recovery_check.py build/recovery.log
-
-check: all test layout-rules signoff load recovery
+check: all test layout-rules signoff
 
 # ---------------------------------------------------------------- main job and long records
 chain:
 	signoff sim signoff/ishrms.toml chain --corner tt
+
+# The records read no row of the specification and run outside CI. Their
+# last results are given in the README and the datasheet.
+
+# The whole circuit with the register loads a word through its strobe at
+# every corner.
+load: logic
+	mkdir -p build
+	signoff sim benches/records.toml load --corner tt,slow_cold,fast_hot --out build/load -j 3 | tee build/load.log
+	$(PYTHON) scripts/load_check.py build/load.log
+
+# The zero-input floor and the recovery from zero input, the design review's
+# case R1
+recovery:
+	mkdir -p build
+	signoff sim benches/records.toml recovery --corner tt,slow_cold,fast_hot --out build/recovery -j 3 | tee build/recovery.log
+	$(PYTHON) scripts/recovery_check.py build/recovery.log
 
 # Model from full scale to 20 dB below at each corner, parameters from the model bench
 sweep: model
@@ -93,6 +98,9 @@ CROSSINGS := ff_hot_low,ss_hot_low,ff_cold_high,ss_passives_bcs,ff_passives_wcs
 
 crossings:
 	signoff sim benches/crossings.toml chain stability stress --corner $(CROSSINGS) --out build/crossings -j 2
+
+# Every long record after a whole build
+records: all load recovery sweep crossings
 
 clean:
 	rm -rf build

@@ -3,13 +3,17 @@
 * ---------------------------------------------------------------------------
 * Each step is an operating point with C_AV held by .ic, started from the
 * hints of the last step that held. Steps of 12 mV converge from those hints
-* at every corner. ngspice drops the .ic when it falls back to a transient
-* operating point, so a step whose C_AV does not start at its preset leaves
-* the hints alone and is tried again at half the size, four times at most.
-* At least one step is taken, so that new parameters get hints too.
+* at every corner, and each step that holds doubles the next, up to 48 mV.
+* ngspice drops the .ic when it falls back to a transient operating point,
+* so a step whose C_AV does not start at its preset leaves the hints alone
+* and is tried again at half the size, which then bounds the steps that
+* follow. The seventh failure ends the run, which allows the two halvings
+* from 48 mV to 12 mV on top of the four below. At least one step is taken,
+* so that new parameters get hints too.
 
 let walkgood  = vnow
 let walksize  = 0.012
+let walkmax   = 0.048
 let walkfails = 0
 let walkdone  = 0
 while walkdone = 0
@@ -36,13 +40,18 @@ while walkdone = 0
     if vwalk = vtarget
       let walkdone = 1
     end
+    let walksize = 2*walksize
+    if walksize > walkmax
+      let walksize = walkmax
+    end
   else
     let walkfails = walkfails + 1
     echo "preset of $&vwalk V lost: C_AV started at $carry_start V"
-    if walkfails > 4
+    if walkfails > 6
       quit 1
     end
     let walksize = walksize/2
+    let walkmax  = walksize
   end
 end
 let vnow = vtarget

@@ -21,6 +21,10 @@ let shots    = 20
 let tc    = $temp
 let vtz   = 8.617333e-5*(tc + 273.15)
 let ibn   = 100e-6
+let gcal  = 1
+let gduty = 0
+let gcar  = 0
+let genv  = 0
 
 .include benches/start.inc
 
@@ -43,11 +47,16 @@ while k < length(below)
     let fen   = envelopes[$&k]
     let np    = periods[$&k]
   end
+  * Thirty points a carrier period take about a quarter off a shot against forty,
+  * and moved the chain's -6 dB error at tt by -0.008 dB. Twenty moved it
+  * by -0.035 dB.
   let tw    = np/fen
-  let tmx   = 1/(40*fcar)
+  let tmx   = 1/(30*fcar)
   * a duty of zero asks for zero input
   let vfirst = vfree
+  let driven = 0
   if dt > 0
+    let driven = 1
     let a      = vfs*exp(ln(10)*lev/20)/sqrt(dt)
     let ims    = 0.75*0.75*ibn/2*exp(ln(10)*lev/10)
     * Only a die outside the trim range rests below 0.2 V (0.06 to 0.10 V
@@ -55,12 +64,25 @@ while k < length(below)
     * off). Its pedestal is negative by more than Q6's current shows, part
     * or all of the mean square goes to make it up, and the estimate would
     * start the case far above its equilibrium, so it starts from the rest.
+    * After a recorded case of the same waveform, the estimate is scaled by
+    * the mean square that its equilibrium implied against its own estimate,
+    * which takes in the die's I_B, gain and pair compression. A gated
+    * carrier settles lower than a sine of equal RMS, so the scale is not
+    * carried from one waveform to another.
+    let scale = 1
+    if dt = gduty
+      if fcar = gcar
+        if fen = genv
+          let scale = gcal
+        end
+      end
+    end
     if vfree >= 0.2
       let qstart = qfree
       if qstart < 1e-15
         let qstart = 1e-15
       end
-      let vfirst = vfree + vtz*ln(1 + ims/qstart)
+      let vfirst = vfree + vtz*ln(1 + scale*ims/qstart)
     end
   else
     let a  = 0
@@ -132,12 +154,20 @@ while k < length(below)
     if q6end < 1e-12
       let q6end = 1e-12
     end
+    * C_AV rising at more than ten times the diode current is far below
+    * its equilibrium, typically after a start at the rest of a negative
+    * pedestal, and the step may then reach 16 V_T. Q6's current is floored
+    * at 1 pA there, so the step stays short of the diode law's.
+    let ratiomax = 100
+    if balt > 10
+      let ratiomax = exp(16)
+    end
     let ratio = 1 + cav*(va1 - va0)/tw/q6end
     if ratio < 0.01
       let ratio = 0.01
     end
-    if ratio > 100
-      let ratio = 100
+    if ratio > ratiomax
+      let ratio = ratiomax
     end
     let vnext = va1 + vtz*ln(ratio)
     let missed = abs(vnext - vp)/vtz
@@ -170,7 +200,8 @@ while k < length(below)
     end
 
     * ------------------------------------------------------ next preset
-    * Held to 3 V_T a step. The sign of each balance also bounds the
+    * Held to 3 V_T a step, or 16 V_T while C_AV rises at more than ten
+    * times the diode current. The sign of each balance also bounds the
     * equilibrium from one side. Near zero current, where Q6 is off, the
     * step can leave those bounds, and false position on the balance between
     * them (Illinois) takes over.
@@ -197,12 +228,18 @@ while k < length(below)
     * of the last two presets takes over until the bounds close. The
     * balance is relative to the diode current, which shrinks with the
     * preset, so a secant that moves against the balance's sign is dropped.
+    * The secant is only taken where it steps further than the log-domain
+    * estimate, which is the better one once Q6 conducts: far below the
+    * equilibrium the balance is no straight line in the preset, and the
+    * secant then crept up in steps of a few millivolts.
     if shot > 1
       if have_below + have_above < 2
         if abs(bal - bold) > 1e-6
           let vsecant = vp - bal*(vp - vold)/(bal - bold)
           if (vsecant - vp)*bal > 0
-            let vnext = vsecant
+            if abs(vsecant - vp) > abs(vnext - vp)
+              let vnext = vsecant
+            end
           end
         end
       end
@@ -217,8 +254,12 @@ while k < length(below)
       let have_above = 0
       let side       = 0
     end
-    if vnext > vp + 3*vtz
-      let vnext = vp + 3*vtz
+    let reach = 3
+    if bal > 10
+      let reach = 16
+    end
+    if vnext > vp + reach*vtz
+      let vnext = vp + reach*vtz
     end
     if vnext < vp - 3*vtz
       let vnext = vp - 3*vtz
@@ -253,6 +294,21 @@ while k < length(below)
   if miss >= 0.002
     echo "case $&k did not settle its preset after $&shots shots"
     quit 1
+  end
+
+  * ---------------------------------------------------------- scale for the next estimate
+  if driven = 1
+    if vfree >= 0.2
+      let gnext = qstart*(exp((vp - vfree)/vtz) - 1)/ims
+      if gnext > 0.25
+        if gnext < 4
+          let gcal  = gnext
+          let gduty = dt
+          let gcar  = fcar
+          let genv  = fen
+        end
+      end
+    end
   end
   let k = k + 1
 end

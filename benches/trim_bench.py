@@ -55,9 +55,14 @@ def averager_current():
     return "+".join(terms)
 
 
-def held_pedestal(name, code):
-    """Zero-input current from the squarer into AV with AV held, signed."""
-    return ([f"alterparam code={code}", f"echo \"bench step {name}\""] + inline(START)
+def held_pedestal(name, code, sweep=True):
+    """Zero-input current from the squarer into AV with AV held, signed.
+
+    Without the supply sweep the operating point starts from the hints of
+    the last one, which the hold makes a near neighbour.
+    """
+    start = inline(START) if sweep else ["reset", "op"]
+    return ([f"alterparam code={code}", f"echo \"bench step {name}\""] + start
             + [f"let pedestal = {averager_current()} + @vhold[i]",
                f"echo \"pedestal = $&pedestal\" > {name}"])
 
@@ -89,22 +94,30 @@ def main():
     print(f"# corner {corner}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}, "
           f"gain read at {setting('SIGNOFF_TEMP')} C and {setting('SIGNOFF_VDD')} V")
 
-    # Trim readings at 27 C and 3.0 V
-    steps = (["alterparam amp=0"] + zero_input("r0", 0) + zero_input("r16", trim.CODE_RATIO)
-             + ["alterparam code=0", "reset", "echo \"bench step r14\""] + drive(TRIM_BELOW_DB))
+    # Zero-input trim readings at 27 C and 3.0 V
     overrides = [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}"]
-    simulate(folder / "trim", deck("trim readings at 27 C and 3.0 V", header, netlist, overrides, steps))
+    steps = ["alterparam amp=0"] + zero_input("r0", 0) + zero_input("r16", trim.CODE_RATIO)
+    simulate(folder / "trim", deck("zero-input trim readings at 27 C and 3.0 V", header, netlist, overrides, steps,
+                                   readings=False))
     r0 = printed_value(folder / "trim" / "r0", "i(vmo)")
     r16 = printed_value(folder / "trim" / "r16", "i(vmo)")
-    level = reading(folder / "trim", 0)
-    report(level, "r14")
-    r14 = level.reading
+
+    # The -14 dB reading enters the code only by the fallback, so it is taken
+    # only there
+    kind = trim.method(r0, r16)
+    r14 = None
+    if kind == "fallback":
+        steps = ["alterparam amp=0", "alterparam code=0", "reset", "echo \"bench step r14\""] + drive(TRIM_BELOW_DB)
+        simulate(folder / "level", deck("-14 dB trim reading at 27 C and 3.0 V", header, netlist, overrides, steps))
+        level = reading(folder / "level", 0)
+        report(level, "r14")
+        r14 = level.reading
     print(f"# R0 {r0 * 1e6:.4f} uA and R16 {r16 * 1e6:.4f} uA from zero-input operating points, "
-          f"R14 {r14 * 1e6:.4f} uA")
+          + (f"R14 {r14 * 1e6:.4f} uA" if r14 is not None else f"R14 not taken by the {kind} method"))
 
     # Untrimmed pedestal, measured with AV held where the nominal die sits
     # 14 dB below full scale, so that a negative pedestal does not clip
-    steps = ["alterparam amp=0"] + held_pedestal("p32", trim.CODE_ZERO) + held_pedestal("p0", 0)
+    steps = ["alterparam amp=0"] + held_pedestal("p32", trim.CODE_ZERO) + held_pedestal("p0", 0, sweep=False)
     elements = ["* AV held for the pedestal", f"VHOLD xdut.xcore.av 0 dc {HOLD_V}"]
     simulate(folder / "pedestal", deck("untrimmed pedestal at 27 C and 3.0 V", header, netlist, overrides, steps,
                                        elements, readings=False))

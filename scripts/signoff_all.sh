@@ -6,12 +6,17 @@ set -u
 start=$(date +%s)
 status=0
 
+# signoff spreads the runs of benches, corners and samples over these cores
+cores=${SIGNOFF_CORES:-$(nproc)}
+
 for config in "$@"; do
-  echo "=== signoff run $config"
+  echo "=== signoff run $config on $cores cores"
   log=build/signoff_$(basename "$config" .toml).log
   mkdir -p build
-  signoff run "$config" 2>&1 | tee "$log"
+  begin=$(date +%s)
+  signoff run "$config" -j "$cores" 2>&1 | tee "$log"
   verdict=$(tail -n 1 "$log")
+  echo "=== $config took $(( $(date +%s) - begin )) s"
   case "$verdict" in
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
     *) echo "sign-off of $config ended in: $verdict"; status=1 ;;

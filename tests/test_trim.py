@@ -76,6 +76,38 @@ def test_range_ends(epsilon, code, margin):
 
 
 # ---------------------------------------------------------------------------
+# Zero-input readings alone
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("epsilon, kind", [(8.3, "ratio"), (-20.6, "fallback"), (-35.0, "below_range")])
+def test_method(epsilon, kind):
+    r0, r16, _ = readings(epsilon, 1.0)
+    assert trim.method(r0, r16) == kind
+
+
+@pytest.mark.parametrize("epsilon", [8.3, -12.0, 33.4, -35.0])
+def test_level_reading_left_out(epsilon):
+    r0, r16, r14 = readings(epsilon, 1.1)
+    full = trim.solve(r0, r16, r14)
+    short = trim.solve(r0, r16, None)
+    assert (short.code, short.epsilon_lsb, short.margin_lsb, short.method) \
+        == (full.code, full.epsilon_lsb, full.margin_lsb, full.method)
+    assert short.gain_db is None
+
+
+def test_fallback_needs_level_reading():
+    r0, r16, _ = readings(-20.6, 1.0)
+    with pytest.raises(ValueError, match="r14"):
+        trim.solve(r0, r16, None)
+
+
+def test_method_r16_not_below_r0():
+    r0, r16, _ = readings(8.3, 1.0)
+    with pytest.raises(ValueError, match="r16"):
+        trim.method(r16, r0)
+
+
+# ---------------------------------------------------------------------------
 # Impossible and garbled readings
 # ---------------------------------------------------------------------------
 

@@ -70,44 +70,64 @@ def nominal_ms(ib=IB):
 # Solver
 # ---------------------------------------------------------------------------
 
-def solve(r0, r16, r14, lsb=LSB, ib=IB, ms=None, floor=None):
+def method(r0, r16, lsb=LSB, ib=IB, floor=None):
+    """How the code follows from the zero-input readings: below_range, ratio or fallback.
+
+    Only the fallback takes the pedestal from the -14 dB reading.
+    """
     r0 = _reading("r0", r0)
     r16 = _reading("r16", r16)
-    r14 = _reading("r14", r14)
     lsb = _positive("lsb", lsb)
     ib = _positive("ib", ib)
-    ms = nominal_ms(ib) if ms is None else _positive("ms", ms)
     floor = math.sqrt(FLOOR_LSB * ib * lsb) if floor is None else _positive("floor", floor)
 
     clipped = r0 < math.sqrt(CLIP_LSB * ib * lsb) and abs(r16 - r0) <= CLIP_SPREAD * r0
     if r16 >= floor and r16 >= r0 and not clipped:
         raise ValueError(f"r16 = {r16:.6g} is not below r0 = {r0:.6g}")
+    if r0 < floor or clipped:
+        return "below_range"
+    return "ratio" if r16 >= floor else "fallback"
+
+
+def solve(r0, r16, r14, lsb=LSB, ib=IB, ms=None, floor=None):
+    """Code from the three readings.
+
+    r14 may be None where the method leaves it out of the code, and the gain
+    is then not given.
+    """
+    r0 = _reading("r0", r0)
+    r16 = _reading("r16", r16)
+    r14 = None if r14 is None else _reading("r14", r14)
+    lsb = _positive("lsb", lsb)
+    ib = _positive("ib", ib)
+    ms = nominal_ms(ib) if ms is None else _positive("ms", ms)
+    floor = math.sqrt(FLOOR_LSB * ib * lsb) if floor is None else _positive("floor", floor)
+    kind = method(r0, r16, lsb, ib, floor)
 
     # The zero-input reading is clipped, so R14^2 - R0^2 no longer isolates
     # the gain and none is reported.
-    if r0 < floor or clipped:
+    if kind == "below_range":
         return Trim(code=0, epsilon_lsb=None, gain_db=None, margin_lsb=None,
                     method="below_range")
-    if r14 <= r0:
+    if r14 is None and kind == "fallback":
+        raise ValueError("r14 is needed where r16 is below the floor")
+    if r14 is not None and r14 <= r0:
         raise ValueError(f"r14 = {r14:.6g} is not above r0 = {r0:.6g}")
-
-    gain_sq = (r14**2 - r0**2) / (ib * ms)
+    gain_sq = None if r14 is None else (r14**2 - r0**2) / (ib * ms)
 
     # Pedestal from the code 0 and code 16 readings
-    if r16 >= floor:
+    if kind == "ratio":
         rho = r16**2 / r0**2
         epsilon = (2 * CODE_RATIO * rho - CODE_RATIO) / (1 - rho)
-        method = "ratio"
     else:
         epsilon = r0**2 / (gain_sq * ib * lsb) - CODE_ZERO
-        method = "fallback"
 
     # Code and margin
     needed = CODE_ZERO + epsilon
     code = min(max(math.floor(needed + 0.5), 0), CODE_MAX)
     margin = min(CODE_ZERO + epsilon, CODE_MAX - CODE_ZERO - epsilon)
-    return Trim(code=code, epsilon_lsb=epsilon, gain_db=10 * math.log10(gain_sq),
-                margin_lsb=margin, method=method)
+    gain_db = None if gain_sq is None else 10 * math.log10(gain_sq)
+    return Trim(code=code, epsilon_lsb=epsilon, gain_db=gain_db, margin_lsb=margin, method=kind)
 
 
 # Zero-input reading at code 0 and the -14 dB reading alone. With no code 16
