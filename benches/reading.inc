@@ -104,7 +104,8 @@ while k < length(below)
   * the output as I_OUT^2/I_B. A run is recorded once the balance is under
   * 1% and the preset is within 0.2% of the diode current that the step
   * estimates. The first window lets the input network start, and the last
-  * two are the ones the reading compares.
+  * two are the ones the reading compares. The first shot of a case only
+  * finds the way and is never recorded, so it runs two windows.
   let vp     = vfirst
   let have_below = 0
   let have_above = 0
@@ -118,11 +119,14 @@ while k < length(below)
   let shot   = 0
   let bal    = 1
   let miss   = 1
-  let tend   = 3*tw
-  let tmid   = 2*tw
-  * a measure exactly at the last point can miss it
-  let tlast  = tend - tmx/10
   while shot < shots
+    let tend   = 3*tw
+    if shot = 0
+      let tend = 2*tw
+    end
+    let tmid   = tend - tw
+    * a measure exactly at the last point can miss it
+    let tlast  = tend - tmx/10
     let vtarget = vp
     .include benches/preset.inc
     reset
@@ -180,8 +184,10 @@ while k < length(below)
     set carry_miss = "$&missed"
     if abs(balt) < 0.01
       if missed < 0.002
-        * -------------------------------------------------- record this run
-        .include benches/record.inc
+        if shot > 0
+          * ------------------------------------------------ record this run
+          .include benches/record.inc
+        end
       end
     end
     destroy all
@@ -194,8 +200,10 @@ while k < length(below)
     echo "shot $&shot of case $&k: preset $&vp V, balance $&bal, equilibrium estimate $carry_next V"
     if abs(bal) < 0.01
       if miss < 0.002
-        echo "$&lev $&dt $&fcar $&fen $&np $&vtz $&cav $&shot $&bal" > meta$&k
-        break
+        if shot > 0
+          echo "$&lev $&dt $&fcar $&fen $&np $&vtz $&cav $&shot $&bal" > meta$&k
+          break
+        end
       end
     end
 

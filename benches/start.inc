@@ -7,10 +7,12 @@
 * still off and the first point converges without hints, with C_AV open and
 * each step starting from the last. Every later run starts from the hints
 * that the run before it left. Leaves the zero-input AV, I_OUT and Q6
-* current in vfree, ifree and qfree, and vnow.
+* current in vfree, ifree and qfree, and vnow. Steps of 40 mV gave the
+* same operating points as 20 mV at tt, in half the time, and the four
+* sweeps of a trim die were most of its time.
 
 let vsupply   = @vdd[dc]
-let sweepstep = (vsupply - 1)/ceil((vsupply - 1)/0.02)
+let sweepstep = (vsupply - 1)/ceil((vsupply - 1)/0.04)
 * half a step past the end, because rounding can drop the last point
 let sweepstop = vsupply + sweepstep/2
 .include benches/hints_clear.inc
