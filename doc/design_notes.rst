@@ -411,3 +411,50 @@ crossings, changed nothing: a 1e12 ohm shunt at every node (rshunt), and
 1000 Newton iterations with 200 gmin and 200 source steps. The cause is not
 found, so the bench fault is not repaired; stability_crossings stays in the
 pending list with it.
+
+29. Shooting up from the rest of a negative pedestal
+====================================================
+
+Seed 1 of the trim bench at tt, trimmed to code 16 where its pedestal is
+still about -0.7 uA, took 14 shots and ten minutes for its -6 dB gain
+reading. The case started at the rest of C_AV (0.165 V), as note 26 has it,
+and C_AV rose at 60 times the one-LSB diode current in every run. The step
+was held to 3 V_T a shot and the log-domain estimate to 4.6 V_T, so the
+preset climbed 78 mV a shot for five shots. Near the equilibrium the secant
+of note 12 then took over from an estimate that was already within 3 mV,
+and crept up by 9 to 17 mV a shot for six more. While C_AV rises at more
+than ten times the diode current, the step may now reach 16 V_T, and the
+estimate is bounded the same way. Q6's current is floored at 1 pA there,
+so the estimate stays short of the diode law's. The secant is only taken
+where it steps further than the estimate. The same reading then settled in
+five shots and the whole seed took 4.2 minutes against 10.0, and its gain
+error moved from 0.192 to 0.184 dB.
+
+30. Cost of the readings
+========================
+
+The last whole CI took 80 minutes on 8 cores, against the 30 that the
+project allows. The reading procedure and the supply sweep were made
+cheaper, and the figures of every bench that uses them were compared at tt
+before and after (CI time, Section 4). The shots take thirty points a
+carrier period instead of forty, which moved the chain's -6 dB error by
+-0.008 dB, where twenty points moved it by -0.035 dB. The first shot of a
+case only finds the way and runs two windows instead of three. After a
+recorded case, the first preset of the next case of the same waveform is
+scaled by the mean square that the recorded equilibrium implied, and the
+later transfer cases then record on their second shot. A gated carrier
+settles lower than a sine of equal RMS, and a scale carried from one to
+the other cost the crest bench two shots, so it is only carried between
+equal waveforms. The supply sweep of the start takes 40 mV steps instead
+of 20 mV, and gave the same zero-input operating points to six digits.
+The preset walk lets each step that holds double the next, up to 48 mV,
+where it took 12 mV steps throughout. At fast_hot, the held operating
+points of some mismatch dies below about 0.5 V need gmin and source
+stepping however short the step, 35 to 50 s each, and trim seed 5 reached
+the 15-minute limit with 16 mV steps. A walk that starts at the rest of a
+negative pedestal may therefore double up to 0.4 V, and the same gain
+reading then took 8.4 minutes. In the trim bench, the -14 dB reading is
+only taken where the procedure falls back on it, because the ratio method
+and a clipped die take the code from the zero-input readings alone, and
+the code-0 pedestal is read from an operating point that starts from the
+code-32 hints instead of a second supply sweep.

@@ -1,0 +1,362 @@
+========
+CI time
+========
+
+CI (``.ci/run``) builds everything from source, runs the tests and the
+layout rule measurement, and signs off each configuration in signoff/ with
+``signoff run`` (``scripts/signoff_all.sh``). signoff spreads the runs of
+a configuration over the cores that ``-j`` gives it, a run being one bench
+at one corner or one mismatch sample of a bench at one corner (``signoff
+sim`` with ``-j 1`` ran the samples one after the other). Every run of the
+detector is a single-threaded ngspice or command process, so the wall time
+of the sign-off is set by the CPU time of all runs shared over the cores,
+and by its longest run. ``scripts/signoff_all.sh`` passes the machine's
+cores to signoff and prints the wall time of each configuration, and
+``.ci/run`` prints the wall time of the whole CI, on a failure too.
+
+CI must finish within 30 minutes on 8 cores, and no run may take more than
+15 minutes, so that the cores stay evenly filled. The present design is
+aimed at about 20 minutes, which leaves room for the drawn front end and
+bias, their start-up and front-end rows, and the drawn chain's
+configuration.
+
+1. Records outside CI
+=====================
+
+The long records read no row of the specification and run as make targets,
+each with its last result recorded. ``make records`` runs all four after a
+whole build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Target
+     - Record
+     - Last result in
+   * - ``make load``
+     - whole circuit with the trim register, code 21 loaded through the strobe, at every corner (``benches/records.toml``)
+     - README, Section 2
+   * - ``make recovery``
+     - zero-input floor and recovery from zero input to FS and to -14 dB, at every corner (``benches/records.toml``)
+     - datasheet, Section 6.5
+   * - ``make sweep``
+     - model transfer in 2 dB steps from FS to 20 dB below, at every corner
+     - Model sweep
+   * - ``make crossings``
+     - chain, stability and stress benches at the five crossings of the ranges
+     - Crossings of the ranges
+
+The load and recovery benches sit in ``benches/records.toml``, which
+includes the sign-off configuration, so that no ``signoff run`` can run
+them. A recovery run takes more than 30 minutes at tt, so its bench has a
+limit of 60 minutes there.
+
+2. Runs and their CPU time
+==========================
+
+The CPU time of each run was taken from ``signoff sim`` of one bench at
+one corner (``/usr/bin/time -v``, user time), and for the trim bench from
+the files of each sample's run. The table below gives the CPU minutes of
+one run before the changes of Section 4 at tt, and after them at each
+corner, with the total of all runs that CI makes after the changes. A
+figure in brackets is an estimate from the chain bench's ratio between
+corners (1.3 at slow_cold, 2.1 at fast_hot), for a run that was not
+timed there. The trim bench runs ten mismatch samples at each corner, and
+its columns give the longest sample with the total of the ten.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 12 12 12 14 12
+
+   * - Bench
+     - Runs
+     - tt before
+     - tt after
+     - slow_cold after
+     - fast_hot after
+     - Total after
+   * - chain
+     - 3
+     - 1.62
+     - 1.54
+     - 1.68
+     - 2.72
+     - 5.9
+   * - transfer
+     - 3
+     - 4.72
+     - 5.09
+     - (5.0)
+     - (8.1)
+     - 18.2
+   * - crest
+     - 3
+     - 6.48
+     - 6.42
+     - (6.6)
+     - 11.86
+     - 24.9
+   * - flatness
+     - 3
+     - 5.94
+     - 5.79
+     - (6.5)
+     - 7.26
+     - 19.6
+   * - settle
+     - 3
+     - 3.70
+     - 3.67
+     - (4.6)
+     - (7.4)
+     - 15.7
+   * - stress
+     - 3
+     - 3.05
+     - 3.29
+     - (4.0)
+     - (5.4)
+     - 12.7
+   * - stability
+     - 3
+     - 1.49
+     - 2.18
+     - (2.0)
+     - (3.1)
+     - 7.3
+   * - model
+     - 3
+     - 6.48
+     - 6.20
+     - 6.90
+     - 9.58
+     - 22.7
+   * - supply
+     - 1
+     - 3.67
+     - 3.56
+     - not run
+     - not run
+     - 3.6
+   * - trim
+     - 30
+     - 10.0 (seed 1)
+     - 6.7, 27.4
+     - 3.4, 22.4
+     - 9.4, about 45
+     - about 95
+   * - logic, flow
+     - 2
+     - 0.90
+     - 0.90
+     - not run
+     - not run
+     - 0.9
+   * - core (drawn core)
+     - 3
+     - 1.42
+     - 1.07
+     - (1.4)
+     - (2.2)
+     - 4.7
+
+The after column at tt takes the longer of two runs where two were made.
+The machine carried four to seven other simulations through these
+measurements, and its speed drifted: a fixed chain deck took 1.77 CPU
+minutes at the start and 2.18 two and a half hours later, and the stability
+bench, whose only change was the faster supply sweep, took 1.49 minutes
+before and 2.18 after. A last repeat of the chain bench, with the load at
+seven simulations, took 2.32, 2.79 and 3.16 minutes at tt, slow_cold and
+fast_hot for the same shots and figures. The after figures are therefore
+high by up to a third against the before figures, and a bench's change is
+better seen in its count of shots (Section 4) than in its minutes.
+
+The trim bench before the changes was timed at tt for seeds 1 and 2 only
+(10.0 and 2.4 minutes). At fast_hot, seed 5 reached the 15-minute limit
+with the preset walk held to 16 mV, because on that die every held
+operating point below about 0.5 V needed gmin and source stepping, 35 to
+50 s each. With steps that grow to 0.4 V, its gain reading took 8.4
+minutes (build/prof/s5_d, the same deck with the walk changed).
+
+
+3. Critical path on 8 cores
+===========================
+
+The projection below adds the serial steps of CI to the sign-off of
+each configuration, with the detector's runs shared evenly over 8 cores.
+signoff's order of the runs was not read, so the even share is a lower
+bound, and the longest run (crest at fast_hot, 11.9 minutes) bounds the
+spread above it. The planted faults are taken to run after the rows,
+each remaking its build and rerunning its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18
+
+   * - Step
+     - CPU minutes
+     - Wall minutes
+   * - ``make all``, tests, layout rule measurement
+     - 2.7
+     - 2.7
+   * - Detector rows, 84 runs (30 of them trim samples)
+     - 226
+     - 28.3
+   * - Detector faults: two remake the layout (0.3) and rerun the chain at tt (1.5), one reruns the logic bench
+     - 3.7
+     - 1.8
+   * - Drawn core: drc, lvs and pex of three leaves, three core runs, one layout fault
+     - about 8, drc not timed
+     - about 3
+   * - Total
+     - 240
+     - 36
+
+The projection is 36 minutes, over the 20 that were aimed at and over
+the 30 that CI allows. At the machine speed of the start of the
+measurements it would be about 30 minutes. Two thirds of the detector's
+CPU time is spent at fast_hot and in the trim bench. At
+fast_hot a shot takes about twice its time at tt, and many operating
+points with C_AV held need gmin and source stepping, 35 to 50 s each (13
+of them in the crest run at fast_hot). The hints that these operating
+points start from cover 75 nets of the schematics (``scripts/hints.py``),
+while the extracted squarer alone has 111 inner nets, most of them
+without a hint, which is the likely cause and is not repaired. Hints
+taken from the simulated netlist, and held operating points that reuse
+the last solution, are the next step.
+
+The coming work adds the drawn front end and bias (a little more per run),
+a start-up bench, a front-end row and a drawn-chain configuration whose
+row reads the chain at -6 dB at three corners, about three chain runs or
+7 CPU minutes with its extraction. Against the present projection they
+add about one minute of wall time.
+
+
+4. Readings before and after
+============================
+
+Every bench that uses the reading, preset or start code was run at tt
+before and after the changes. The figures are listed below. The largest
+move is 0.012 dB (flatness), and every reading passed its own check that
+its last two windows agree within 0.05 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16 22
+
+   * - Figure
+     - Before
+     - After
+     - Shots before, after
+     - After run
+   * - chain.error_db
+     - 0.0253 dB
+     - 0.0167 dB
+     - 3, 3
+     - build/time_chain_tt_v2
+   * - transfer.error_db
+     - 0.0580 dB
+     - 0.0508 dB
+     - 13, 11
+     - build/time_transfer_tt_v2
+   * - transfer.error17_db
+     - 0.0901 dB
+     - 0.0908 dB
+     - (same run)
+     - build/time_transfer_tt_v2
+   * - crest.cf3_error_db
+     - 0.0169 dB
+     - 0.0224 dB
+     - 11, 11
+     - build/time_crest_tt_v2
+   * - crest.cf5_error_db
+     - 0.0373 dB
+     - 0.0452 dB
+     - (same run)
+     - build/time_crest_tt_v2
+   * - flatness.error_db
+     - -0.4518 dB
+     - -0.4631 dB
+     - 6, 6
+     - build/time_flatness_tt_v2
+   * - settle.time_us
+     - 0.2910 us
+     - 0.2904 us
+     - 5, 5
+     - build/time_settle_tt_v2
+   * - stress.vce_max_v
+     - 1.0354 V
+     - 1.0354 V
+     - 3, 3
+     - build/time_stress_tt_v2
+   * - stress.iin_peak_ratio
+     - 0.7480 I_B
+     - 0.7472 I_B
+     - (same run)
+     - build/time_stress_tt_v2
+   * - supply.idd_ua
+     - 1174.7 uA
+     - 1174.5 uA
+     - 3, 3
+     - build/time_supply_tt_v2
+   * - stability.phase_margin_deg
+     - 52.1 deg
+     - 52.1 deg
+     - none
+     - build/time_stability_tt_v2
+   * - model.agreement_db
+     - 0.0271 dB
+     - 0.0180 dB
+     - 11, 9
+     - build/time_model_tt_v2
+   * - core.error_db (drawn core)
+     - 0.0228 dB
+     - 0.0228 dB
+     - own shooting
+     - build/time_core_tt_new
+   * - trim seed 1, margin and gain
+     - 10.2867 LSB, 0.1920 dB
+     - 10.2868 LSB, 0.1843 dB
+     - 14, 5 (gain)
+     - build/time_trim_tt_new
+   * - trim seed 2, margin and gain
+     - -86.2082 LSB, 4.8886 dB
+     - -86.2082 LSB, 4.8865 dB
+     - 2, 2 (gain)
+     - build/time_trim_tt_new
+   * - load, held and strobed error
+     - 0.8477, 0.8254 dB
+     - 0.8412, 0.8249 dB
+     - 3, 3 (held)
+     - build/time_load_tt_v5
+   * - recovery, floor, to FS, to -14 dB
+     - REC_BEFORE
+     - 2.0869 uA, 0.815 us, 14.91 us
+     - 
+     - build/time_recovery_tt_v3
+
+The zero-input operating points of the start (AV of 0.364945, 0.63028 and
+0.112881 V in the stress bench) were the same with the 40 mV sweep as with
+the 20 mV one. The stability bench uses only the start, and the drawn
+core's bench only the preset walk. The trim samples of build/time_trim_tt_new
+ran before the last three changes of the reading code, and the tt runs of
+the other benches before the preset walk took its final form; at tt none
+of their walks met a lost preset or needed source stepping.
+
+
+5. Runs
+=======
+
+The runs that made the figures of this document were made at commits
+5eec148 and 63f77fa and the steps between them on this machine, one
+bench at one corner each, at most two at once, with four to six other
+simulations running beside them. The folders are build/time_BENCH_CORNER
+of the run's state (no suffix before the changes, ``_new`` and ``_v2`` to
+``_v4`` after), build/base/build/time_BENCH_tt for the load, pedestal,
+stability, supply, logic, flow, core and recovery runs before the changes,
+and build/prof for the fixed reference deck and the trim seed 5 trials.
+Every figure is from the schematic of the bias, attenuator and pair with
+the extracted squarer, averager and rooter, as in the sign-off. The build
+folder is not committed.
+

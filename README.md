@@ -161,8 +161,11 @@ Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts, installs the Pyth
 into python3 and those of `layout/requirements.txt` (gdstk, matplotlib) into
 the Python that carries the klayout module (`$PYTHON_EXE`, by default
 /opt/eda/bin/python3), and then runs `make check` (all of the above, the tests, the layout rule
-measurement, the whole sign-off run of every configuration, `make load` and
-`make recovery`).
+measurement and the whole sign-off run of every configuration). `make load`,
+`make recovery`, `make sweep` and `make crossings` are records outside CI,
+and `make records` runs all four after a whole build. The time of every
+bench run and the projected wall time of CI on 8 cores are in
+doc/ci_time.rst.
 
 ## 4. Files
 
@@ -176,5 +179,5 @@ measurement, the whole sign-off run of every configuration, `make load` and
 | python/ishrms/ | measurement, production trim code and layout rule measurement |
 | scripts/ | sizing tables, operating point hints, drive calibration, nominal trim code, layout rule command, results table, gate-level SPICE writer, load and recovery checks, production trim script, datasheet generator |
 | signoff/ | configurations of the detector and of the drawn core, locked limits, pending list |
-| doc/ | design review table, design notes, attempt records, crossings, layout pictures |
+| doc/ | design review table, design notes, attempt records, crossings, CI time, layout pictures |
 | tests/ | tests, test inputs and planted faults |
