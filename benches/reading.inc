@@ -158,12 +158,14 @@ while k < length(below)
     if q6end < 1e-12
       let q6end = 1e-12
     end
-    * C_AV rising at more than ten times the diode current is far below
+    * C_AV rising at more than twenty times the diode current is far below
     * its equilibrium, typically after a start at the rest of a negative
     * pedestal, and the step may then reach 16 V_T. Q6's current is floored
-    * at 1 pA there, so the step stays short of the diode law's.
+    * at 1 pA there, so the step stays short of the diode law's. A die far
+    * outside the trim range rises at 5 to 12 times after its start kick
+    * and settles just above its rest, so it keeps the short steps.
     let ratiomax = 100
-    if balt > 10
+    if balt > 20
       let ratiomax = exp(16)
     end
     let ratio = 1 + cav*(va1 - va0)/tw/q6end
@@ -208,7 +210,7 @@ while k < length(below)
     end
 
     * ------------------------------------------------------ next preset
-    * Held to 3 V_T a step, or 16 V_T while C_AV rises at more than ten
+    * Held to 3 V_T a step, or 16 V_T while C_AV rises at more than twenty
     * times the diode current. The sign of each balance also bounds the
     * equilibrium from one side. Near zero current, where Q6 is off, the
     * step can leave those bounds, and false position on the balance between
@@ -263,7 +265,7 @@ while k < length(below)
       let side       = 0
     end
     let reach = 3
-    if bal > 10
+    if bal > 20
       let reach = 16
     end
     if vnext > vp + reach*vtz

@@ -423,8 +423,15 @@ was held to 3 V_T a shot and the log-domain estimate to 4.6 V_T, so the
 preset climbed 78 mV a shot for five shots. Near the equilibrium the secant
 of note 12 then took over from an estimate that was already within 3 mV,
 and crept up by 9 to 17 mV a shot for six more. While C_AV rises at more
-than ten times the diode current, the step may now reach 16 V_T, and the
-estimate is bounded the same way. Q6's current is floored at 1 pA there,
+than twenty times the diode current, the step may now reach 16 V_T, and
+the estimate is bounded the same way. With a bound of ten times, seed 7 at
+fast_hot, a die far outside the trim range whose reading settles just
+above its rest, rose at 11.5 times after its start kick, jumped 0.43 V
+above its equilibrium and came down 3 V_T a shot until the 15-minute limit
+ended the run without a gain figure. Over the trim runs at the three
+corners such a die rose at 4.8 to 11.5 times, and the dies that climb to
+an equilibrium far above their rest at 38 to 63 times, so the bound of
+twenty sits between them. Q6's current is floored at 1 pA there,
 so the estimate stays short of the diode law's. The secant is only taken
 where it steps further than the estimate. The same reading then settled in
 five shots and the whole seed took 4.2 minutes against 10.0, and its gain
