@@ -49,8 +49,8 @@ whole build.
 
 The load and recovery benches sit in ``benches/records.toml``, which
 includes the sign-off configuration, so that no ``signoff run`` can run
-them. A recovery run takes more than 30 minutes at tt, so its bench has a
-limit of 60 minutes there.
+them. A recovery run took 39 CPU minutes at tt, so its bench has a limit
+of 60 minutes there.
 
 2. Runs and their CPU time
 ==========================
@@ -144,8 +144,8 @@ its columns give the longest sample with the total of the ten.
      - 10.0 (seed 1)
      - 6.7, 27.4
      - 3.4, 22.4
-     - 9.4, about 45
-     - about 95
+     - 10.4, about 54
+     - about 104
    * - logic, flow
      - 2
      - 0.90
@@ -173,12 +173,16 @@ high by up to a third against the before figures, and a bench's change is
 better seen in its count of shots (Section 4) than in its minutes.
 
 The trim bench before the changes was timed at tt for seeds 1 and 2 only
-(10.0 and 2.4 minutes). At fast_hot, seed 5 reached the 15-minute limit
-with the preset walk held to 16 mV, because on that die every held
-operating point below about 0.5 V needed gmin and source stepping, 35 to
-50 s each. With steps that grow to 0.4 V, its gain reading took 8.4
-minutes (build/prof/s5_d, the same deck with the walk changed).
-
+(10.0 and 2.4 minutes). At fast_hot, with the final reading code but for
+the bound of note 29 of the design notes, seeds 1 to 8 took 9.4, 4.6, 2.7,
+3.9, 10.4, 2.0, 14.8 and 1.8 minutes (build/time_trim_fast_hot_v4), and
+seeds 9 and 10 were not run. Seed 7 reached the 15-minute limit and gave
+no gain figure there. The same gain deck with the bound of note 29 gave
+its figure (-22.64 dB) in 10.4 minutes (build/prof/s7), so that sample now
+takes about 11.6 minutes, under the limit but not far from it. The
+longest trim samples at fast_hot are the dies that climb from the rest of
+a negative pedestal (seeds 1 and 5), where every held operating point
+below about 0.5 V needs gmin and source stepping, 35 to 50 s each.
 
 3. Critical path on 8 cores
 ===========================
@@ -200,9 +204,9 @@ each remaking its build and rerunning its row.
    * - ``make all``, tests, layout rule measurement
      - 2.7
      - 2.7
-   * - Detector rows, 84 runs (30 of them trim samples)
-     - 226
-     - 28.3
+   * - Detector rows, 57 runs (30 of them trim samples)
+     - 235
+     - 29.4
    * - Detector faults: two remake the layout (0.3) and rerun the chain at tt (1.5), one reruns the logic bench
      - 3.7
      - 1.8
@@ -210,10 +214,10 @@ each remaking its build and rerunning its row.
      - about 8, drc not timed
      - about 3
    * - Total
-     - 240
-     - 36
+     - 250
+     - 37
 
-The projection is 36 minutes, over the 20 that were aimed at and over
+The projection is 37 minutes, over the 20 that were aimed at and over
 the 30 that CI allows. At the machine speed of the start of the
 measurements it would be about 30 minutes. Two thirds of the detector's
 CPU time is spent at fast_hot and in the trim bench. At
@@ -330,8 +334,8 @@ its last two windows agree within 0.05 dB.
      - 0.8412, 0.8249 dB
      - 3, 3 (held)
      - build/time_load_tt_v5
-   * - recovery, floor, to FS, to -14 dB
-     - REC_BEFORE
+   * - recovery: floor, to FS, to -14 dB
+     - 2.0869 uA, 0.816 us, 14.93 us
      - 2.0869 uA, 0.815 us, 14.91 us
      - 
      - build/time_recovery_tt_v3
@@ -339,10 +343,13 @@ its last two windows agree within 0.05 dB.
 The zero-input operating points of the start (AV of 0.364945, 0.63028 and
 0.112881 V in the stress bench) were the same with the 40 mV sweep as with
 the 20 mV one. The stability bench uses only the start, and the drawn
-core's bench only the preset walk. The trim samples of build/time_trim_tt_new
-ran before the last three changes of the reading code, and the tt runs of
-the other benches before the preset walk took its final form; at tt none
-of their walks met a lost preset or needed source stepping.
+core's bench only the preset walk. The trim samples of
+build/time_trim_tt_new ran before the later changes of the reading, walk
+and start code, and the tt runs of the other benches before the walk took
+its final form. At tt none of their walks lost a preset or needed source
+stepping. The recovery run before the changes first ended at signoff's
+default limit of 30 minutes with no figure, and was repeated with a limit
+of 60 minutes (build/base/build/time_recovery_tt, 39.6 CPU minutes).
 
 
 5. Runs
