@@ -356,13 +356,15 @@ of 60 minutes (build/base/build/time_recovery_tt, 39.6 CPU minutes).
 =======
 
 The runs that made the figures of this document were made at commits
-5eec148 and 63f77fa and the steps between them on this machine, one
+5eec148 to dac78e0 and the steps between them on this machine, one
 bench at one corner each, at most two at once, with four to six other
 simulations running beside them. The folders are build/time_BENCH_CORNER
 of the run's state (no suffix before the changes, ``_new`` and ``_v2`` to
 ``_v4`` after), build/base/build/time_BENCH_tt for the load, pedestal,
 stability, supply, logic, flow, core and recovery runs before the changes,
-and build/prof for the fixed reference deck and the trim seed 5 trials.
+and build/prof for the fixed reference deck and the trials of the
+fast_hot gain decks of trim seeds 5 and 7, whose walk and step bound were
+edited by hand to those of the commits that followed.
 Every figure is from the schematic of the bias, attenuator and pair with
 the extracted squarer, averager and rooter, as in the sign-off. The build
 folder is not committed.
