@@ -8,9 +8,12 @@
 * each step starting from the last. Every later run starts from the hints
 * that the run before it left. Leaves the zero-input AV, I_OUT and Q6
 * current in vfree, ifree and qfree, and vnow.
+* Steps are 10 mV. At slow_cold 20 mV steps lost the solution, near 2.0 V,
+* where the squarer and replica turn on with Q6 still off and AV moves by up
+* to 7 mV for each mV of supply, and again near 2.7 V.
 
 let vsupply   = @vdd[dc]
-let sweepstep = (vsupply - 1)/ceil((vsupply - 1)/0.02)
+let sweepstep = (vsupply - 1)/ceil((vsupply - 1)/0.01)
 * half a step past the end, because rounding can drop the last point
 let sweepstop = vsupply + sweepstep/2
 .include benches/hints_clear.inc

@@ -72,23 +72,27 @@ XMSB    SK   VBI  VDD  VDD  sg13_hv_pmos w=8u   l=2u ng=1 as=2.32p ad=2.32p ps=1
 XMS1    G1   ST   SK   VDD  sg13_hv_pmos w=1u   l=1u ng=1 as=0.29p ad=0.29p ps=2.6u  pd=2.6u
 
 * ---------------------------------------------------------------- V_REF
-* A third core branch into the same rhigh, 0.24 V at 0.94 uA
+* A third core branch into the same rhigh, 0.2385 V at 0.94 uA
 XMO     VREF VBG  VDD  VDD  sg13_hv_pmos w=8u   l=4u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
-XROUT   VREF VSS  VSS       rhigh        w=1u   l=10.4u b=14
+XROUT   VREF VSS  VSS       rhigh        w=1u   l=10.35u b=14
 XCREF   VREF VSS            cap_cmim     w=20u  l=20u
 
 * ---------------------------------------------------------------- reference amplifier
-* Two stages, because the gate of XMR sits one V_GS above 0.24 V, higher
-* than a PMOS-input stage's output can reach. Miller capacitor 0.6 pF.
-* The same densities as the bandgap amplifier, second stage at 0.63 uA.
+* One PMOS-input stage at the bandgap amplifier's densities, then a PMOS
+* follower on its own well, which lifts O2 (near 0.3 V) by one V_GS to the
+* gate of XMR. The loop gain is kept near 100 on purpose. A second gain stage
+* in its place (loop gain 7e4) made Newton's method lose the chain's supply
+* sweep at slow_cold whichever step was taken. RREF stands 1.5 mV above
+* V_REF from the gain, and XROUT takes it out. 0.6 pF at O2 is the dominant
+* pole.
 XMT2    T2   VBI  VDD  VDD  sg13_hv_pmos w=4u   l=2u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
-XMI2R   D2   RREF T2   VDD  sg13_hv_pmos w=8u   l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
-XMI2V   O2   VREF T2   VDD  sg13_hv_pmos w=8u   l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+XMI2V   D2   VREF T2   VDD  sg13_hv_pmos w=8u   l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+XMI2R   O2   RREF T2   VDD  sg13_hv_pmos w=8u   l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
 XML2D   D2   D2   VSS  VSS  sg13_hv_nmos w=2u   l=4u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
 XML2O   O2   D2   VSS  VSS  sg13_hv_nmos w=2u   l=4u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
-XM2     GR   O2   VSS  VSS  sg13_hv_nmos w=4u   l=4u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
-XM2L    GR   VBI  VDD  VDD  sg13_hv_pmos w=4u   l=2u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
-XCC2    GR   O2             cap_cmim     w=20u  l=20u
+XCO2    O2   VSS            cap_cmim     w=20u  l=20u
+XMLB    GR   VBI  VDD  VDD  sg13_hv_pmos w=4u   l=2u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
+XMLS    VSS  O2   GR   GR   sg13_hv_pmos w=4u   l=2u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
 
 * ---------------------------------------------------------------- I_R into R_REF and the pmos master
 * XMR follows at 1.24 uA/um, gm/ID 11. Its drain is the VBP diode, so the
