@@ -18,9 +18,14 @@ let sweepstep = (vsupply - 1)/ceil((vsupply - 1)/0.01)
 let sweepstop = vsupply + sweepstep/2
 .include benches/hints_clear.inc
 reset
+* The sweep runs at reltol 1e-3 and only gives the hints for the runs at
+* 1e-4 that follow. At 1e-4 Newton's method lost it at slow_cold, where it
+* could not settle the bandgap's diodes within tolerance.
+option reltol=1e-3
 .include benches/hints_save.inc
 save v(vdd) i(vmo)
 dc vdd 1 $&sweepstop $&sweepstep
+option reltol=1e-4
 let hintpoint = length(v(xdut.xcore.av)) - 1
 .include benches/hints_take.inc
 let vfree = v(xdut.xcore.av)[hintpoint]

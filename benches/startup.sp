@@ -16,7 +16,7 @@
 .param ramp   = 1u
 
 * ---------------------------------------------------------------- supplies and reference, ramped together
-* The DC values serve the final operating point, the ramps the transient.
+* The DC values serve the supply sweep, the ramps the transient.
 VDD     vdd   0    dc {vdd}  pwl(0 0 {ramp} {vdd})
 VDDD    vddd  0    dc {vddd} pwl(0 0 {ramp} {vddd})
 IREF    0     iref dc 100u   pwl(0 0 {ramp} 100u)
@@ -50,12 +50,32 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* ---------------------------------------------------------------- final operating point
+* The supply sweep of the other benches gives the operating point that the
+* ramp must reach. A failed operating point or transient must stop the run.
+set strict_errorhandling
+.include benches/start.inc
+reset
+op
+let rref = v(xdut.rref)
+let vbn  = v(xdut.vbn)
+let ir   = @n.xdut.xbias.xmr.nsg13_hv_nmos[ids]
+let kick = @n.xdut.xbias.xms1.nsg13_hv_pmos[ids]
+echo "$&rref $&vbn $&ir $&kick" > final
+
 * ---------------------------------------------------------------- supply ramp
-* Every hint is zero here, which is the operating point at zero supply.
+* Every hint is zero again, which is the operating point at zero supply. A
+* source's DC value would take the place of its ramp's value at time zero in
+* the transient's operating point, so the DC values are set to zero.
 * C_AV is left to charge from zero, because the figures are the bias's.
+.include benches/hints_clear.inc
+reset
+foreach source vdd vddd iref vt0 vt1 vt2 vt3 vt4 vt5
+  alter $source dc = 0
+end
 * Collector-emitter voltages of every npn13G2, bias first, one line for each
 * distinct pair of nets as in the stress bench.
-save v(vdd) v(xdut.rref) v(xdut.vbn) v(xdut.vbp) @n.xdut.xbias.xms1.nsg13_hv_pmos[ids]
+save v(vdd) v(xdut.rref) v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.st)
 save v(xdut.vb) v(xdut.xbias.nb1) v(xdut.xbias.nc1) v(xdut.xbias.ng1) v(xdut.xbias.a) v(xdut.xbias.b8)
 save v(xdut.cn) v(xdut.cp) v(xdut.vcol) v(xdut.xcore.av) v(xdut.xcore.iav) v(xdut.xcore.xav.q7c)
 save v(xdut.xcore.xrt.a8) v(xdut.xcore.xrt.c10) v(xdut.xcore.xrt.c8) v(xdut.xcore.xrt.ng10) v(xdut.xcore.xrt.x9) v(xdut.xcore.xrt.y10)
@@ -63,12 +83,13 @@ save v(xdut.xcore.xsq.a) v(xdut.xcore.xsq.c1) v(xdut.xcore.xsq.q5c) v(xdut.xcore
 save v(xdut.xcore.xsq.rep) v(xdut.xcore.xsq.rk) v(xdut.xcore.xsq.ro) v(xdut.xcore.xsq.rx) v(xdut.xcore.xsq.ry) v(xdut.xcore.xsq.y)
 save v(xdut.xpair.en) v(xdut.xpair.ep)
 tran 10n 20u 0 10n
-let vsupply = v(vdd)
-let rref    = v(xdut.rref)
-let vbn     = v(xdut.vbn)
-let vbp     = v(xdut.vbp)
-let kick    = @n.xdut.xbias.xms1.nsg13_hv_pmos[ids]
-wrdata ramp vsupply rref vbn vbp kick
+* names of their own, because vsupply and rref live on in other plots
+let vdd_ramp  = v(vdd)
+let rref_ramp = v(xdut.rref)
+let vbn_ramp  = v(xdut.vbn)
+let vbp_ramp  = v(xdut.vbp)
+let st_ramp   = v(xdut.xbias.st)
+wrdata ramp vdd_ramp rref_ramp vbn_ramp vbp_ramp st_ramp
 let vce_qb1   = v(xdut.vb) - v(xdut.xbias.nb1)
 let vce_qb0   = v(xdut.xbias.nb1)
 let vce_qc    = v(xdut.xbias.nc1)
@@ -103,17 +124,5 @@ let vce_q11   = v(xdut.xcore.xrt.y10)
 let vce_qg10  = v(xdut.xcore.xrt.ng10) - v(xdut.xcore.xrt.a8)
 wrdata chain vce_qp vce_qn vce_q1 vce_qc1 vce_q3 vce_q2 vce_q4 vce_q6 vce_q5 vce_qrp vce_qrn vce_qr1 vce_qrc1 vce_qr3 vce_qr2 vce_qr4 vce_qr5 vce_q7 vce_q8 vce_qc8 vce_q8f vce_q9 vce_q10 vce_q11 vce_qg10
 destroy all
-
-* ---------------------------------------------------------------- final operating point
-* The supply sweep of the other benches gives the operating point that the
-* ramp must reach. A failed operating point must stop the run.
-set strict_errorhandling
-.include benches/start.inc
-reset
-op
-let rref = v(xdut.rref)
-let vbn  = v(xdut.vbn)
-let ir   = @n.xdut.xbias.xmr.nsg13_hv_nmos[ids]
-echo "$&rref $&vbn $&ir" > final
 .endc
 .end

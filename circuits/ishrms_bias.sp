@@ -80,11 +80,10 @@ XCREF   VREF VSS            cap_cmim     w=20u  l=20u
 * ---------------------------------------------------------------- reference amplifier
 * One PMOS-input stage at the bandgap amplifier's densities, then a PMOS
 * follower on its own well, which lifts O2 (near 0.3 V) by one V_GS to the
-* gate of XMR. The loop gain is kept near 100 on purpose. A second gain stage
-* in its place (loop gain 7e4) made Newton's method lose the chain's supply
-* sweep at slow_cold whichever step was taken. RREF stands 1.5 mV above
-* V_REF from the gain, and XROUT takes it out. 0.6 pF at O2 is the dominant
-* pole.
+* gate of XMR. A loop gain of about 100 is enough, and Newton's method in
+* the chain's supply sweep copes with it better than with the 7e4 of a
+* second gain stage. RREF stands 1.5 mV above V_REF from the gain, and XROUT
+* takes it out. 0.6 pF at O2 is the dominant pole.
 XMT2    T2   VBI  VDD  VDD  sg13_hv_pmos w=4u   l=2u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
 XMI2V   D2   VREF T2   VDD  sg13_hv_pmos w=8u   l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
 XMI2R   O2   RREF T2   VDD  sg13_hv_pmos w=8u   l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u

@@ -411,3 +411,94 @@ crossings, changed nothing: a 1e12 ohm shunt at every node (rshunt), and
 1000 Newton iterations with 200 gmin and 200 source steps. The cause is not
 found, so the bench fault is not repaired; stability_crossings stays in the
 pending list with it.
+
+29. Finger width of the NMOS master
+===================================
+
+The first cut of the reference fed VBN from a quarter copy of I_R into an
+NMOS diode of one 1.25 um finger, at the tail's nominal density. In a run
+of the bias block with the pair the tail then ran 25% low (I_B of 74.6 uA
+at tt against 99.5 uA), because a narrow sg13_hv finger carries 32% more
+current per um than the tail's 5 um fingers at the same V_GS, and 58% more
+at slow_cold. The diode is now one 5 um finger at 25 uA, like one finger of
+the tail, which costs 19 uA more from VDD than the quarter copy.
+
+30. Ratio of the folds to the tail
+==================================
+
+With the new masters the chain read -0.221 dB at -6 dB FS at tt against
++0.025 dB before. The old NMOS feed of the PMOS master ran its drain 1 V
+above its diode's and carried about 7% more than its share, and the folds,
+the rooter's I_B/4 and the trim sources had been sized with that excess.
+The new PMOS copy for VBN adds 1.2% through its own drain voltage. XMPN is
+now 9.35 um, so that a fold over the pair's tail is 1.016 at tt as before,
+and the VBP diode 4.65 um, so that every VBP copy keeps its old current
+at I_R = 12.4 uA. The ratio no longer follows the supply: it ran from 0.998
+at slow_cold to 1.048 at ff_cold_high before and is 1.016 at every corner
+now. The chain then read +0.024 dB at tt.
+
+31. Second operating point of the bandgap core
+==============================================
+
+The nominal trim generator stopped at the ff process. An operating point of
+the preset walk failed, ngspice fell back to a transient operating point,
+and that one settled with V_REF at 0.059 V. With equal R1 in both branches
+the core below the diodes' knee is two equal resistors, A and B stand equal
+at any current, and the amplifier's own offset held the core there, with A
+and B at 0.25 V and a quarter of the core current, above the start-up's
+threshold. R1A is now ten segments longer than R1B, so that below the knee
+A stands above B and the amplifier raises the current. With the loop opened
+at XMD1's gate and the gate swept, the amplifier's output now crosses the
+gate voltage once at every corner, crossing and trim process. R0 and XROUT
+were set again for a flat V_REF, which moves by 0.2 mV from -20 to 70 C at
+tt, slow_cold and fast_hot.
+
+32. Phase margin of the bandgap loop
+====================================
+
+With its 1.35 pF capacitor alone at G1, the bandgap loop had 38, 34 and 48
+degrees at tt, slow_cold and fast_hot, because the gate line's pole (a
+0.24 uA diode on five L = 4 um gates) and the core nodes lie at a few MHz,
+close to the 0.7 MHz crossover. 140 kohm of rhigh in series with the
+capacitor puts a zero near 0.8 MHz, and the margin rose to 76, 68 and 71
+degrees in runs of the bias block with the pair.
+
+33. Start-up kick
+=================
+
+The first start-up path lifted G1 through a PMOS with nothing in series.
+From a 1 us supply ramp it took the core to several times its current while
+the capacitor at G1 held the charge: V_REF rose to 2.5 V, I_R to four times
+its value, and I_R was within 1% only after 5 us. The kick now comes through
+XMSB, a copy of the amplifiers' tail bias of at most 1.25 uA, and I_R is
+within 1% after 1.5 to 3 us in runs of the bias block with the pair.
+
+34. Supply sweep with the reference's loops
+===========================================
+
+With the first cut of the reference, whose amplifier had a second gain
+stage and a loop gain of 7e4, the supply sweep of the benches' start lost
+the chain's solution at slow_cold near 1.99 V, so the stress and start-up
+benches gave no figure there. With I_R forced by an ideal source, or with
+the gate of XMR held at its operating voltage, the same sweep passed and
+followed the same solution point for point, so the loss came from Newton's
+method and not from a fold of the solution. ngspice named a bandgap diode
+or a VB diode as the device that did not settle. The reference amplifier
+is now one PMOS-input stage with a PMOS follower that lifts its output to
+the gate of XMR, with a loop gain of about 100 and 85 degrees of margin.
+That passed once, and failed again near 2.16 V after a 0.5% change of
+XROUT. The sweep now runs at reltol 1e-3, and 1e-4 is set again for
+everything after it, which starts from the sweep's hints. The steps are
+10 mV, because 20 mV steps were also lost at slow_cold near 2.7 V. The same
+sweep at 1e-4 failed at slow_cold, and at 1e-3 it passed at tt, slow_cold,
+fast_hot, ss_hot_low and ff_cold_high with no fallback to a transient
+operating point.
+
+35. Interleaved log lines of the generators
+===========================================
+
+The nominal trim generator once stopped at tt on a log line that held half
+of a model's voltage warning and a gmin stepping note. ngspice writes its
+notes to stderr and the models' warnings to buffered stdout, which shared
+one file, so lines split each other. The generators' runs now write stderr
+to a file of its own, and both files are scanned.

@@ -54,10 +54,10 @@ def largest(columns, names):
 
 def main():
     folder = run_folder()
-    ramp = wrdata.read(folder / "ramp", ["vsupply", "rref", "vbn", "vbp", "kick"])
+    ramp = wrdata.read(folder / "ramp", ["vdd_ramp", "rref_ramp", "vbn_ramp", "vbp_ramp", "st_ramp"])
     bias = wrdata.read(folder / "bias", list(BIAS_PAIRS))
     chain = wrdata.read(folder / "chain", list(CHAIN_PAIRS))
-    final_rref, final_vbn, final_ir = read_numbers(folder / "final", 3)
+    final_rref, final_vbn, final_ir, final_kick = read_numbers(folder / "final", 4)
 
     t = ramp["time"]
     if t[-1] < 5 * RAMP_S:
@@ -67,20 +67,22 @@ def main():
 
     # The ramp must end where the supply sweep's operating point is.
     for name, final in (("rref", final_rref), ("vbn", final_vbn)):
-        end = ramp[name][-1]
+        end = ramp[f"{name}_ramp"][-1]
         if abs(end - final) > AGREEMENT * abs(final):
             print(f"# {name} ends the ramp at {end:.6g} V against {final:.6g} V at the operating point")
 
-    time_ir, settled_ir = start_time(t, ramp["rref"], final_rref)
-    time_vbn, settled_vbn = start_time(t, ramp["vbn"], final_vbn)
+    time_ir, settled_ir = start_time(t, ramp["rref_ramp"], final_rref)
+    time_vbn, settled_vbn = start_time(t, ramp["vbn_ramp"], final_vbn)
     print(f"# I_R {final_ir * 1e6:.3f} uA at the operating point, RREF {final_rref:.5f} V, VBN {final_vbn:.5f} V")
     for name, value, settled in (("I_R", time_ir, settled_ir), ("VBN", time_vbn, settled_vbn)):
         note = "" if settled else ", still outside the band at the end of the run"
         print(f"# {name} within {BAND:.0%} of its final value after {value * 1e6:.3f} us{note}")
 
-    kick = abs(ramp["kick"][-1])
+    kick = abs(final_kick)
     state = "off" if kick < OFF_CURRENT_A else "still on"
-    print(f"# start-up device {state} at the end of the ramp run, {kick * 1e9:.4g} nA")
+    headroom = ramp["vdd_ramp"][-1] - ramp["st_ramp"][-1]
+    print(f"# start-up device {state} at the operating point, {kick * 1e9:.4g} nA,"
+          f" ST {headroom * 1e3:.1f} mV under VDD at the end of the ramp")
 
     bias_name, bias_peak = largest(bias, BIAS_PAIRS)
     chain_name, chain_peak = largest(chain, CHAIN_PAIRS)
