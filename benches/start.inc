@@ -7,19 +7,25 @@
 * still off and the first point converges without hints, with C_AV open and
 * each step starting from the last. Every later run starts from the hints
 * that the run before it left. Leaves the zero-input AV, I_OUT and Q6
-* current in vfree, ifree and qfree, and vnow. Steps of 40 mV gave the
-* same operating points as 20 mV at tt, in half the time, and the four
-* sweeps of a trim die were most of its time.
+* current in vfree, ifree and qfree, and vnow.
+* Steps are 10 mV. At slow_cold 20 mV steps lost the solution, near 2.0 V,
+* where the squarer and replica turn on with Q6 still off and AV moves by up
+* to 7 mV for each mV of supply, and again near 2.7 V.
 
 let vsupply   = @vdd[dc]
-let sweepstep = (vsupply - 1)/ceil((vsupply - 1)/0.04)
+let sweepstep = (vsupply - 1)/ceil((vsupply - 1)/0.01)
 * half a step past the end, because rounding can drop the last point
 let sweepstop = vsupply + sweepstep/2
 .include benches/hints_clear.inc
 reset
+* The sweep runs at reltol 1e-3 and only gives the hints for the runs at
+* 1e-4 that follow. At 1e-4 Newton's method lost it at slow_cold, where it
+* could not settle the bandgap's diodes within tolerance.
+option reltol=1e-3
 .include benches/hints_save.inc
 save v(vdd) i(vmo)
 dc vdd 1 $&sweepstop $&sweepstep
+option reltol=1e-4
 let hintpoint = length(v(xdut.xcore.av)) - 1
 .include benches/hints_take.inc
 let vfree = v(xdut.xcore.av)[hintpoint]

@@ -174,10 +174,10 @@ better seen in its count of shots (Section 4) than in its minutes.
 
 The trim bench before the changes was timed at tt for seeds 1 and 2 only
 (10.0 and 2.4 minutes). At fast_hot, with the final reading code but for
-the bound of note 29 of the design notes, seeds 1 to 8 took 9.4, 4.6, 2.7,
+the bound of note 33 of the design notes, seeds 1 to 8 took 9.4, 4.6, 2.7,
 3.9, 10.4, 2.0, 14.8 and 1.8 minutes (build/time_trim_fast_hot_v4), and
 seeds 9 and 10 were not run. Seed 7 reached the 15-minute limit and gave
-no gain figure there. The same gain deck with the bound of note 29 gave
+no gain figure there. The same gain deck with the bound of note 33 gave
 its figure (-22.64 dB) in 10.4 minutes (build/prof/s7), so that sample now
 takes about 11.6 minutes, under the limit but not far from it. The
 longest trim samples at fast_hot are the dies that climb from the rest of

@@ -23,8 +23,9 @@ NODE = re.compile(r"(?<!@q\.)\bxdut\.([a-z0-9_]+(?:\.[a-z0-9_]+)+)", re.IGNORECA
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)(.*)$", re.IGNORECASE)
 
 # The flat chain's supply sweep lost its way at slow_cold near 2.07 V with
-# 20 mV steps, where the bandgap turns on, and holds with 5 mV steps.
-SWEEP_STEP = ("start.inc", "ceil((vsupply - 1)/0.02)", "ceil((vsupply - 1)/0.005)")
+# 20 mV steps, where the bandgap turns on, and holds with 5 mV steps, half
+# the step of the other benches.
+SWEEP_STEP = ("start.inc", "ceil((vsupply - 1)/0.01)", "ceil((vsupply - 1)/0.005)")
 
 
 def flat_names(text):
