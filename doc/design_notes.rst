@@ -415,8 +415,6 @@ pending list with it.
 29. Emitter wiring of the drawn input pair
 ==========================================
 
-
-
 The first drawn pair ran the links between the unit segments of R_E+ and
 R_E- on neighbouring Metal2 tracks at 0.6 um pitch, and both emitter nets out
 to spines at the cell's edge. An AC run of the drawn attenuator and pair at
@@ -472,7 +470,7 @@ outside the sign-off failed at the same point, and with 5 mV steps in place
 of 20 mV it started and read -0.033 dB. The copy of the start that
 ``layout/flat_bench.py`` writes for the flat chain now sweeps in 5 mV steps,
 and fails if the step it replaces is no longer in the start.
-=======
+
 33. Shooting up from the rest of a negative pedestal
 ====================================================
 
@@ -526,7 +524,7 @@ only taken where the procedure falls back on it, because the ratio method
 and a clipped die take the code from the zero-input readings alone, and
 the code-0 pedestal is read from an operating point that starts from the
 code-32 hints instead of a second supply sweep.
-=======
+
 35. Finger width of the NMOS master
 ===================================
 

@@ -403,14 +403,15 @@ def mos(sheet, kind, w, l, ng, x, y):
     }
 
 
-def mos_row(sheet, kind, devices, bottom, pitch=TRACK_PITCH):
+def mos_row(sheet, kind, devices, bottom, pitch=TRACK_PITCH, bulk=None):
     """A row of MOS PCells between a source channel and a drain/gate channel.
 
     devices: (D, G, S, w, l, ng) for each instance, left to right. A line of
     taps under the source bars ties the well or substrate to the row's bulk
-    net. Returns the top of the upper channel.
+    net, VDD or VSS unless bulk names another. Returns the top of the upper
+    channel.
     """
-    bulk = "VDD" if kind == "pmosHV" else "VSS"
+    bulk = bulk or ("VDD" if kind == "pmosHV" else "VSS")
     below = sheet.channel([d[2] for d in devices] + [bulk], bottom, pitch)
     y = below.top + 0.5 + TAP_DROP + 1.0
     x = left = sheet.origin
@@ -429,7 +430,7 @@ def mos_row(sheet, kind, devices, bottom, pitch=TRACK_PITCH):
         sheet.cuts(2, dx - 0.15, dy - 0.15, dx + 0.15, dy + 0.15)
         sheet.rect(METAL[2], dx - 0.15, dy - 0.45, dx + 0.15, dy + 0.15)
         sheet.stub(above, drain, dx, dy, 3)
-    taps(sheet, kind, left, x, y - TAP_DROP, below, bulk, [p[3]["S"][0] for p in points])
+    x = taps(sheet, kind, left, x, y - TAP_DROP, below, bulk, [p[3]["S"][0] for p in points])
     sheet.rect(THICKOX, left - 0.7, y - TAP_DROP - 0.7, x + 0.7, top + 0.2)
     if kind == "pmosHV":
         sheet.rect(NWELL, left - 0.7, y - TAP_DROP - 0.7, x + 0.7, top - 1.1 + 0.62)
@@ -437,10 +438,14 @@ def mos_row(sheet, kind, devices, bottom, pitch=TRACK_PITCH):
 
 
 def taps(sheet, kind, left, right, y, chan, bulk, stubs):
-    """Taps of 2 by 1 um under a row, clear of its source stubs, 15 um apart."""
+    """Taps of 2 by 1 um under a row, clear of its source stubs, 15 um apart.
+
+    A well that finds no room under its devices gets one tap right of them,
+    because nothing else ties it. Returns the right end of the row.
+    """
     name = "ntap1" if kind == "pmosHV" else "ptap1"
     device = sheet.kit.pcell(name, w="2u", l="1u")
-    x = left
+    x, placed = left, 0
     while x + 2.0 <= right:
         while any(abs(x + 1.0 - s) < 1.6 for s in stubs):
             x += 0.5
@@ -448,7 +453,13 @@ def taps(sheet, kind, left, right, y, chan, bulk, stubs):
             break
         sheet.place(device, x, y)
         sheet.stub(chan, bulk, x + 1.0, y + 0.3, 1)
+        placed += 1
         x += TAP_PITCH
+    if placed or kind != "pmosHV":
+        return right
+    sheet.place(device, right, y)
+    sheet.stub(chan, bulk, right + 1.0, y + 0.3, 1)
+    return right + 2.0 + ROW_GAP
 
 
 # ---------------------------------------------------------------- resistor rows
@@ -973,7 +984,7 @@ BIAS_PMOS_CORE = [("VBI", "VBI", "VDD", "4u", "2u", 1), ("A", "VBG", "VDD", "8u"
                   ("SK", "VBI", "VDD", "8u", "2u", 1), ("G1", "ST", "SK", "1u", "1u", 1)]
 BIAS_PMOS_AMPS = [("T1", "VBI", "VDD", "4u", "2u", 1), ("D1", "A", "T1", "8u", "2u", 1),
                   ("G1", "B", "T1", "8u", "2u", 1), ("T2", "VBI", "VDD", "4u", "2u", 1),
-                  ("D2", "RREF", "T2", "8u", "2u", 1), ("O2", "VREF", "T2", "8u", "2u", 1),
+                  ("D2", "VREF", "T2", "8u", "2u", 1), ("O2", "RREF", "T2", "8u", "2u", 1),
                   ("GR", "VBI", "VDD", "4u", "2u", 1)]
 BIAS_PMOS_LINES = [("VBP", "VBP", "VDD", "4.65u", "1u", 1), ("VBD", "VBP", "VDD", "9.35u", "1u", 1),
                    ("VBPC", "VBPC", "VDD", "1u", "1u", 1), ("VB", "VBP", "VDD", "4u", "1u", 1),
@@ -982,18 +993,20 @@ BIAS_PMOS_LINES = [("VBP", "VBP", "VDD", "4.65u", "1u", 1), ("VBD", "VBP", "VDD"
 BIAS_NMOS_AMPS = [("IREF", "IREF", "VSS", "20u", "1u", 4), ("VBI", "IREF", "VSS", "1u", "8u", 1),
                   ("ST", "IREF", "VSS", "0.5u", "16u", 1), ("D1", "D1", "VSS", "2u", "4u", 1),
                   ("G1", "D1", "VSS", "2u", "4u", 1), ("VBG", "G1", "VSS", "2u", "4u", 1),
-                  ("D2", "D2", "VSS", "2u", "4u", 1), ("O2", "D2", "VSS", "2u", "4u", 1),
-                  ("GR", "O2", "VSS", "4u", "4u", 1)]
+                  ("D2", "D2", "VSS", "2u", "4u", 1), ("O2", "D2", "VSS", "2u", "4u", 1)]
 BIAS_NMOS_LINES = [("VBP", "GR", "RREF", "10u", "1u", 1), ("VBD", "VBD", "VSS", "5u", "1u", 1),
                    ("VBPC", "VBN", "VSS", "2u", "1u", 1), ("VCASN", "VCASN", "NC1", "20u", "1u", 4),
                    ("VGCOL", "VGCOL", "NG2", "2u", "1u", 1), ("VCQ", "VCQ", "NQ", "20u", "1u", 2),
                    ("VDD", "VGCOL", "VCOL", "80u", "1u", 16)]
 
+# the reference follower XMLS, in a well of its own tied to its source GR
+BIAS_FOLLOWER = [("VSS", "O2", "GR", "4u", "2u", 1)]
+
 # first net, other net
 BIAS_RESISTORS = [("rhigh", {"w": "1u", "l": "10u", "b": 75}, "A", "VSS"),
                   ("rhigh", {"w": "1u", "l": "9.5u", "b": 9}, "B", "B8"),
                   ("rhigh", {"w": "1u", "l": "10u", "b": 68}, "B", "VSS"),
-                  ("rhigh", {"w": "1u", "l": "10.4u", "b": 14}, "VREF", "VSS"),
+                  ("rhigh", {"w": "1u", "l": "10.35u", "b": 14}, "VREF", "VSS"),
                   ("rhigh", {"w": "1u", "l": "10u", "b": 8}, "G1", "GZ")]
 BIAS_RPPD = [("rppd", {"w": "1u", "l": "15u", "b": 4}, "VBD", "VBN"),
              ("rppd", {"w": "1u", "l": "77u", "b": 3}, "NG2", "NG1"),
@@ -1024,10 +1037,13 @@ def bias(kit):
     for kind, group in (("nmosHV", BIAS_NMOS_AMPS), ("nmosHV", BIAS_NMOS_LINES), ("pmosHV", BIAS_PMOS_CORE),
                         ("pmosHV", BIAS_PMOS_AMPS), ("pmosHV", BIAS_PMOS_LINES)):
         top = mos_row(sheet, kind, group, top + BLOCK_GAP)
+    top = mos_row(sheet, "pmosHV", BIAS_FOLLOWER, top + BLOCK_GAP, bulk="GR")
 
     top = mim_block(sheet, BIAS_CAPS, "VSS", top + BLOCK_GAP)
     top = mim_block(sheet, [("VDD", 20, 1, 1)], "VBP", top + BLOCK_GAP)
-    mim_block(sheet, [("GR", 20, 1, 1)], "O2", top + BLOCK_GAP)
+    # XCO2 on a sheet of its own, because one more cap in the row above
+    # would widen the cell and with it the chain
+    mim_block(sheet, [("O2", 20, 1, 1)], "VSS", top + BLOCK_GAP)
     sheet.finish()
     sheet.ports(["VDD", "VSS", "IREF", "VBN", "VBP", "VBPC", "VB", "VCASN", "VCOL", "VCQ", "RREF"])
     return sheet.cell
