@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from decks import ROOT, STEPPING, cells, header, run_deck, inlined
@@ -63,9 +64,14 @@ def main():
     parser.add_argument("--work", required=True)
     arguments = parser.parse_args()
 
+    # one ngspice run a process, side by side
+    processes = ("tt", "ss", "ff")
+    with ThreadPoolExecutor(len(processes)) as pool:
+        folders = list(pool.map(lambda process: run_deck(deck(process), arguments.work, process, STEPPING),
+                                processes))
+
     codes = {}
-    for process in ("tt", "ss", "ff"):
-        folder = run_deck(deck(process), arguments.work, process, STEPPING)
+    for process, folder in zip(processes, folders):
         r0, r16, r14 = readings(folder)
         result = trim.solve(r0, r16, r14)
         print(f"{process}: R0 {r0 * 1e6:.4f} uA, R16 {r16 * 1e6:.4f} uA, R14 {r14 * 1e6:.4f} uA, "

@@ -42,7 +42,7 @@ time constant of C_AV V_T / I_SQ (55 ns at full scale), and the rooter loop
 Q8 to Q11 returns I_OUT = sqrt(I_AV I_B).
 
 Full scale (FS) is the 100 MHz sine whose peak I_IN is 0.75 I_B at the
-typical corner. Its drive, VFS_V V peak per side, is measured by
+typical corner. Its drive, 0.388 V peak per side, is measured by
 `scripts/fs_calibrate.py` on the extracted leaves and used at every corner.
 
 | Port | Direction | Level | Function |
@@ -50,7 +50,7 @@ typical corner. Its drive, VFS_V V peak per side, is measured by
 | VDD | supply | 2.7 to 3.3 V | analog supply |
 | VDDD | supply | 1.08 to 1.32 V | trim register supply, also holds the trim reference's switch on |
 | VSS | ground | 0 V | ground and substrate |
-| RFP, RFN | input | VFS_V V peak per side at FS | RF tap, AC coupled inside |
+| RFP, RFN | input | 0.388 V peak per side at FS | RF tap, AC coupled inside |
 | IREF | input | 100 uA into the pin | bias of the reference's amplifiers and start-up |
 | D0 to D5 | input | 0 or VDDD | trim word, taken by the register on the rising edge of LOAD |
 | LOAD | input | 0 or VDDD | load strobe |
