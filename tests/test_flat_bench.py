@@ -49,7 +49,7 @@ def test_start_takes_the_finer_sweep(tmp_path):
     benches = Path(__file__).resolve().parents[1] / "benches"
     flat_bench.main(["--benches", str(benches), "--out", str(tmp_path)])
     text = (tmp_path / "start.inc").read_text()
-    assert "ceil((vsupply - 1)/0.005)" in text and "/0.02)" not in text
+    assert flat_bench.SWEEP_STEP[2] in text and flat_bench.SWEEP_STEP[1] not in text
 
 
 def test_start_without_its_sweep_step_fails(tmp_path):
@@ -59,7 +59,7 @@ def test_start_without_its_sweep_step_fails(tmp_path):
     for name in flat_bench.FILES:
         text = (benches / name).read_text()
         if name == "start.inc":
-            text = text.replace("/0.02)", "/0.01)")
+            text = text.replace(flat_bench.SWEEP_STEP[1], "ceil((vsupply - 1)/0.03)")
         (copy / name).write_text(text)
     with pytest.raises(SystemExit, match="no supply sweep step"):
         flat_bench.main(["--benches", str(copy), "--out", str(tmp_path / "out")])
