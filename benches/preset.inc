@@ -3,7 +3,9 @@
 * ---------------------------------------------------------------------------
 * Each step is an operating point with C_AV held by .ic, started from the
 * hints of the last step that held. Steps of 12 mV converge from those hints
-* at every corner, and each step that holds doubles the next, up to 48 mV.
+* at every corner, and each step that holds doubles the next, up to 24 mV.
+* A 48 mV step from 0.636 to 0.684 V at slow_cold fell back to a transient
+* operating point in the stress bench, which the sign-off notes.
 * A walk that starts at the rest of a negative pedestal (below 0.2 V) may
 * double up to 0.4 V, because at fast_hot a held operating point below
 * about 0.5 V needs gmin and source stepping on such dies, 35 to 50 s each
@@ -16,7 +18,7 @@
 
 let walkgood  = vnow
 let walksize  = 0.012
-let walkmax   = 0.048
+let walkmax   = 0.024
 if vnow < 0.2
   let walkmax = 0.4
 end

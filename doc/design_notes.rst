@@ -615,3 +615,30 @@ of a model's voltage warning and a gmin stepping note. ngspice writes its
 notes to stderr and the models' warnings to buffered stdout, which shared
 one file, so lines split each other. The generators' runs now write stderr
 to a file of its own, and both files are scanned.
+
+42. Preset walk step at slow_cold
+=================================
+
+With the front end drawn, the stress bench at slow_cold lost a preset in
+its full-scale reading: the walk's 48 mV step from 0.636 to 0.684 V failed
+gmin and source stepping, and ngspice's transient fallback dropped the
+hold on C_AV, which then started at 0.168 V (build/time_stress_sc_v1).
+The walk recovered with a half step, but the fallback leaves the sign-off's
+note on the run. The walk's largest step is now 24 mV.
+
+43. Operating points with C_AV held at fast_hot
+===============================================
+
+With the reference and the front end drawn, the crest bench at fast_hot
+reached its 15-minute limit after 10 shots with no figure
+(build/time_crest_fh_before of commit beacb33). Fifteen of its held
+operating points went through failed gmin stepping to source stepping, at
+35 to 50 s each, although each started from the hints of a solution less
+than 1 mV away. Hints on every net of the extracted leaves (202 more nets)
+left the log the same line for line, and 500 Newton iterations in place
+of 100 failed at the same operating point, so neither the starting guess
+nor the iteration count was the cause. The same deck with ngspice's KLU
+solver in place of Sparse 1.3 converged at every operating point without
+stepping, and the balances of its shots agreed with Sparse's to the
+printed digits of the equilibrium estimate. Every configuration and every
+deck script now runs with ``option klu``.
