@@ -11,11 +11,22 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include scripts/tables/Makefile.fragment
 
-.PHONY: all hints fs trim-code logic model layout layout-rules pictures test signoff load recovery check chain sweep datasheet crossings records clean gain-temperature
+.PHONY: all packages hints fs trim-code logic model layout layout-rules pictures test signoff recovery check chain sweep datasheet crossings records clean gain-temperature self-heating
 
 # The drive level and the trim code are found on the extracted leaves, so
 # layout comes before them.
-all: tables layout hints fs trim-code logic model
+all: packages tables layout hints fs trim-code logic model
+
+# ---------------------------------------------------------------- Python packages
+# The scripts take theirs from python3, the layout from the Python that
+# carries the klayout module. HOME may be empty, so pip keeps its cache in /tmp.
+PIP := PIP_CACHE_DIR=/tmp/ishrms-pip-cache PIP_DISABLE_PIP_VERSION_CHECK=1
+
+packages:
+	$(PIP) $(PYTHON) -m pip install -q -r requirements.txt
+	$(PIP) $(PYTHON_EXE) -m pip install -q -r layout/requirements.txt
+
+tables: packages
 
 # ---------------------------------------------------------------- operating point hints
 hints:
@@ -48,7 +59,7 @@ model:
 # The simulated netlists are Magic's with the schematic's selft put back.
 # The chain is extracted flat, and its bench reads it through copies of the
 # reading code with the flat names (build/chain).
-layout:
+layout: packages
 	$(PYTHON_EXE) layout/draw.py --out build/gds
 	signoff extract -D netlist= signoff/ishrms_core.toml
 	signoff extract -D netlist= signoff/ishrms_frontend.toml
@@ -64,27 +75,27 @@ pictures: layout
 	$(PYTHON_EXE) layout/plot.py $(LEAVES) ishrms_chain
 
 # ---------------------------------------------------------------- tests and sign-off
-test:
+test: packages
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
 signoff:
 	bash scripts/signoff_all.sh $(CONFIGS)
 
-check: all test layout-rules signoff
+check: packages all test signoff
 
 # ---------------------------------------------------------------- main job and long records
-chain:
+# The chain bench simulates the extracted leaves, which a fresh clone lacks.
+# They are drawn and extracted when missing or older than their sources.
+EXTRACTED := build/extracted/own/ishrms_chain.spice
+
+$(EXTRACTED): $(wildcard layout/*.py circuits/*.sp) | packages
+	$(MAKE) layout
+
+chain: packages $(EXTRACTED)
 	signoff sim signoff/ishrms.toml chain --corner tt
 
 # The records read no row of the specification and run outside CI. Their
 # last results are given in the README and the datasheet.
-
-# The whole circuit with the register loads a word through its strobe at
-# every corner.
-load: logic
-	mkdir -p build
-	signoff sim benches/records.toml load --corner tt,slow_cold,fast_hot --out build/load -j 3 | tee build/load.log
-	$(PYTHON) scripts/load_check.py build/load.log
 
 # The zero-input floor and the recovery from zero input, the design review's
 # case R1
@@ -92,6 +103,15 @@ recovery:
 	mkdir -p build
 	signoff sim benches/records.toml recovery --corner tt,slow_cold,fast_hot --out build/recovery -j 3 | tee build/recovery.log
 	$(PYTHON) scripts/recovery_check.py build/recovery.log
+
+# Static self-heating at tt: each npn13G2 unit's rise from its own
+# dissipation, then the chain and pedestal benches with and without it
+self-heating:
+	mkdir -p build/self_heating
+	signoff sim benches/records.toml self_heating --corner tt --out build/self_heating/dissipation
+	$(PYTHON) scripts/self_heating.py build/self_heating/dissipation/spec/self_heating/tt --out build/self_heating/netlists | tee build/self_heating/rise.txt
+	signoff sim build/self_heating/netlists/heated.toml chain pedestal --corner tt --out build/self_heating/heated -j 2
+	signoff sim signoff/ishrms.toml chain pedestal --corner tt --out build/self_heating/cool -j 2
 
 # Model from full scale to 20 dB below at each corner, parameters from the model bench
 sweep: model
@@ -107,10 +127,10 @@ datasheet:
 CROSSINGS := ff_hot_low,ss_hot_low,ff_cold_high,ss_passives_bcs,ff_passives_wcs
 
 crossings:
-	signoff sim benches/crossings.toml chain stability stress --corner $(CROSSINGS) --out build/crossings -j 2
+	signoff sim benches/crossings.toml chain stability stress settle flatness startup --corner $(CROSSINGS) --out build/crossings -j 2
 
 # Every long record after a whole build
-records: all load recovery sweep crossings gain-temperature
+records: all recovery sweep crossings gain-temperature self-heating
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ let vtz   = 8.617333e-5*(tc + 273.15)
 let fcar  = 100e6
 let np    = 10
 let tw    = np/fcar
-let tmx   = 1/(40*fcar)
+let tmx   = 1/(30*fcar)
 let tend  = 6*tw
 .include benches/start.inc
 

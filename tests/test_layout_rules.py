@@ -350,3 +350,33 @@ def test_script_missing_file(tmp_path):
 
     assert run.returncode != 0
     assert "no such file" in run.stderr
+
+
+def test_figures_worst_over_cells_in_either_order(tmp_path):
+    clean = draw(tmp_path / "clean.gds", tie(0, 0, 1, 1) + nplus(3, 0, 4, 1)
+                 + lines("Metal1", 0.5, 0.2, 0.3, 5.0, True), cell="clean")
+    bad = draw(tmp_path / "bad.gds", tie(0, 0, 1, 1) + nplus(25, 0, 26, 1)
+               + lines("Metal1", 0.5, 0.2, 0.2, 5.0, True), cell="bad")
+
+    for order in ((clean, bad), (bad, clean)):
+        run = run_script(*order, "--figures")
+        assert run.returncode == 0, run.stderr
+        figures = dict(line.split(" = ") for line in run.stdout.splitlines() if not line.startswith("#"))
+        assert figures["lub_max_um"] == "25.000"
+        assert figures["lub_violations"] == "1"
+        assert figures["wide_space_min_um"] == "0.200"
+        assert int(figures["wide_space_violations"]) >= 1
+
+    run = run_script(clean, "--figures")
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines() if not line.startswith("#"))
+    assert figures == {"lub_max_um": "3.000", "lub_violations": "0",
+                       "wide_space_min_um": "0.300", "wide_space_violations": "0"}
+
+
+def test_figures_fail_when_a_cell_cannot_be_read(tmp_path):
+    clean = draw(tmp_path / "clean.gds", tie(0, 0, 1, 1) + nplus(3, 0, 4, 1)
+                 + lines("Metal1", 0.5, 0.2, 0.3, 5.0, True), cell="clean")
+
+    run = run_script(clean, tmp_path / "absent.gds", "--figures")
+    assert run.returncode != 0
+    assert all(line.startswith("#") for line in run.stdout.splitlines())
