@@ -20,7 +20,7 @@ all: packages tables layout hints fs trim-code logic model
 # ---------------------------------------------------------------- Python packages
 # The scripts take theirs from python3, the layout from the Python that
 # carries the klayout module. HOME may be empty, so pip keeps its cache in /tmp.
-PIP := PIP_CACHE_DIR=/tmp/ishrms-pip-cache PIP_DISABLE_PIP_VERSION_CHECK=1
+PIP := PIP_CACHE_DIR=/tmp/ishrms-pip-cache PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore
 
 packages:
 	$(PIP) $(PYTHON) -m pip install -q -r requirements.txt
@@ -105,13 +105,15 @@ recovery:
 	$(PYTHON) scripts/recovery_check.py build/recovery.log
 
 # Static self-heating at tt: each npn13G2 unit's rise from its own
-# dissipation, then the chain and pedestal benches with and without it
+# dissipation, then the chain, crest and pedestal benches with and without it
 self-heating:
 	mkdir -p build/self_heating
+	$(PYTHON) scripts/self_heating.py --probes build/self_heating/probes.inc
 	signoff sim benches/records.toml self_heating --corner tt --out build/self_heating/dissipation
-	$(PYTHON) scripts/self_heating.py build/self_heating/dissipation/spec/self_heating/tt --out build/self_heating/netlists | tee build/self_heating/rise.txt
-	signoff sim build/self_heating/netlists/heated.toml chain pedestal --corner tt --out build/self_heating/heated -j 2
-	signoff sim signoff/ishrms.toml chain pedestal --corner tt --out build/self_heating/cool -j 2
+	$(PYTHON) scripts/self_heating.py build/self_heating/dissipation/spec/self_heating/tt --out build/self_heating/netlists > build/self_heating/rise.txt
+	cat build/self_heating/rise.txt
+	signoff sim build/self_heating/netlists/heated.toml chain crest pedestal --corner tt --out build/self_heating/heated -j 2
+	signoff sim signoff/ishrms.toml chain crest pedestal --corner tt --out build/self_heating/cool -j 2
 
 # Model from full scale to 20 dB below at each corner, parameters from the model bench
 sweep: model

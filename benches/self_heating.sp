@@ -49,8 +49,10 @@ end
 echo "$&vhnow $&iq6 $&ims" > hold
 
 * ---------------------------------------------------------------- every npn13G2
+* The probes name every unit, which `show` would cut to 21 characters.
 reset
 op
-show q : ic ib vbe vbc > devices
+.include build/self_heating/probes.inc
+echo "av_hold_v = $&vhnow"
 .endc
 .end

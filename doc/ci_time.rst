@@ -24,7 +24,7 @@ configuration.
 =====================
 
 The long records read no row of the specification and run as make targets,
-each with its last result recorded. ``make records`` runs all four after a
+each with its last result recorded. ``make records`` runs them all after a
 whole build.
 
 .. list-table::
@@ -34,9 +34,6 @@ whole build.
    * - Target
      - Record
      - Last result in
-   * - ``make load``
-     - whole circuit with the trim register, code 21 loaded through the strobe, at every corner (``benches/records.toml``)
-     - README, Section 2
    * - ``make recovery``
      - zero-input floor and recovery from zero input to FS and to -14 dB, at every corner (``benches/records.toml``)
      - datasheet, Section 6.5
@@ -44,12 +41,15 @@ whole build.
      - model transfer in 2 dB steps from FS to 20 dB below, at every corner
      - Model sweep
    * - ``make crossings``
-     - chain, stability and stress benches at the five crossings of the ranges
+     - chain, stability, stress, settle, flatness and start-up benches at the five crossings of the ranges
      - Crossings of the ranges
+   * - ``make self-heating``
+     - chain and pedestal benches at tt with each npn13G2 unit at its own temperature rise
+     - design notes, Self-heating of the npn13G2 units
 
-The load and recovery benches sit in ``benches/records.toml``, which
-includes the sign-off configuration, so that no ``signoff run`` can run
-them. A recovery run took 39 CPU minutes at tt, so its bench has a limit
+The recovery and self-heating benches sit in ``benches/records.toml``,
+which includes the sign-off configuration, so that no ``signoff run`` can
+run them. A recovery run took 39 CPU minutes at tt, so its bench has a limit
 of 60 minutes there.
 
 2. Runs and their CPU time
@@ -369,3 +369,55 @@ Every figure is from the schematic of the bias, attenuator and pair with
 the extracted squarer, averager and rooter, as in the sign-off. The build
 folder is not committed.
 
+
+6. Rows added to the sign-off
+=============================
+
+The load bench, which was a record, and the pedestal bench, which was
+listed but read by no row, are now rows of the detector's configuration at
+every corner, and the layout rule measurement is a bench of one run with no
+corner. The table below gives the CPU minutes of single ``signoff sim``
+runs (``/usr/bin/time -v``, user time) at commit 024e5a5 and the step
+before it, with five to seven other simulations on the machine
+(build/sim_load2_CORNER, build/sim_pedestal_CORNER, build/sim_rules).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 12 12 12 14
+
+   * - Bench
+     - Runs
+     - tt
+     - slow_cold
+     - fast_hot
+     - Total
+   * - load
+     - 3
+     - 3.76
+     - 5.69
+     - 7.92
+     - 17.4
+   * - pedestal
+     - 3
+     - 0.82
+     - 1.28
+     - 1.97
+     - 4.1
+   * - rules
+     - 1
+     - 1.64
+     - no corner
+     - no corner
+     - 1.6
+
+The load bench's strobed run now takes thirty points a carrier period, as
+the readings do, where it took forty. At tt that cut its CPU time from
+4.05 to 3.76 minutes and moved the figure from -0.0125 to -0.0205 dB
+(build/sim_load_tt before, build/sim_load2_tt after). The strobed run
+still needs its six windows. Over its first 50 ns, while the register
+goes from reset to the loaded word, C_AV falls about 1 mV below the held
+word's equilibrium, and it returns with the -6 dB time constant of about
+220 ns (build/sim_load_tt). The three benches add about 23 CPU minutes, or about
+2.9 minutes of wall time on 8 cores, to the projection of Section 3. The
+rules bench replaces ``make layout-rules`` in ``make check``, which ran the
+same measurement before the sign-off.

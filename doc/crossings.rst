@@ -5,10 +5,10 @@ Crossings of the ranges
 The sign-off corners put slow transistors with the cold end and low supply,
 and fast transistors with the hot end and high supply. The crossings below
 pair the other ends, and set the kit's resistor and capacitor corners
-against the transistors'. ``make crossings`` runs the chain, stability and
-stress benches once at each crossing (``benches/crossings.toml``, which
-includes the sign-off configuration and adds these corners). CI does not
-run them.
+against the transistors'. ``make crossings`` runs the chain, stability,
+stress, settle, flatness and start-up benches once at each crossing
+(``benches/crossings.toml``, which includes the sign-off configuration and
+adds these corners). CI does not run them.
 
 1. Crossings
 ============
@@ -64,3 +64,28 @@ at the same input from the hints of the first, fails with a singular matrix
 at a Q1 collector; at ff_cold_high the walk's step from zero to -0.005 I_B
 fails the same way (design notes, 28). The other three crossings give 52.4
 to 54.9 degrees.
+
+3. Settling and flatness at the lowest I_B
+==========================================
+
+I_B is lowest at ss_hot_low, where the averager settles slowest and the
+loop nodes X and K have the least current to drive their capacitance. The
+settle and flatness benches were run once there, on the six extracted
+leaves at commit 024e5a5 (``signoff sim benches/crossings.toml settle
+--corner ss_hot_low``, and the same for flatness). The figures are given
+in the table below.
+
+=================  ==========  ===========  ========================================
+Figure             Value       Limit        Run
+=================  ==========  ===========  ========================================
+settle.time_us     0.3983 us   at most 0.5  build/sim_cross_settle, 4.8 CPU min
+flatness.error_db  -1.1835 dB  within +-1   build/sim_cross_flatness, 8.1 CPU min
+=================  ==========  ===========  ========================================
+
+The settle figure holds. The flatness figure misses the specification's
+1 dB. At 100 MHz the -6 dB reading is 23.113 uA against an RMS(I_IN) of
+22.188 uA (+0.354 dB), and at 1 GHz 20.168 uA against 22.263 uA
+(-0.858 dB). The case stands in ``signoff/pending`` as flatness_crossings.
+The -14 dB reading of the settle run is 1.919 dB above RMS(I_IN) at this
+crossing, which points to the nominal die's pedestal drift that the
+pedestal row shows at slow_cold and fast_hot.

@@ -326,9 +326,11 @@ five cases below were raised, and the plan carries each fix.
      - The bench table costs about five CPU hours, one trim run reached
        its 30-minute limit, and the recovery record runs in CI.
      - serious
-     - Recovery, load, the sweep, the crossings and the reading against
+     - Recovery, the sweep, the crossings and the reading against
        temperature are make targets outside CI, the readings take fewer
-       points and shots, and no run is allowed more than 15 minutes.
+       points and shots, and no run is allowed more than 15 minutes. The
+       load bench is a row of the sign-off again, at about 17 CPU minutes
+       over the three corners.
      - CI wall time printed by ``.ci/run``; CI time record
    * - T5
      - At 77 uA of I_B the loop-node budget at X and K is 64 fF, not

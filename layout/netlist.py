@@ -4,7 +4,8 @@
 # Magic's netlist gives each npn13G2 its Nx alone, so the kit's default of
 # self-heating on comes back, and the operating point of the detector fails
 # with NaN in the temperature limiter. Each unit gets the schematic's selft
-# again. Magic also numbers the devices, and the benches probe a unit's
+# again, and what that leaves out is bounded in the design notes
+# (Self-heating of the npn13G2 units). Magic also numbers the devices, and the benches probe a unit's
 # current by its schematic name, so each unit takes the name of a schematic
 # unit on the same four nets, and a MOS device that is alone on its nets in
 # both takes its schematic name too. Nothing else is changed. A cell built

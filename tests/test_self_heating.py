@@ -12,13 +12,14 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import self_heating  # noqa: E402
 
-SHOW = """ VBIC: Vertical Bipolar Inter-Company Model
-     device  q.xdut.xcore.xsq.xq1_0.qnpn13g2  q.xdut.xpair.xqp_0.qnpn13g2
-      model    npn13g2_nx_vbic                 npn13g2_nx_vbic
-         ic             1e-05                     2e-05
-         ib             0                         0
-        vbe             0.8                       0.8
-        vbc             -0.2                      -0.2
+SHOW = """@q.xdut.xcore.xsq.xq1_0.qnpn13g2[ic] = 1e-05
+@q.xdut.xcore.xsq.xq1_0.qnpn13g2[ib] = 0
+@q.xdut.xcore.xsq.xq1_0.qnpn13g2[vbe] = 0.8
+@q.xdut.xcore.xsq.xq1_0.qnpn13g2[vbc] = -0.2
+@q.xdut.xpair.xqp_0.qnpn13g2[ic] = 2e-05
+@q.xdut.xpair.xqp_0.qnpn13g2[ib] = 0
+@q.xdut.xpair.xqp_0.qnpn13g2[vbe] = 0.8
+@q.xdut.xpair.xqp_0.qnpn13g2[vbc] = -0.2
 """
 
 SQUARER = """.subckt ishrms_squarer X K VSS
@@ -54,7 +55,7 @@ def test_unit_without_operating_point_fails():
 
 def test_missing_quantity_fails():
     with pytest.raises(self_heating.HeatingError):
-        self_heating.devices(SHOW.replace("        vbc", "        xyz"))
+        self_heating.devices(SHOW.replace("xqp_0.qnpn13g2[vbc] = -0.2\n", ""))
 
 
 def test_garbled_value_fails():
@@ -65,3 +66,21 @@ def test_garbled_value_fails():
 def test_empty_fails():
     with pytest.raises(self_heating.HeatingError):
         self_heating.devices("")
+
+
+def test_garbled_line_fails():
+    with pytest.raises(self_heating.HeatingError):
+        self_heating.devices(SHOW + "Error: no such vector\n")
+
+
+def test_probes_name_every_unit(tmp_path):
+    for leaf in self_heating.LEAVES.values():
+        (tmp_path / f"{leaf}.spice").write_text(SQUARER if leaf == "ishrms_squarer" else "")
+    lines = self_heating.probes(self_heating.npn_units(tmp_path))
+    assert lines == ["print " + " ".join(f"@q.xdut.xcore.xsq.xq1_0.qnpn13g2[{quantity}]"
+                                         for quantity in ("ic", "ib", "vbe", "vbc")) + " >> devices"]
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(self_heating.HeatingError):
+        self_heating.npn_units(tmp_path)

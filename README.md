@@ -105,10 +105,11 @@ the register with 0 violations at 39.50 ns setup slack and 0.199 ns hold
 slack over the slow and fast corners with a 5% derate. All three planted
 faults of the detector's configuration (the missing replica unit, a rooter
 output mirror with three units in place of two, and the reset to code 31)
-were caught. `make load`, in the same CI run, read the whole circuit with
-code 21 loaded through the register's strobe within -0.026, -0.018 and
--0.030 dB of the same word held on the trim inputs at tt, slow_cold and
-fast_hot (extracted leaves, bias, attenuator and pair from schematics, register on the kit's standard-cell SPICE).
+were caught. The load bench, then a record outside CI, read the whole
+circuit with code 21 loaded through the register's strobe within -0.026,
+-0.018 and -0.030 dB of the same word held on the trim inputs at tt,
+slow_cold and fast_hot (extracted leaves, bias, attenuator and pair from
+schematics, register on the kit's standard-cell SPICE).
 `make recovery`, in the same CI run (squarer, averager and rooter
 extracted, bias, attenuator and pair from schematics), measured a zero-input
 floor of 2.09, 2.06 and 3.11 uA with C_AV resting at 0.365, 0.340 and
@@ -118,6 +119,27 @@ slow_cold and fast_hot (Section 6.5 of the datasheet). That run's own check
 then failed on the reading include's repeated measures, which `signoff sim`
 prints as ranges; the check now reads them (design note 27).
 
+The detector's configuration also holds rows of the project's own, which
+`signoff` judges like the specification's. Besides the start-up row, they
+are the load row (the whole circuit with the trim register, at every
+corner), the pedestal row (the nominal die's residual pedestal after trim,
+at every corner) and the two layout rule rows (tie_distance and
+wide_space, from one run of the rules bench). None was part of the run
+above. The table below gives single `signoff sim` runs at commit 024e5a5
+on the six extracted leaves (build/sim_load2_CORNER,
+build/sim_pedestal_CORNER and build/sim_rules).
+
+| Row | Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| load | load.difference_db | within +-0.05 dB | -0.0205 dB | -0.0277 dB | -0.0096 dB |
+| pedestal | pedestal.lsb | within +-1 LSB | 0.4046 LSB | -3.0709 LSB | 7.8083 LSB |
+| tie_distance | rules.lub_max_um | at most 20 um | 13.743 um | no corner | no corner |
+| wide_space | rules.wide_space_violations | at most 0 | 0 | no corner | no corner |
+
+The pedestal row is not met at slow_cold and fast_hot and stands in
+`signoff/pending`. The nominal die is trimmed at 27 C and 3.0 V, and at the
+two outer corners its replica no longer matches the squarer's pedestal.
+
 ## 3. Use
 
 The project needs the `signoff` command of this machine, which judges every
@@ -126,7 +148,8 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list (`signoff/pending`).
 
 The main job, the chain bench at the typical corner, prints the -6 dB reading
-against RMS(I_IN):
+against RMS(I_IN). On a fresh clone it first installs the Python packages
+and draws and extracts the leaves that the bench simulates:
 
     make chain
 
@@ -144,20 +167,25 @@ build/extracted/own/. The chain is extracted flat, and its bench
 (`benches/chain_drawn.sp`) reads it through copies of the reading code with
 the flat names, which `layout/flat_bench.py` writes into build/chain/. The
 committed views `layout/ishrms_chain.lef` and `layout/ishrms_chain.v` must
-equal the ones just built. `make layout-rules` measures the LU.b tie
-distance and the wide-line spacing on the drawn cells and the chain with the
-project's own script (the attenuator, which holds no N+ area, has no LU.b
-figure), and `make pictures` redraws doc/layout/. `make crossings` runs the chain, stability and stress benches at
-the crossings of the specification's ranges (doc/crossings.rst), outside CI.
+equal the ones just built. The project's own script
+(`scripts/layout_rules.py`) measures the LU.b tie distance and the
+wide-line spacing on the drawn cells and the chain (the attenuator, which
+holds no N+ area, has no LU.b figure). Its rules bench gives the worst of
+each to the sign-off rows tie_distance and wide_space, and `make
+layout-rules` prints every cell's figures. `make pictures` redraws
+doc/layout/. `make crossings` runs the chain, stability, stress, settle,
+flatness and start-up benches at the crossings of the specification's
+ranges (doc/crossings.rst), outside CI.
 `make tables` writes the gm/ID and npn delay tables under build/tables/.
 `make logic` synthesizes the trim register through the kit's OpenROAD flow
 (`logic/flow.py --synth-only`) and writes its gate-level netlist on the
 kit's standard cells as SPICE (`scripts/gate_spice.py`) into build/logic/.
 The whole flow, placed and routed at the slow and fast corners with a 5%
-derate, is the flow bench (`python3 logic/flow.py`). `make load` runs the
-whole circuit with that netlist at every corner. It loads code 21 through
-the register's strobe after reset and reads the chain at -6 dB against the
-same word held on the trim inputs. `make recovery` measures, at the same
+derate, is the flow bench (`python3 logic/flow.py`). The load bench
+(`benches/load_bench.py`, the load row) runs the whole circuit with that
+netlist at every corner. It loads code 21 through the register's strobe
+after reset and reads the chain at -6 dB against the same word held on the
+trim inputs. `make recovery` measures, at the same
 corners, the output at zero input and the time from zero input to within 10%
 of the settled reading at FS and at -14 dB (datasheet, Section 6.5). `make model` compiles the Verilog-A model
 (model/ishrms.va) with OpenVAF. The production trim script reads the
@@ -168,14 +196,17 @@ tester's readings, one die a line, and writes each die's code:
 `make datasheet RUN=FOLDER [RECOVERY=FOLDER]` writes the datasheet's plots and
 tables under doc/datasheet/ from a whole sign-off run and a `make recovery` run
 (by default build/recovery).
-CI runs `.ci/run`, which checks for the machine's ngspice, signoff, OpenVAF,
-Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts, installs the Python packages of `requirements.txt`
-into python3 and those of `layout/requirements.txt` (gdstk, matplotlib) into
-the Python that carries the klayout module (`$PYTHON_EXE`, by default
-/opt/eda/bin/python3), and then runs `make check` (all of the above, the tests, the layout rule
-measurement and the whole sign-off run of every configuration). `make load`,
-`make recovery`, `make sweep` and `make crossings` are records outside CI,
-and `make records` runs all four after a whole build. The time of every
+`make packages`, on which `make chain` and `make check` depend, installs
+the Python packages of `requirements.txt` into python3 and those of
+`layout/requirements.txt` (gdstk, matplotlib) into the Python that carries
+the klayout module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), with
+pip's cache under /tmp, so that an empty HOME will do. CI runs `.ci/run`,
+which checks for the machine's ngspice, signoff, OpenVAF, Icarus Verilog,
+Yosys, OpenROAD and the OpenROAD flow scripts and then runs `make check`
+(the packages, all of the above, the tests and the whole sign-off run of
+every configuration). `make recovery`, `make sweep`, `make crossings`,
+`make gain-temperature` and `make self-heating` are records outside CI,
+and `make records` runs them all after a whole build. The time of every
 bench run and the projected wall time of CI on 8 cores are in
 doc/ci_time.rst.
 
@@ -189,7 +220,7 @@ doc/ci_time.rst.
 | benches/ | ngspice decks, the shared fixture, start, preset and reading code, generated operating point hints, post scripts |
 | layout/ | layout script, extracted-netlist writer, flat-name bench includes, pictures, the chain's LEF and Verilog views |
 | python/ishrms/ | measurement, production trim code and layout rule measurement |
-| scripts/ | sizing tables, operating point hints, drive calibration, nominal trim code, layout rule command, results table, gate-level SPICE writer, load and recovery checks, production trim script, datasheet generator |
+| scripts/ | sizing tables, operating point hints, drive calibration, nominal trim code, layout rule command, results table, gate-level SPICE writer, recovery check, self-heating netlists, production trim script, datasheet generator |
 | signoff/ | configurations of the detector, the drawn core, the drawn front end and the drawn chain, locked limits, pending list |
 | doc/ | design review table, design notes, attempt records, crossings, CI time, layout pictures |
 | tests/ | tests, test inputs and planted faults |
