@@ -629,8 +629,9 @@ prints the collector and base currents and both junction voltages of all
 resistance for Nx = 1, 3.26e3 (4/Nx)^0.9 = 11.35 K/mW, and the chain,
 crest and pedestal benches were then run on copies of the extracted
 netlists in which every unit carries that rise as ``dtemp``
-(build/self_heating). Heating of one unit by another is left out, as the
-kit's model leaves it out.
+(build/self_heating). The rises were applied once, without a second
+pass. Heating of one unit by another is left out, as the kit's model
+leaves it out, and a run with the kit's own self-heating on was not tried.
 
 The table below gives the largest rise in each group of units.
 
@@ -680,7 +681,9 @@ In the squarer loop (V_BE1 + V_BE2 = V_BE4 + V_BE5) the two sides rise by
 Those differences, about 0.05 mV of V_BE each, largely cancel between the
 squarer and the replica, because both loops run at the same density.
 The static figures with and without the rises are given in the table
-below.
+below. Each comes from one ``signoff sim`` run of one bench at tt
+(build/self_heating/heated_BENCH and cool_BENCH, and
+build/sim_pedestal_tt for the pedestal without the rises).
 
 .. list-table::
    :header-rows: 1
@@ -699,13 +702,13 @@ below.
      - 0.4796 LSB
      - +0.075 LSB
    * - crest.cf3_error_db
-     - CREST3_COOL
-     - CREST3_HOT
-     - CREST3_DELTA
+     - 0.0240 dB
+     - 0.0247 dB
+     - +0.0007 dB
    * - crest.cf5_error_db
-     - CREST5_COOL
-     - CREST5_HOT
-     - CREST5_DELTA
+     - 0.0513 dB
+     - 0.0540 dB
+     - +0.0027 dB
 
 The dynamic part was bounded by hand. A unit's thermal time constant is
 rth cth = 4.9 ns, so at the 100 MHz carrier its temperature follows the
@@ -717,7 +720,7 @@ term whose mean is zero for a sine or a gated carrier. The pair's own
 swing, about 0.1 K between QP and QN at FS, changes I_IN by under 0.1%,
 and every row is referred to the measured I_IN. Both stay below 0.001 dB.
 
-The bound is therefore 0.001 dB on the readings and 0.1 LSB on the
-pedestal at tt, far inside every row, and ``selft=0`` is kept on that
-ground. The runs were made at tt only. The rises grow with I_B, which is
+The bound at tt is therefore 0.004 dB on the readings (0.0027 dB static,
+on the crest factor 5 case, and under 0.001 dB dynamic) and 0.1 LSB on the
+pedestal, far inside every row, and ``selft=0`` is kept on that ground. The runs were made at tt only. The rises grow with I_B, which is
 about 1.4 times its tt value at fast_hot (Q5 in the pedestal runs).
