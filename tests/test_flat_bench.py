@@ -59,7 +59,7 @@ def test_start_without_its_sweep_step_fails(tmp_path):
     for name in flat_bench.FILES:
         text = (benches / name).read_text()
         if name == "start.inc":
-            text = text.replace("/0.02)", "/0.01)")
+            text = text.replace(flat_bench.SWEEP_STEP[1], "ceil((vsupply - 1)/0.03)")
         (copy / name).write_text(text)
     with pytest.raises(SystemExit, match="no supply sweep step"):
         flat_bench.main(["--benches", str(copy), "--out", str(tmp_path / "out")])
