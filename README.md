@@ -105,11 +105,11 @@ the register with 0 violations at 39.50 ns setup slack and 0.199 ns hold
 slack over the slow and fast corners with a 5% derate. All three planted
 faults of the detector's configuration (the missing replica unit, a rooter
 output mirror with three units in place of two, and the reset to code 31)
-were caught. The load bench, then a record outside CI, read the whole
-circuit with code 21 loaded through the register's strobe within -0.026,
--0.018 and -0.030 dB of the same word held on the trim inputs at tt,
-slow_cold and fast_hot (extracted leaves, bias, attenuator and pair from
-schematics, register on the kit's standard-cell SPICE).
+were caught. The load bench, then run by `make load` in the same CI run,
+read the whole circuit with code 21 loaded through the register's strobe
+within -0.026, -0.018 and -0.030 dB of the same word held on the trim
+inputs at tt, slow_cold and fast_hot (extracted leaves, bias, attenuator and
+pair from schematics, register on the kit's standard-cell SPICE).
 `make recovery`, in the same CI run (squarer, averager and rooter
 extracted, bias, attenuator and pair from schematics), measured a zero-input
 floor of 2.09, 2.06 and 3.11 uA with C_AV resting at 0.365, 0.340 and
