@@ -631,7 +631,12 @@ crest and pedestal benches were then run on copies of the extracted
 netlists in which every unit carries that rise as ``dtemp``
 (build/self_heating). The rises were applied once, without a second
 pass. Heating of one unit by another is left out, as the kit's model
-leaves it out, and a run with the kit's own self-heating on was not tried.
+leaves it out. A chain run at tt with the kit's own self-heating on
+(``selft=1`` in copies of the extracted netlists) stopped at the first
+point of the start's supply sweep, at 1 V and without hints, with NaN in
+the temperature limiter as in note 1, fell back to a transient operating
+point and was ended there (build/self_heating/selft1_chain). A start from
+the hints of the operating point without self-heating was not tried.
 
 The table below gives the largest rise in each group of units.
 
