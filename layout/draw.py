@@ -14,7 +14,7 @@ from pathlib import Path
 
 import gdstk
 
-from matching import ROWS, pack, resistor_heads, resistor_slots
+from matching import RESISTOR_CHAINS, pack, resistor_heads, resistor_slots
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_GDS = KIT / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"
@@ -707,176 +707,86 @@ def squarer(kit):
     return sheet.cell
 
 
-# ---------------------------------------------------------------- matched resistor rows
+# ---------------------------------------------------------------- matched rsil row
 SEGMENT_PITCH = 2.0
-SEGMENT_L     = 25.0
-PIECE_PITCH   = 5.0     # rhigh pieces, SalBlock 0.6 um apart
-PIECE_W       = 4.0
-PIECE_L       = 2.3
+SEGMENT_L     = 34.0
 EMITTER_PITCH = 1.6     # R_E link tracks
 GROUP_GAP     = 2.0
-STUB_CLEAR    = WIRE + 0.18
-
-# Head Metal1 of a segment or piece: half its width, and its y span at the
-# bottom and the top from the body's origin
-HEADS = {"rsil": (0.48, (-0.33, -0.07), (SEGMENT_L + 0.07, SEGMENT_L + 0.33)),
-         "rhigh": (1.98, (-0.41, -0.15), (PIECE_L + 0.15, PIECE_L + 0.41))}
-
-# nets that leave the rows through the sheet's channels, and those that run
-# from one row to the other
-OUTER    = {"EP", "EN", "TAIL", "RREF", "VSS"}
-CROSSING = {"JOINP", "JOINN", "REF16"}
-
-
-def link_lanes(items):
-    """Local tracks of one side of a row as (offset from the heads, track), and their depth.
-
-    R_E+ and R_E- links move in opposite phase, and any capacitance on them
-    bypasses part of R_E at 1 GHz, twice over between the two sides. Their
-    tracks are therefore spread out, each side in a group of its own.
-    """
-    placed, offset = [], 1.0 + WIRE / 2
-    for name, pitch in (("RREF", TRACK_PITCH), ("EP", EMITTER_PITCH), ("EN", EMITTER_PITCH)):
-        group = pack([item for item in items if item[0].split("_")[0] == name], TRACK_PITCH)
-        if group and placed:
-            offset += GROUP_GAP
-        for track in group:
-            placed.append((offset, track))
-            offset += pitch
-        if group:
-            offset -= pitch
-    return placed, max((offset for offset, _ in placed), default=-WIRE / 2) + WIRE / 2
 
 
 def matched_resistors(sheet, bottom, quiet):
-    """R_E+, R_E- and R_REF as a row of rsil segments under a row of rhigh pieces, with dummies.
+    """R_E+, R_E- and R_REF as one row of rsil unit segments with dummies.
 
-    Both rows are centred on one x. Neighbouring heads of one chain are
-    joined on Metal1, the other links run on local Metal2 tracks beside the
-    rows, and the chains' ends and the dummies go out to sheet channels
-    beyond those. Between the rows lie, from the rsil row up, its local
-    tracks, the tracks that join the rows, a sheet channel and the rhigh
-    row's local tracks. The emitters' spines stand over their rhigh pieces.
+    Neighbouring segments of one chain are joined on Metal1 at their heads,
+    the other links run on local Metal2 tracks above and below the row, and
+    the chains' ends and the dummies go out to sheet channels beyond those.
     Returns the top of the upper channel.
     """
-    pitch = {"rsil": SEGMENT_PITCH, "rhigh": PIECE_PITCH}
-    slots = {row: resistor_slots(row) for row in ROWS}
-    heads = {row: resistor_heads(row, slots[row]) for row in ROWS}
-    centre = sheet.origin + len(slots["rhigh"]) // 2 * PIECE_PITCH + PIECE_W / 2
-    x = {row: {k: centre + (k - len(slots[row]) // 2) * pitch[row] for k in range(len(slots[row]))} for row in ROWS}
+    slots = resistor_slots()
+    heads = resistor_heads(slots)
+    x0 = sheet.origin
+    centre = {k: x0 + k * SEGMENT_PITCH + 0.5 for k in range(len(slots))}
 
-    zones = {}
-    for row in ROWS:
-        for side in ("bottom", "top"):
-            nets = {}
-            for (k, where), net in heads[row].items():
-                if where == side:
-                    nets.setdefault(net, []).append(k)
-            zone = {"bridges": [], "local": [], "outer": [], "crossing": []}
-            for net, places in nets.items():
-                if net in OUTER:
-                    zone["outer"] += [(net, k) for k in places]
-                elif net in CROSSING:
-                    zone["crossing"] += [(net, k) for k in places]
-                elif max(places) - min(places) == 1:
-                    zone["bridges"].append(min(places))
-                else:
-                    zone["local"].append((net, x[row][min(places)], x[row][max(places)]))
-            zone["lanes"], zone["depth"] = link_lanes(zone["local"])
-            zones[(row, side)] = zone
+    local = {"top": [], "bottom": []}
+    outer = {"top": [], "bottom": []}
+    bridges = []
+    for side in ("bottom", "top"):
+        nets = {}
+        for (k, where), net in heads.items():
+            if where == side:
+                nets.setdefault(net, []).append(k)
+        for net, places in nets.items():
+            if net in ("EP", "EN", "TAIL", "RREF", "VSS"):
+                outer[side] += [(net, k) for k in places]
+            elif max(places) - min(places) == 1:
+                bridges.append((side, min(places)))
+            else:
+                local[side].append((net, centre[min(places)], centre[max(places)]))
+    # R_E+ and R_E- links move in opposite phase, and any capacitance on
+    # them bypasses part of R_E at 1 GHz, twice over between the two sides.
+    # Their tracks are therefore spread out, each side in a group of its own.
+    lanes = {}
+    for side in local:
+        placed, offset = [], 1.0 + WIRE / 2
+        for name, pitch in (("RREF", TRACK_PITCH), ("EP", EMITTER_PITCH), ("EN", EMITTER_PITCH)):
+            group = pack([item for item in local[side] if item[0].rsplit("_", 1)[0] == name], TRACK_PITCH)
+            if group and placed:
+                offset += GROUP_GAP
+            for track in group:
+                placed.append((offset, track))
+                offset += pitch
+            if group:
+                offset -= pitch
+        lanes[side] = placed
+    depth = {side: max((offset for offset, _ in lanes[side]), default=0.0) + WIRE / 2 for side in lanes}
 
-    # rows and channels from the bottom up
-    below = sheet.channel(spread([net for net, _ in zones[("rsil", "bottom")]["outer"]], quiet), bottom)
-    edge = {("rsil", "bottom"): below.top + GROUP_GAP + zones[("rsil", "bottom")]["depth"]}
-    origin = {"rsil": edge[("rsil", "bottom")] - HEADS["rsil"][1][0]}
-    edge[("rsil", "top")] = origin["rsil"] + HEADS["rsil"][2][1]
+    below = sheet.channel(spread([net for net, _ in outer["bottom"]], quiet), bottom)
+    row = below.top + GROUP_GAP + depth["bottom"] + 0.33
+    device = sheet.kit.pcell("rsil", w="1u", l=f"{SEGMENT_L:g}u", NumberOfSegments=len(slots),
+                             SegmentConnection="None", SegmentSpacing=f"{SEGMENT_PITCH:g}u")
+    sheet.place(device, x0, row)
+    edge = {"bottom": row - 0.33, "top": row + SEGMENT_L + 0.33}
+    head_y = {"bottom": (row - 0.33, row - 0.07), "top": (row + SEGMENT_L + 0.07, row + SEGMENT_L + 0.33)}
 
-    ends = {}
-    for net, k in zones[("rhigh", "bottom")]["crossing"]:
-        ends.setdefault(net, []).append(x["rhigh"][k] - HEADS["rhigh"][0])
-        ends[net].append(x["rhigh"][k] + HEADS["rhigh"][0])
-    for net, k in zones[("rsil", "top")]["crossing"]:
-        ends.setdefault(net, []).append(x["rsil"][k])
-    joins = pack([(net, min(xs), max(xs)) for net, xs in ends.items()], TRACK_PITCH)
-    join_y = {}
-    y = edge[("rsil", "top")] + zones[("rsil", "top")]["depth"] + GROUP_GAP + WIRE / 2
-    for track in joins:
-        for net, _, _ in track:
-            join_y[net] = y
-        y += EMITTER_PITCH
-    middle_nets = [net for net, _ in zones[("rsil", "top")]["outer"] + zones[("rhigh", "bottom")]["outer"]]
-    middle = sheet.channel(spread(middle_nets, quiet), y - EMITTER_PITCH + WIRE / 2 + GROUP_GAP)
-    edge[("rhigh", "bottom")] = middle.top + GROUP_GAP + zones[("rhigh", "bottom")]["depth"]
-    origin["rhigh"] = edge[("rhigh", "bottom")] - HEADS["rhigh"][1][0]
-    edge[("rhigh", "top")] = origin["rhigh"] + HEADS["rhigh"][2][1]
+    for side, k in bridges:
+        y0, y1 = head_y[side]
+        sheet.rect(METAL[1], x0 + k * SEGMENT_PITCH + 0.02, y0, x0 + (k + 1) * SEGMENT_PITCH + 0.98, y1)
 
-    # devices
-    segments = sheet.kit.pcell("rsil", w="1u", l=f"{SEGMENT_L:g}u", NumberOfSegments=len(slots["rsil"]),
-                               SegmentConnection="None", SegmentSpacing=f"{SEGMENT_PITCH:g}u")
-    sheet.place(segments, x["rsil"][0] - 0.5, origin["rsil"])
-    piece = sheet.kit.pcell("rhigh", w=f"{PIECE_W:g}u", l=f"{PIECE_L:g}u")
-    for k in x["rhigh"]:
-        sheet.place(piece, x["rhigh"][k] - PIECE_W / 2, origin["rhigh"])
+    for side, sign in (("bottom", -1), ("top", 1)):
+        for offset, track in lanes[side]:
+            y = edge[side] + sign * offset
+            for net, left, right in track:
+                sheet.rect(METAL[2], left - WIRE / 2, y - WIRE / 2, right + WIRE / 2, y + WIRE / 2)
+                for x in (left, right):
+                    sheet.rect(METAL[1], x - WIRE / 2, min(edge[side], y), x + WIRE / 2, max(edge[side], y))
+                    sheet.cuts(1, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
 
-    # Metal1 between the rows, as (x, low, high, net), so that the rhigh
-    # stubs can stand clear of the rsil ones
-    between = []
-
-    def vertical(row, side, net, at, y_to):
-        y_from = edge[(row, side)]
-        sheet.rect(METAL[1], at - WIRE / 2, y_from, at + WIRE / 2, y_to + (WIRE / 2 if y_to > y_from else -WIRE / 2))
-        sheet.cuts(1, at - WIRE / 2, y_to - WIRE / 2, at + WIRE / 2, y_to + WIRE / 2)
-        if (row, side) in (("rsil", "top"), ("rhigh", "bottom")):
-            between.append((at, min(y_from, y_to) - WIRE / 2, max(y_from, y_to) + WIRE / 2, net))
-
-    def clear_x(row, k, net, y_to):
-        half = HEADS[row][0] - WIRE / 2
-        low, high = min(edge[(row, "bottom")], y_to) - WIRE / 2, max(edge[(row, "bottom")], y_to) + WIRE / 2
-        for step in range(int(half / GRID + 1e-6) + 1):
-            for at in (x[row][k] + step * GRID, x[row][k] - step * GRID):
-                if all(other == net or abs(at - ox) >= STUB_CLEAR or high + 0.18 <= oy0 or low - 0.18 >= oy1
-                       for ox, oy0, oy1, other in between):
-                    return at
-        raise ValueError(f"no room for the {net} stub of {row} slot {k}")
-
-    for row in ROWS:
-        half = HEADS[row][0]
-        for side, sign in (("bottom", -1), ("top", 1)):
-            zone = zones[(row, side)]
-            y0, y1 = HEADS[row][1] if side == "bottom" else HEADS[row][2]
-            for k in zone["bridges"]:
-                sheet.rect(METAL[1], x[row][k] - half, origin[row] + y0, x[row][k + 1] + half, origin[row] + y1)
-            for offset, track in zone["lanes"]:
-                y = edge[(row, side)] + sign * offset
-                for net, left, right in track:
-                    sheet.rect(METAL[2], left - WIRE / 2, y - WIRE / 2, right + WIRE / 2, y + WIRE / 2)
-                    for at in (left, right):
-                        vertical(row, side, net, at, y)
-
-    # rsil stubs first, at their segments' centres, then the rhigh stubs clear of them
-    for net, k in zones[("rsil", "bottom")]["outer"]:
-        sheet.stub(below, net, x["rsil"][k], edge[("rsil", "bottom")], 1)
-    for net, k in zones[("rsil", "top")]["outer"]:
-        sheet.stub(middle, net, x["rsil"][k], edge[("rsil", "top")], 1)
-        between.append((x["rsil"][k], edge[("rsil", "top")], middle.y(net) + WIRE / 2, net))
-    for net, k in zones[("rsil", "top")]["crossing"]:
-        vertical("rsil", "top", net, x["rsil"][k], join_y[net])
-    for net, k in zones[("rhigh", "bottom")]["outer"]:
-        at = clear_x("rhigh", k, net, middle.y(net))
-        sheet.stub(middle, net, at, edge[("rhigh", "bottom")], 1)
-        between.append((at, middle.y(net) - WIRE / 2, edge[("rhigh", "bottom")], net))
-    for net, k in zones[("rhigh", "bottom")]["crossing"]:
-        vertical("rhigh", "bottom", net, clear_x("rhigh", k, net, join_y[net]), join_y[net])
-    for net, y in join_y.items():
-        stubs = [ox for ox, _, _, other in between if other == net]
-        sheet.rect(METAL[2], min(stubs) - WIRE / 2, y - WIRE / 2, max(stubs) + WIRE / 2, y + WIRE / 2)
-
-    top = edge[("rhigh", "top")] + zones[("rhigh", "top")]["depth"] + GROUP_GAP
-    above = sheet.channel(spread([net for net, _ in zones[("rhigh", "top")]["outer"]], quiet), top, LOOP_PITCH)
-    for net, k in zones[("rhigh", "top")]["outer"]:
-        sheet.stub(above, net, x["rhigh"][k], edge[("rhigh", "top")], 1)
-        if net in ("EP", "EN"):
-            sheet.spine_at[net] = x["rhigh"][k]
+    for net, k in outer["bottom"]:
+        sheet.stub(below, net, centre[k], edge["bottom"], 1)
+    reach = edge["top"] + depth["top"] + GROUP_GAP
+    above = sheet.channel(spread([net for net, _ in outer["top"]], quiet), reach, LOOP_PITCH)
+    for net, k in outer["top"]:
+        sheet.stub(above, net, centre[k], edge["top"], 1)
     return above.top
 
 
@@ -955,14 +865,18 @@ def atten(kit):
 # ---------------------------------------------------------------- input pair
 # Quiet spines lie between the RF ones, and CN and CP stand 1.6 um apart,
 # as K and X do in the squarer, so that the chain joins them straight up. The
-# emitters' spines stand over their rhigh pieces at the rows' centre, right of
-# the npn array.
+# emitters' spines stand over their chains' first segments, between the npn
+# columns, so that EP and EN reach R_E without a run to the cell's edge.
 PAIR_SPINES = ["VBN", "INN", "TAIL", "INP", "RREF", "CN", "VSS", "CP"]
 PAIR_QUIET  = {"VSS", "TAIL", "RREF", "VBN"}
 
 
 def pair(kit):
     sheet = Sheet(kit, "ishrms_pair", PAIR_SPINES)
+    slots = resistor_slots()
+    for net in ("EP", "EN"):
+        first = slots.index(net)
+        sheet.spine_at[net] = sheet.origin + first * SEGMENT_PITCH + 0.5
     top = mos_row(sheet, "nmosHV", [("TAIL", "VBN", "VSS", "40u", "1u", 8)], 0.0)
     top = matched_resistors(sheet, top + BLOCK_GAP, PAIR_QUIET)
 

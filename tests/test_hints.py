@@ -39,9 +39,13 @@ def test_parameter_names_are_plain():
 
 def test_nets_inside_a_resistor_chain_left_out():
     # the layout checks merge like resistors in series, so those nets are not extracted
-    nets = hints.node_list()
-    assert "xdut.xpair.ref16" in nets and "xdut.xpair.joinp" in nets
-    assert "xdut.xpair.ref1" not in nets and "xdut.xpair.ref31" not in nets
+    lines = [["XR1", "rref", "ref1", "VSS", "rsil", "w=1u", "l=25u"],
+             ["XR2", "ref1", "ref2", "VSS", "rsil", "w=1u", "l=25u"],
+             ["XR3", "ref2", "ref3", "VSS", "rsil", "w=1u", "l=25u"],
+             ["XR4", "ref3", "vss", "VSS", "rhigh", "w=1u", "l=2u"]]
+    assert hints.chained(["rref", "vss"], [[word.lower() if "=" not in word else word for word in line]
+                                           for line in lines]) == {"ref1", "ref2"}
+    assert "xdut.xpair.ep" in hints.node_list()
 
 
 def test_chain_needs_the_same_kind_and_width():

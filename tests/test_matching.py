@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_matching.py : slot plan of the pair's matched resistor rows
+# test_matching.py : slot plan of the pair's matched rsil row
 # ---------------------------------------------------------------------------
 
 import sys
@@ -18,39 +18,35 @@ def places(slots, name):
     return [k - centre for k, owner in enumerate(slots) if owner == name]
 
 
-def test_piece_counts_follow_the_schematic():
-    # R_E is rsil b=1 (two segments a side) and one rhigh piece, R_REF sixteen of each part
-    rsil, rhigh = Counter(matching.resistor_slots("rsil")), Counter(matching.resistor_slots("rhigh"))
-    assert rsil["EP"] == 2 and rsil["EN"] == 2 and rsil["RREF"] == 32
-    assert rhigh["EP"] == 1 and rhigh["EN"] == 1 and rhigh["RREF"] == 16
-    for counts in (rsil, rhigh):
-        assert counts[None] == 2 * matching.END_DUMMIES + 1
+def test_segment_counts_follow_the_schematic():
+    # R_E is b=4 (five segments a side), R_REF b=79 (eighty)
+    counts = Counter(matching.resistor_slots())
+    assert counts["EP"] == 5 and counts["EN"] == 5
+    assert counts["RREF"] == 80
+    assert counts[None] == 2 * matching.END_DUMMIES + 1
 
 
-@pytest.mark.parametrize("row", ["rsil", "rhigh"])
-def test_dummies_at_both_ends_and_centre(row):
-    slots = matching.resistor_slots(row)
+def test_dummies_at_both_ends_and_centre():
+    slots = matching.resistor_slots()
     ends = matching.END_DUMMIES
     assert slots[:ends] == [None] * ends and slots[-ends:] == [None] * ends
     assert slots[len(slots) // 2] is None
 
 
 @pytest.mark.parametrize("name", ["EP", "EN", "RREF"])
-def test_rsil_common_centroid(name):
-    assert sum(places(matching.resistor_slots("rsil"), name)) == 0
+def test_common_centroid(name):
+    assert sum(places(matching.resistor_slots(), name)) == 0
 
 
-def test_rhigh_emitters_mirror_each_other_about_the_centre():
-    slots = matching.resistor_slots("rhigh")
-    assert places(slots, "EP") == [-p for p in places(slots, "EN")]
-    assert sum(places(slots, "RREF")) == 0
+def test_emitter_sides_share_second_moment():
+    slots = matching.resistor_slots()
+    assert sum(p * p for p in places(slots, "EP")) == sum(p * p for p in places(slots, "EN"))
 
 
-@pytest.mark.parametrize("row", ["rsil", "rhigh"])
-def test_every_chain_is_one_series_path(row):
-    slots = matching.resistor_slots(row)
-    heads = matching.resistor_heads(row, slots)
-    for name, (first, last, _, _) in matching.CHAINS[row].items():
+def test_every_chain_is_one_series_path():
+    slots = matching.resistor_slots()
+    heads = matching.resistor_heads(slots)
+    for name, (first, last, _) in matching.RESISTOR_CHAINS.items():
         members = [k for k, owner in enumerate(slots) if owner == name]
         nets = Counter(heads[(k, side)] for k in members for side in ("top", "bottom"))
         links = [net for net in nets if net not in (first, last)]
@@ -58,34 +54,12 @@ def test_every_chain_is_one_series_path(row):
         assert len(links) == len(members) - 1 and all(nets[net] == 2 for net in links), name
 
 
-def test_rows_join_in_the_schematic_order():
-    # EP and EN into rhigh, on through JOINP and JOINN into rsil, to TAIL;
-    # R_REF from RREF through rsil, REF16, then rhigh to VSS
-    chains = {row: {name: (first, last) for name, (first, last, _, _) in matching.CHAINS[row].items()}
-              for row in matching.CHAINS}
-    assert chains["rhigh"]["EP"] == ("EP", "JOINP") and chains["rsil"]["EP"] == ("JOINP", "TAIL")
-    assert chains["rhigh"]["EN"] == ("EN", "JOINN") and chains["rsil"]["EN"] == ("JOINN", "TAIL")
-    assert chains["rsil"]["RREF"] == ("RREF", "REF16") and chains["rhigh"]["RREF"] == ("REF16", "VSS")
-
-
-def test_chain_ends_face_their_neighbours():
-    # the emitters meet the npn array above the rhigh row, and the nets that
-    # join the rows face each other
-    sides = {}
-    for row in ("rsil", "rhigh"):
-        for (_, side), net in matching.resistor_heads(row, matching.resistor_slots(row)).items():
-            if net in ("EP", "EN", "TAIL", "RREF", "JOINP", "JOINN", "REF16"):
-                sides.setdefault(net, set()).add((row, side))
-    assert sides["EP"] == sides["EN"] == {("rhigh", "top")}
-    for net in ("JOINP", "JOINN", "REF16"):
-        assert sides[net] == {("rsil", "top"), ("rhigh", "bottom")}, net
-    assert sides["TAIL"] == sides["RREF"] == {("rsil", "top")}
-
-
-def test_rows_share_no_link_names():
-    names = [set(matching.resistor_heads(row, matching.resistor_slots(row)).values()) for row in ("rsil", "rhigh")]
-    shared = names[0] & names[1]
-    assert shared == {"VSS", "JOINP", "JOINN", "REF16"}
+def test_chain_ends_face_their_blocks():
+    # the emitters meet the npn array above the row, TAIL and R_REF's ends the channel below
+    slots = matching.resistor_slots()
+    heads = matching.resistor_heads(slots)
+    sides = {net: side for (_, side), net in heads.items() if net in ("EP", "EN", "TAIL", "RREF")}
+    assert sides == {"EP": "top", "EN": "top", "TAIL": "bottom", "RREF": "bottom"}
 
 
 def test_pack_keeps_tracks_apart():
