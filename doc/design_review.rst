@@ -341,5 +341,75 @@ five cases below were raised, and the plan carries each fix.
      - flatness bench at every corner and at ss_hot_low
 
 The option of a compound degeneration (rhigh in series with rsil in R_E and
-R_REF) was weighed in the record Conversion gain over temperature and
-adopted.
+R_REF) was tried once and is recorded in Conversion gain over temperature.
+It was not kept, because it spread I_B over the corners by a quarter either
+way and the replica then lost the pedestal.
+
+6. Cases from the review of the drawn core
+==========================================
+
+The clean-clone CI run of the drawn core (commit db552e8, empty HOME) and
+its run folders were read with the circuits, the extracted netlists, the
+layout pictures and the datasheet. The seven cases below were raised, and
+each is fixed or listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The crossings ran only chain, stability and stress, so settling was
+       never seen at a range edge. At ss, 70 C, 2.7 V with wcs passives the
+       settle bench read 0.664 us against 0.5 us, and flatness -0.826 dB.
+     - serious
+     - ``make crossings`` runs settle, flatness and start-up as well, and
+       C_AV is twelve 5 pF units, sized for the lowest full-scale mean
+       square (T2).
+     - CROSSINGS_RUN
+   * - W2
+     - The stress bench's operating points at slow_cold and fast_hot
+       converged only through ngspice's transient fallback, so its figures
+       could come from a node that was never settled.
+     - serious
+     - W2_FIX
+     - stress bench at every corner of the clean-clone CI run
+   * - W3
+     - Every npn13G2 runs with self-heating off, and no figure bounded what
+       that leaves out.
+     - serious
+     - W3_FIX
+     - W3_RUN
+   * - W4
+     - The FS drive and the nominal trim code were computed on the
+       schematic leaves, while every row runs on the extracted ones.
+     - minor
+     - ``scripts/fs_calibrate.py`` and ``scripts/nominal_trim.py`` simulate
+       the extracted leaves that the benches simulate.
+     - ``make fs`` and ``make trim-code``, compared with the committed files
+       by the sign-off
+   * - W5
+     - The pedestal bench was listed, but no row used it, so the sign-off
+       reported it as not run.
+     - minor
+     - The nominal die's residual pedestal after trim is a row of the
+       project's own configuration, within 1 LSB at every corner.
+     - pedestal row at every corner of the clean-clone CI run
+   * - W6
+     - The drawn core's bench wrote its own copy of the fixture, and the
+       trim bench and the deck scripts held two inliners that built
+       different text from the same files.
+     - minor
+     - W6_FIX
+     - drawn core, trim and model benches, ``make fs`` and ``make trim-code``
+   * - W7
+     - On a fresh clone, ``make chain`` stopped because it built nothing
+       first, and ``make check`` needed packages that only CI installed.
+     - serious
+     - W7_FIX
+     - ``make chain`` on a fresh clone with an empty HOME; the clean-clone CI
+       run

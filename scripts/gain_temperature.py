@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-HEADER  = re.compile(r"^\* run at (\w+), ([\d.]+) V, (-?[\d.]+) C$")
+HEADER  = re.compile(r"^\* run at (\w+), ([\d.]+) V, (-?[\d.]+) C(,.*)?$")
 READING = re.compile(r"^# case -6\.0 dB duty 1\.0000 at 100 MHz: reading ([-+0-9.eE]+) uA,")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 TEMPS   = (-20.0, 27.0, 70.0)
@@ -30,7 +30,9 @@ def one_run(folder):
     value = float(readings[0].group(1))
     if not math.isfinite(value) or value <= 0:
         raise ValueError(f"{folder}: reading {value} uA")
-    return found.group(1), float(found.group(3)), value
+    # the header names the process, the folder the corner
+    corner = folder.name.split("_temp_")[0]
+    return corner, float(found.group(3)), value
 
 
 def table(run):

@@ -13,6 +13,8 @@ import gain_temperature  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "gain"
 VDD   = {"tt": 3.0, "slow_cold": 2.7, "fast_hot": 3.3}
+RUN   = {"tt": "tt", "slow_cold": "ss", "fast_hot": "ff"}
+TAIL  = {"tt": "", "slow_cold": ", res wcs, cap wcs, hbt wcs", "fast_hot": ", res bcs, cap bcs, hbt bcs"}
 
 
 def run_folder(root, readings, post="post.log"):
@@ -20,7 +22,8 @@ def run_folder(root, readings, post="post.log"):
     for (corner, temp), value in readings.items():
         folder = root / "spec" / "chain" / f"{corner}_temp_{temp:.1f}"
         folder.mkdir(parents=True)
-        (folder / "run.sp").write_text(f"* run at {corner}, {VDD[corner]:g} V, {temp:g} C\n.end\n")
+        header = f"* run at {RUN[corner]}, {VDD[corner]:g} V, {temp:g} C{TAIL[corner]}"
+        (folder / "run.sp").write_text(header + "\n.end\n")
         (folder / "post.log").write_text(text.replace("26.787", f"{value:.3f}"))
     return root
 
