@@ -73,7 +73,7 @@ were not measured, because the pedestal alone ruled the option out.
 
 The compound degeneration was not kept, and R_E is rsil alone. With the
 reference, the reading at the fixed -6 dB drive against temperature is
-given in Table 2 (``make gain-temperature`` of commit GAIN_COMMIT,
+given in Table 2 (``make gain-temperature`` of commit a6a0f69,
 extracted leaves). The conversion gain is the reading over the drive's RMS
 voltage per side.
 
@@ -103,5 +103,5 @@ The drive is the typical corner's -6 dB sine, 0.194 V peak per side, or
 and passives while its temperature is set to -20, 27 and 70 C. The drift is
 against 27 C of the same corner, and the chain's reading stays within
 -0.042 to +0.083 dB of RMS(I_IN) at all nine points, so the drift is the
-pair's conversion gain alone. ``doc/gain_temperature_table.rst`` holds the
-generated table.
+pair's conversion gain alone. ``make gain-temperature`` writes the same
+table as a generated file.
