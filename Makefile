@@ -11,7 +11,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include scripts/tables/Makefile.fragment
 
-.PHONY: all packages hints fs trim-code logic model layout layout-rules pictures test signoff recovery check chain sweep datasheet crossings records clean gain-temperature self-heating
+.PHONY: all packages hints fs trim-code logic model layout layout-rules pictures test signoff signoff-drawn signoff-detector recovery check chain sweep datasheet crossings records clean gain-temperature self-heating
 
 # The drive level and the trim code are found on the extracted leaves, so
 # layout comes before them.
@@ -81,7 +81,23 @@ test: packages
 signoff:
 	bash scripts/signoff_all.sh $(CONFIGS)
 
-check: packages all test signoff
+# The drawn configurations need the layout alone, so they are signed off on
+# half the cores while the drive and the trim code are found. The detector's
+# configuration compares those with the committed files, so it comes last.
+DRAWN    := signoff/ishrms_core.toml signoff/ishrms_frontend.toml signoff/ishrms_chain.toml
+DETECTOR := $(filter-out $(DRAWN),$(CONFIGS))
+
+signoff-drawn:
+	SIGNOFF_CORES=4 bash scripts/signoff_all.sh $(DRAWN)
+
+signoff-detector:
+	bash scripts/signoff_all.sh $(DETECTOR)
+
+check: packages
+	$(MAKE) tables layout hints logic model
+	$(MAKE) -k -j 3 -O fs trim-code signoff-drawn
+	$(MAKE) test
+	$(MAKE) signoff-detector
 
 # ---------------------------------------------------------------- main job and long records
 # The chain bench simulates the extracted leaves, which a fresh clone lacks.
