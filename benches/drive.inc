@@ -4,6 +4,7 @@
 .include benches/fs_drive.inc
 .include benches/trim_code.inc
 .include benches/hints.inc
+.include benches/hints_drawn.inc
 
 * The chain's operating point with C_AV held converges at the typical corner
 * only with the node voltage tolerance at 10 uV.

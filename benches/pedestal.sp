@@ -34,6 +34,7 @@ while pass < 40
   op
   let x = @q.xdut.xcore.xav.xq6_0.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_1.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_2.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_3.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_4.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_5.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_6.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_7.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_8.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_9.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_10.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_11.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_12.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_13.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_14.qnpn13g2[ic] + @q.xdut.xcore.xav.xq6_15.qnpn13g2[ic]
   .include benches/hints_op.inc
+  .include benches/hints_drawn_op.inc
   set carry_q6 = "$&x"
   destroy all
   let iq6   = $carry_q6

@@ -35,11 +35,17 @@ while walkdone = 0
   alterparam vpre=$&vwalk
   reset
   .include benches/hints_save.inc
+  if $?drawn_hints
+    .include benches/hints_drawn_save.inc
+  end
   tran 1p 2p
   let vstart = v(xdut.xcore.av)[0]
   if abs(vstart - vwalk) < 1e-4
     let hintpoint = 0
     .include benches/hints_take.inc
+    if $?drawn_hints
+      .include benches/hints_drawn_take.inc
+    end
   end
   set carry_start = "$&vstart"
   destroy all

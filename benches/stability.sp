@@ -83,6 +83,7 @@ while k < length(path)
 
   * ---------------------------------------------------------- hints for the next step
   .include benches/hints_op.inc
+  .include benches/hints_drawn_op.inc
   destroy all
   if k = 0
     let ib = ($carry_pos + $carry_neg)/2

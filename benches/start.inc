@@ -11,23 +11,31 @@
 * Steps are 10 mV. At slow_cold 20 mV steps lost the solution, near 2.0 V,
 * where the squarer and replica turn on with Q6 still off and AV moves by up
 * to 7 mV for each mV of supply, and again near 2.7 V.
+* The extracted leaves' own nets, which no schematic names, get hints too
+* (hints_drawn). Without them a held operating point at fast_hot needed
+* gmin and source stepping. The preset walk takes them while drawn_hints is
+* set, which a bench that includes the walk on other netlists never sets.
 
 let vsupply   = @vdd[dc]
 let sweepstep = (vsupply - 1)/ceil((vsupply - 1)/0.01)
 * half a step past the end, because rounding can drop the last point
 let sweepstop = vsupply + sweepstep/2
 .include benches/hints_clear.inc
+.include benches/hints_drawn_clear.inc
+set drawn_hints
 reset
 * The sweep runs at reltol 1e-3 and only gives the hints for the runs at
 * 1e-4 that follow. At 1e-4 Newton's method lost it at slow_cold, where it
 * could not settle the bandgap's diodes within tolerance.
 option reltol=1e-3
 .include benches/hints_save.inc
+.include benches/hints_drawn_save.inc
 save v(vdd) i(vmo)
 dc vdd 1 $&sweepstop $&sweepstep
 option reltol=1e-4
 let hintpoint = length(v(xdut.xcore.av)) - 1
 .include benches/hints_take.inc
+.include benches/hints_drawn_take.inc
 let vfree = v(xdut.xcore.av)[hintpoint]
 let vlast = v(vdd)[hintpoint]
 let ifree = i(vmo)[hintpoint]

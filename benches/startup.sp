@@ -6,6 +6,7 @@
 .include circuits/ishrms_chain.sp
 .include benches/trim_code.inc
 .include benches/hints.inc
+.include benches/hints_drawn.inc
 
 * The extracted rsil segments leave chains of nodes that only leakage holds
 * at the 1 V start of the supply sweep, so every node gets 1 Tohm to ground.
@@ -69,6 +70,7 @@ echo "$&rref $&vbn $&ir $&kick" > final
 * the transient's operating point, so the DC values are set to zero.
 * C_AV is left to charge from zero, because the figures are the bias's.
 .include benches/hints_clear.inc
+.include benches/hints_drawn_clear.inc
 reset
 foreach source vdd vddd iref vt0 vt1 vt2 vt3 vt4 vt5
   alter $source dc = 0

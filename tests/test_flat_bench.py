@@ -31,13 +31,31 @@ def test_includes_point_at_the_copies(tmp_path):
     assert out == [f".include {tmp_path / 'drive.inc'}", ".include benches/fs_drive.inc", ".ic v(xdut.xcore_av)={vpre}"]
 
 
+FLAT_CHAIN = """.subckt ishrms_chain RFP RFN IREF IOUT VDD VDDD VSS T0 T1 T2 T3 T4 T5
+X0 xcore_xsq_a net_10_20_30_40 VSS rsil l=34u w=1u
+C0 net_10_20_30_40 VSS 1.5f
+Rfloat0 net_11_20_30_40 0 1e15
+.ends
+"""
+
+
 def test_every_copy_is_written(tmp_path):
     benches = Path(__file__).resolve().parents[1] / "benches"
-    flat_bench.main(["--benches", str(benches), "--out", str(tmp_path)])
-    for name in flat_bench.FILES:
-        text = (tmp_path / name).read_text()
+    netlist = tmp_path / "ishrms_chain.spice"
+    netlist.write_text(FLAT_CHAIN)
+    out = tmp_path / "chain"
+    flat_bench.main(["--benches", str(benches), "--out", str(out), "--netlist", str(netlist)])
+    for name in flat_bench.FILES + flat_bench.DRAWN:
+        text = (out / name).read_text()
         assert "xdut.xcore." not in text and "xdut.xpair." not in text, name
-    assert f".include {tmp_path / 'hints.inc'}" in (tmp_path / "drive.inc").read_text()
+    assert f".include {out / 'hints.inc'}" in (out / "drive.inc").read_text()
+    assert f".include {out / 'hints_drawn.inc'}" in (out / "drive.inc").read_text()
+
+
+def test_flat_nets_without_a_schematic_name_get_hints(tmp_path):
+    netlist = tmp_path / "ishrms_chain.spice"
+    netlist.write_text(FLAT_CHAIN)
+    assert flat_bench.drawn_nets(netlist, {"xdut.xcore_xsq_a"}) == ["xdut.net_10_20_30_40", "xdut.net_11_20_30_40"]
 
 
 def test_missing_include_fails(tmp_path):

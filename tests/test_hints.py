@@ -33,6 +33,16 @@ def test_port_count_mismatch_fails():
         hints.flatten(cells, "top", "x.", {}, [])
 
 
+def test_extracted_leaf_nets_by_their_highest_name(tmp_path):
+    netlist = tmp_path / "leaf.spice"
+    netlist.write_text(".subckt leaf A B\nX0 A net_1_2_3_4 B rsil l=1u w=1u\n+ m=1\nC0 net_1_2_3_4 B 1f\n"
+                       "Rfloat0 net_5_6_7_8 0 1e15\n.ends\n")
+    cells = {"top": (["p"], [["XL", "p", "q", "leaf"]])} | hints.subcircuits_of(netlist)
+    nets = []
+    hints.all_nets(cells, "top", "x.", {"p": "p"}, nets)
+    assert nets == ["x.q", "x.xl.net_1_2_3_4", "x.xl.net_5_6_7_8"]
+
+
 def test_parameter_names_are_plain():
     assert hints.parameter("xdut.xcore.xsq.a") == "hint_xdut_xcore_xsq_a"
 

@@ -23,6 +23,10 @@ READING     = ROOT / "benches" / "reading.inc"
 START       = ROOT / "benches" / "start.inc"
 MAX_DEPTH   = 8
 
+# Hints on the nets of the extracted leaves, which a command bench's netlist
+# holds only in part, so its decks leave them out.
+DRAWN_HINTS = [f"benches/hints_drawn{kind}.inc" for kind in ("", "_save", "_take", "_op", "_clear")]
+
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))\s*$", re.IGNORECASE)
 SUBCKT  = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 BENIGN  = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
@@ -47,7 +51,7 @@ def inline(path, depth=0, swap=None):
         raise BenchError(f"{path}: includes nest deeper than {MAX_DEPTH}")
     if not path.is_file():
         raise BenchError(f"{path}: missing")
-    swap = swap or {}
+    swap = {**{name: [] for name in DRAWN_HINTS}, **(swap or {})}
     lines = []
     for line in path.read_text().splitlines():
         match = INCLUDE.match(line)
