@@ -376,14 +376,22 @@ each is fixed or listed.
        converged only through ngspice's transient fallback, so its figures
        could come from a node that was never settled.
      - serious
-     - W2_FIX
+     - The stress bench starts as the reading benches do, and the preset
+       walk's largest step is 24 mV, after a 48 mV step at slow_cold fell
+       back to the transient operating point (design notes, 42). Every
+       configuration solves with KLU, under which the held operating points
+       at fast_hot converge without stepping (design notes, 43).
      - stress bench at every corner of the clean-clone CI run
    * - W3
      - Every npn13G2 runs with self-heating off, and no figure bounded what
        that leaves out.
      - serious
-     - W3_FIX
-     - W3_RUN
+     - Each unit's temperature rise from its own dissipation was applied
+       as ``dtemp`` to copies of the extracted netlists. At tt the largest
+       rise is 0.27 K and the readings move by at most 0.004 dB and the
+       pedestal by 0.1 LSB, so ``selft=0`` is kept on that bound (design
+       notes, 44).
+     - ``make self-heating`` at tt (a record outside CI)
    * - W4
      - The FS drive and the nominal trim code were computed on the
        schematic leaves, while every row runs on the extracted ones.
@@ -410,6 +418,9 @@ each is fixed or listed.
      - On a fresh clone, ``make chain`` stopped because it built nothing
        first, and ``make check`` needed packages that only CI installed.
      - serious
-     - W7_FIX
+     - A ``packages`` target installs the Python packages with pip's cache
+       under /tmp, and ``make chain`` and ``make check`` depend on it.
+       ``make chain`` draws and extracts the leaves when their netlists are
+       missing or older than their sources. ``.ci/run`` calls ``make check``.
      - ``make chain`` on a fresh clone with an empty HOME; the clean-clone CI
        run

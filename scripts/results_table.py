@@ -8,7 +8,7 @@ from pathlib import Path
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
-# Row, figure, limit, unit, corners where the lock judges it
+# Row, figure, limit, unit, corners where the lock or the configuration judges it
 ROWS = (
     ("function",   "chain.error_db",          "within +-1",   "dB",  CORNERS),
     ("transfer",   "transfer.error_db",       "at most 1",    "dB",  CORNERS),
@@ -22,6 +22,9 @@ ROWS = (
     ("input_peak", "stress.iin_peak_ratio",   "at most 0.8",  "I_B", CORNERS),
     ("stability",  "stability.phase_margin_deg", "at least 45", "deg", CORNERS),
     ("model",      "model.agreement_db",      "at most 0.2",  "dB",  CORNERS),
+    ("startup",    "startup.time_us",         "at most 10",   "us",  CORNERS),
+    ("pedestal",   "pedestal.lsb",            "within +-1",   "LSB", CORNERS),
+    ("load",       "load.difference_db",      "within +-0.05", "dB", CORNERS),
 )
 
 FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.eE+-]+)\s*$")
