@@ -4,66 +4,19 @@
 * ---------------------------------------------------------------------------
 * The input pair stays in at zero RF input, so that I_B, the impedance and
 * the capacitance at X and K are its own, and a 100 MHz current between its
-* collectors adds +-I_IN. The hierarchy follows the detector's top level, so
-* that the generated hints fit.
-.include circuits/ishrms_core.sp
+* collectors adds +-I_IN. The chain and its load are the other benches'
+* fixture, whose core and chain levels come from circuits/.
 .include circuits/ishrms_bias.sp
 .include circuits/ishrms_atten.sp
 .include circuits/ishrms_pair.sp
-.include benches/trim_code.inc
-.include benches/hints.inc
+.include benches/fixture.inc
 
-* The extracted rsil segments leave chains of nodes that only leakage holds
-* at the 1 V start of the supply sweep, and the matrix goes singular at
-* slow_cold, so every node gets 1 Tohm to ground.
-.option vntol=1e-5 rshunt=1e12
-
-* ---------------------------------------------------------------- drive settings
-.param amp    = 0
-.param fc     = 100meg
-.param vpre   = 0.6
+* ---------------------------------------------------------------- current drive between the collectors
+* The RF drive is held at zero, so RFP and RFN rest behind 50 ohm.
+.param iamp   = 0
 .param idc    = 0
-
-* ---------------------------------------------------------------- supplies and reference
-VDD     vdd   0    {vdd}
-VDDD    vddd  0    {vddd}
-IREF    0     iref 100u
-
-* ---------------------------------------------------------------- RF inputs at rest behind 50 ohm
-RSP     rfp   0    50
-RSN     rfn   0    50
-
-* ---------------------------------------------------------------- trim word through 1 kohm
-VT0     tv0   0    {vddd*(floor(code/1)-2*floor(code/2))}
-VT1     tv1   0    {vddd*(floor(code/2)-2*floor(code/4))}
-VT2     tv2   0    {vddd*(floor(code/4)-2*floor(code/8))}
-VT3     tv3   0    {vddd*(floor(code/8)-2*floor(code/16))}
-VT4     tv4   0    {vddd*(floor(code/16)-2*floor(code/32))}
-VT5     tv5   0    {vddd*(floor(code/32)-2*floor(code/64))}
-RT0     tv0   t0   1k
-RT1     tv1   t1   1k
-RT2     tv2   t2   1k
-RT3     tv3   t3   1k
-RT4     tv4   t4   1k
-RT5     tv5   t5   1k
-
-* ---------------------------------------------------------------- output into 1 kohm rppd
-VMO     iout  iol  0
-XLOAD   iol   0    0    rppd w=1u l=3.8u
-
-* ---------------------------------------------------------------- detector with current drive
-.subckt core_fixture RFP RFN IREF IOUT VDD VDDD VSS T0 T1 T2 T3 T4 T5
-XBIAS   VDD VSS IREF VBN VBP VBPC VB VCASN VCOL VCQ RREF          ishrms_bias
-XATT    RFP RFN INP INN VB VSS                                    ishrms_atten
-XPAIR   INP INN CP CN VBN VSS RREF                                ishrms_pair
-IIN     CP  CN  sin(0 {amp} {fc})
-BDC     CP  CN  i = {idc}*pow(max(v(VDD, VSS) - 1, 0)/({vdd} - 1), 2)
-XCORE   CP CN IOUT VDD VDDD VCOL VSS VB VBN VBP VBPC VCASN VCQ T0 T1 T2 T3 T4 T5  ishrms_core
-.ends core_fixture
-
-XDUT    rfp rfn iref iout vdd vddd 0 t0 t1 t2 t3 t4 t5 core_fixture
-
-.ic v(xdut.xcore.av)={vpre}
+IIN     xdut.cp xdut.cn sin(0 {iamp} {fc})
+BDC     xdut.cp xdut.cn i = {idc}*pow(max(v(vdd) - 1, 0)/({vdd} - 1), 2)
 
 .control
 set num_threads=1
@@ -78,7 +31,11 @@ let shots   = 20
 let vtz     = 8.617333e-5*($temp + 273.15)
 * peak I_IN of 0.375 I_B, 6 dB below full scale
 let ipeak   = 0.375*ibn
-alterparam amp=$&ipeak
+* The RF drive stays off. Its gate would still cut the time step at an edge
+* every carrier period, so its envelope is slowed to 1 Hz.
+alterparam amp=0
+alterparam fenv=1
+alterparam iamp=$&ipeak
 alterparam fc=$&fcar
 
 * ---------------------------------------------------------------- first preset

@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 from ishrms import trim                 # noqa: E402
-from ishrms.bench import BenchError, START, deck, inline, printed_value, setting, simulate  # noqa: E402
+from ishrms.bench import (BenchError, HINTS_OP, HINTS_SAVE, HINTS_TAKE, READING, START, deck, inline,  # noqa: E402
+                          printed_value, setting, simulate)
 from ishrms.bench import log_failures   # noqa: E402,F401
 from readings import reading, report    # noqa: E402
 
@@ -29,6 +30,14 @@ TRIM_BELOW_DB   = -trim.LEVEL_DB
 GAIN_BELOW_DB   = 6
 CARRIER_HZ      = 100e6
 PERIODS         = 10
+HOLD_STEP_V     = 0.01
+SHUT_LN_S       = 7
+OPEN_LN_S       = -35
+PATH_STEP       = 0.0125
+SHUT_PATH       = 0
+OPEN_PATH       = 1
+RATIO_PATH      = 2
+RATIO_BIT       = trim.CODE_RATIO.bit_length() - 1
 
 
 # ---------------------------------------------------------------------------
@@ -43,9 +52,24 @@ def drive(below_db):
             f"compose periods   values {PERIODS}"]
 
 
-def zero_input(name, code):
-    return ([f"alterparam code={code}", f"echo \"bench step {name}\""] + inline(START)
-            + [f"echo \"i(vmo) = $&ifree\" > {name}"])
+# One control voltage, v(path), takes a die from AV held to AV let go and
+# then turns on trim bit 4 with the code's own bit source at zero. Between
+# 0 and 1 the switch to the hold opens, its conductance falling from
+# exp(SHUT) to exp(OPEN) siemens, and between 1 and 2 a current into T4
+# raises it by VDDD through the trim word's 1 kohm, which is code 16 from
+# code 0. A DC sweep of VPATH moves along that path by continuation.
+# Operating points that let AV go or hold it again in one step, started
+# from the hints, needed gmin and source stepping at fast_hot and then fell
+# back to a transient operating point.
+def hold_switch():
+    span = SHUT_LN_S - OPEN_LN_S
+    return ["* AV held through a switch, and trim bit 4 raised, along one path",
+            f".param path = {OPEN_PATH:g}",
+            f"VHOLD   hold  0    dc {HOLD_V}",
+            "VPATH   path  0    dc {path}",
+            f"BHOLD   xdut.xcore.av hold i = exp({SHUT_LN_S:g} - {span:g}*min(max(v(path), 0), 1))"
+            "*(v(xdut.xcore.av) - v(hold))",
+            f"BBIT    0     t{RATIO_BIT}   i = max(v(path) - 1, 0)*v(vddd)/1e3"]
 
 
 def averager_current():
@@ -55,16 +79,132 @@ def averager_current():
     return "+".join(terms)
 
 
-def held_pedestal(name, code, sweep=True):
-    """Zero-input current from the squarer into AV with AV held, signed.
+def held_start(code):
+    """Supply sweep with AV held, at one code.
 
-    Without the supply sweep the operating point starts from the hints of
-    the last one, which the hold makes a near neighbour.
+    The sweep with AV open lost Newton's method near 1.7 V at 27 C, where
+    gmin and source stepping took most of a minute, and fell back to a
+    transient operating point at fast_hot. Held, the same sweep converges
+    point by point.
     """
-    start = inline(START) if sweep else ["reset", "op"]
-    return ([f"alterparam code={code}", f"echo \"bench step {name}\""] + start
-            + [f"let pedestal = {averager_current()} + @vhold[i]",
-               f"echo \"pedestal = $&pedestal\" > {name}"])
+    return [f"alterparam code={code}", f"alterparam path={SHUT_PATH:g}"] + inline(START)
+
+
+def held_point(code):
+    """Operating point with AV held, from the hints of the last one, which it leaves as the next one's."""
+    return ([f"alterparam code={code}", f"alterparam path={SHUT_PATH:g}", "reset"] + inline(HINTS_SAVE)
+            + ["save i(vmo)", "op"] + inline(HINTS_OP))
+
+
+def along(stop):
+    """Sweep of the path from AV held at the present code, whose hints it starts from, to stop.
+
+    Leaves the hints of the last point, I_OUT at every whole step of the
+    path in reading0, reading1 and so on, and AV at the end in vfree.
+    """
+    count = round(stop / PATH_STEP)
+    lines = ["reset"] + inline(HINTS_SAVE) + ["save i(vmo) v(path)",
+             f"dc vpath {SHUT_PATH:g} {stop + PATH_STEP / 2:g} {PATH_STEP:g}",
+             "let hintpoint = length(v(path)) - 1"] + inline(HINTS_TAKE)
+    lines += ["let vfree = v(xdut.xcore.av)[hintpoint]", "set carry_free = \"$&vfree\"",
+              "set carry_points = \"$&hintpoint\""]
+    for whole in range(1, round(stop) + 1):
+        index = round(whole / PATH_STEP)
+        lines += [f"let reading = i(vmo)[{index}]", f"let reached = v(path)[{index}]",
+                  f"set carry_reading{whole} = \"$&reading\"", f"set carry_reached{whole} = \"$&reached\""]
+    lines += ["destroy all",
+              f"if abs($carry_points - {count}) > 0.5",
+              f"  echo \"path sweep ended after $carry_points steps, not {count}\"",
+              "  quit 1",
+              "end"]
+    for whole in range(1, round(stop) + 1):
+        lines += [f"if abs($carry_reached{whole} - {whole}) > 1e-6",
+                  f"  echo \"path sweep stood at $carry_reached{whole}, not {whole}\"",
+                  "  quit 1",
+                  "end",
+                  f"let reading{whole} = $carry_reading{whole}"]
+    return lines + ["let vfree = $carry_free"]
+
+
+def held_pedestal(name):
+    """Zero-input current from the squarer into AV with AV held, signed."""
+    return [f"let pedestal = {averager_current()} + @vhold[i]", f"echo \"pedestal = $&pedestal\" > {name}"]
+
+
+def zero_input(name, whole):
+    return [f"echo \"i(vmo) = $&reading{whole}\" > {name}"]
+
+
+def reading_start(code, below_db):
+    """Stand-in for the reading's start, reached through AV held.
+
+    The held sweep gives the code's pedestal and the averager's current at
+    the hold. From them the equilibrium of the case is estimated as the AV
+    at which the averager carries the pedestal and the nominal mean square,
+    and the hold is swept there. The start then reports that held point as
+    vnow and vfree, with a Q6 current of 1 A in qfree, so that the
+    reading's first preset, vfree + V_T ln(1 + I_MS/qfree), is the point
+    itself and its preset walk a single step from exact hints. A die whose
+    estimate lies under 0.2 V settles near the rest of its negative
+    pedestal, and is let go at zero input as the reading's own start
+    would leave it.
+    """
+    ms = 0.75 * 0.75 * trim.IB / 2 * 10 ** (-below_db / 10)
+    lines = held_start(code)
+    lines += [f"let averager = {averager_current()}",
+              "let pedestal = averager + @vhold[i]",
+              "let vguess = 0",
+              f"if pedestal + {ms:.6g} > averager*exp((0.2 - {HOLD_V})/vtz)",
+              f"  let vguess = {HOLD_V} + vtz*ln((pedestal + {ms:.6g})/averager)",
+              "end",
+              "echo \"held at $&vfree V: pedestal $&pedestal A, averager $&averager A, equilibrium estimate $&vguess V\"",
+              "set carry_guess = \"$&vguess\"",
+              "destroy all",
+              "let vguess = $carry_guess"]
+
+    # Hold swept to the estimate
+    lines += ["if vguess > 0",
+              f"  let holdsteps = ceil(abs(vguess - {HOLD_V})/{HOLD_STEP_V})",
+              "  if holdsteps < 1",
+              "    let holdsteps = 1",
+              "  end",
+              f"  let holdstep = (vguess - {HOLD_V})/holdsteps",
+              "  if abs(holdstep) < 1e-6",
+              "    let holdstep = 1e-6",
+              "  end",
+              "  let holdstop = vguess + holdstep/2",
+              "  reset"] + inline(HINTS_SAVE) + [
+              "  save i(vmo)",
+              f"  dc vhold {HOLD_V} $&holdstop $&holdstep",
+              "  let hintpoint = length(v(xdut.xcore.av)) - 1"] + inline(HINTS_TAKE) + [
+              "  let vheld = v(xdut.xcore.av)[hintpoint]",
+              "  set carry_held = \"$&vheld\"",
+              "  set carry_guess = \"$&vguess\"",
+              "  destroy all",
+              "  if abs($carry_held - $carry_guess) > 1e-4",
+              "    echo \"hold sweep ended at $carry_held V, not $carry_guess V\"",
+              "    quit 1",
+              "  end",
+              "  let vfree = $carry_held",
+              "  let qfree = 1",
+              "  echo \"reading starts held at the estimate: AV $&vfree V\"",
+              "else"]
+
+    # Zero input with AV let go
+    lines += along(OPEN_PATH)
+    lines += ["  let ifree = reading1",
+              "  let qfree = 16*@q.xdut.xcore.xav.xq6_0.qnpn13g2[ic]",
+              "  echo \"zero-input operating point with AV let go: AV $&vfree V\"",
+              "end",
+              f"alterparam path={OPEN_PATH:g}",
+              "let vnow = vfree"]
+    return lines
+
+
+def reading_steps(code, below_db):
+    """One reading at a code, whose start is reached through AV held."""
+    return ([f"alterparam code={code}", "reset"] + drive(below_db)
+            + inline(READING, swap={START: reading_start(code, below_db)}))
 
 
 def untrimmed(p32, p0):
@@ -94,11 +234,21 @@ def main():
     print(f"# corner {corner}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}, "
           f"gain read at {setting('SIGNOFF_TEMP')} C and {setting('SIGNOFF_VDD')} V")
 
-    # Zero-input trim readings at 27 C and 3.0 V
+    # Untrimmed pedestal with AV held where the nominal die sits 14 dB below
+    # full scale, so that a negative pedestal does not clip, then the
+    # zero-input trim readings with AV let go, each from the last one's hints
     overrides = [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}"]
-    steps = ["alterparam amp=0"] + zero_input("r0", 0) + zero_input("r16", trim.CODE_RATIO)
-    simulate(folder / "trim", deck("zero-input trim readings at 27 C and 3.0 V", header, netlist, overrides, steps,
-                                   readings=False))
+    steps = ["alterparam amp=0", "echo \"bench step p32\""] + held_start(trim.CODE_ZERO) + held_pedestal("p32")
+    steps += ["echo \"bench step p0\""] + held_point(0) + held_pedestal("p0")
+    steps += ["echo \"bench step r0 and r16\""] + along(RATIO_PATH) + zero_input("r0", 1) + zero_input("r16", 2)
+    simulate(folder / "trim", deck("pedestal and zero-input trim readings at 27 C and 3.0 V", header, netlist,
+                                   overrides, steps, hold_switch(), readings=False))
+    p32 = printed_value(folder / "trim" / "p32", "pedestal")
+    p0 = printed_value(folder / "trim" / "p0", "pedestal")
+    epsilon, lsb, margin = untrimmed(p32, p0)
+    print(f"# pedestal at code 32 {p32 * 1e9:.2f} nA, code 0 adds {(p0 - p32) * 1e9:.1f} nA, "
+          f"so epsilon {epsilon:.3f} LSB of {lsb * 1e9:.2f} nA with AV held at {HOLD_V} V")
+    print(f"margin_lsb = {margin:.4f}")
     r0 = printed_value(folder / "trim" / "r0", "i(vmo)")
     r16 = printed_value(folder / "trim" / "r16", "i(vmo)")
 
@@ -107,35 +257,24 @@ def main():
     kind = trim.method(r0, r16)
     r14 = None
     if kind == "fallback":
-        steps = ["alterparam amp=0", "alterparam code=0", "reset", "echo \"bench step r14\""] + drive(TRIM_BELOW_DB)
-        simulate(folder / "level", deck("-14 dB trim reading at 27 C and 3.0 V", header, netlist, overrides, steps))
+        steps = ["alterparam amp=0", "echo \"bench step r14\""] + reading_steps(0, TRIM_BELOW_DB)
+        simulate(folder / "level", deck("-14 dB trim reading at 27 C and 3.0 V", header, netlist, overrides, steps,
+                                        hold_switch(), readings=False))
         level = reading(folder / "level", 0)
         report(level, "r14")
         r14 = level.reading
     print(f"# R0 {r0 * 1e6:.4f} uA and R16 {r16 * 1e6:.4f} uA from zero-input operating points, "
           + (f"R14 {r14 * 1e6:.4f} uA" if r14 is not None else f"R14 not taken by the {kind} method"))
 
-    # Untrimmed pedestal, measured with AV held where the nominal die sits
-    # 14 dB below full scale, so that a negative pedestal does not clip
-    steps = ["alterparam amp=0"] + held_pedestal("p32", trim.CODE_ZERO) + held_pedestal("p0", 0, sweep=False)
-    elements = ["* AV held for the pedestal", f"VHOLD xdut.xcore.av 0 dc {HOLD_V}"]
-    simulate(folder / "pedestal", deck("untrimmed pedestal at 27 C and 3.0 V", header, netlist, overrides, steps,
-                                       elements, readings=False))
-    p32 = printed_value(folder / "pedestal" / "p32", "pedestal")
-    p0 = printed_value(folder / "pedestal" / "p0", "pedestal")
-    epsilon, lsb, margin = untrimmed(p32, p0)
-    print(f"# pedestal at code 32 {p32 * 1e9:.2f} nA, code 0 adds {(p0 - p32) * 1e9:.1f} nA, "
-          f"so epsilon {epsilon:.3f} LSB of {lsb * 1e9:.2f} nA with AV held at {HOLD_V} V")
-
     # Code by the trim procedure
     result = trim.solve(r0, r16, r14)
     print(f"# procedure: code {result.code}, epsilon {figure(result.epsilon_lsb)} LSB, method {result.method}, "
           f"trim gain {figure(result.gain_db)} dB")
-    print(f"margin_lsb = {margin:.4f}")
 
     # Gain at the corner's temperature and supply
-    steps = [f"alterparam code={result.code}", "reset", "echo \"bench step gain\""] + drive(GAIN_BELOW_DB)
-    simulate(folder / "gain", deck(f"gain at code {result.code}", header, netlist, [], steps))
+    steps = ["echo \"bench step gain\""] + reading_steps(result.code, GAIN_BELOW_DB)
+    simulate(folder / "gain", deck(f"gain at code {result.code}", header, netlist, [], steps, hold_switch(),
+                                   readings=False))
     gain = reading(folder / "gain", 0)
     report(gain, "gain")
     print(f"gain_error_db = {gain.error_db:.4f}")

@@ -11,14 +11,16 @@ sys.path.insert(0, str(ROOT / "scripts" / "tables"))
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 sys.path.insert(0, str(ROOT / "python"))
 
+from ishrms.bench import FIXTURE, inline  # noqa: E402
 from ngspice_run import run_deck  # noqa: E402,F401
 
 # The configuration whose netlists the generators simulate, so that the drive
 # level and trim code hold for the same drawn leaves as the sign-off
 CONFIG = ROOT / "signoff" / "ishrms.toml"
 
+# Leaves only. The fixture brings the core and chain levels from circuits/.
 CELLS = ["ishrms_bias", "ishrms_atten", "ishrms_pair", "ishrms_squarer",
-         "ishrms_averager", "ishrms_rooter", "ishrms_core", "ishrms_chain"]
+         "ishrms_averager", "ishrms_rooter"]
 
 # Process and passives of each corner, at the trim's 27 C and 3.0 V
 PROCESSES = {
@@ -27,8 +29,9 @@ PROCESSES = {
     "ff": ("mos_ff", "hbt_bcs", "res_bcs", "cap_bcs"),
 }
 
-# Parameters that each generator sets for itself
-GENERATOR_SET = {"benches/fs_drive.inc", "benches/trim_code.inc"}
+# Generated parameters that each generator sets for itself
+DRIVE_LEVEL = "benches/fs_drive.inc"
+TRIM_CODE   = "benches/trim_code.inc"
 
 # The start sweep's first points may need gmin stepping. The log reports
 # it in notes and stepping warnings, which are not failures.
@@ -44,7 +47,7 @@ def header(process="tt", temperature=27, vdd=3.0, vddd=1.2):
 
 
 def netlists(config=CONFIG):
-    """{cell: path} of each cell, the extracted netlist where the configuration gives one."""
+    """{cell: path} of each leaf, the extracted netlist where the configuration gives one."""
     settings = tomllib.loads(Path(config).read_text())
     library = settings.get("library", {})
     own = {cell["name"]: cell for cell in settings.get("cell", [])}
@@ -69,17 +72,16 @@ def cells(config=CONFIG):
     return "\n".join(texts)
 
 
-def inlined(path):
-    """Bench text with the bench's own includes in place.
+def inlined(path, swap=None):
+    """A bench file with its includes in place, as the command benches inline it."""
+    return "\n".join(inline(ROOT / path, swap=swap))
 
-    Cells come from cells() and the drive level and trim code from each
-    generator, so those includes are dropped.
-    """
-    lines = []
-    for line in (ROOT / path).read_text().splitlines():
-        words = line.split()
-        if not words or words[0].lower() != ".include":
-            lines.append(line)
-        elif words[1].startswith("benches/") and words[1] not in GENERATOR_SET:
-            lines.append(inlined(words[1]))
-    return "\n".join(lines)
+
+def fixture(vfs=None, code=None):
+    """The benches' fixture, with the generator's own drive level or trim code where given."""
+    swap = {}
+    if vfs is not None:
+        swap[DRIVE_LEVEL] = [f".param vfs = {vfs}"]
+    if code is not None:
+        swap[TRIM_CODE] = [f".param code = {code}"]
+    return inlined(FIXTURE.relative_to(ROOT), swap)

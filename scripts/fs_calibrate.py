@@ -5,7 +5,7 @@
 import argparse
 from pathlib import Path
 
-from decks import STEPPING, cells, header, run_deck, inlined
+from decks import STEPPING, cells, fixture, header, run_deck, inlined
 from ishrms import measure, wrdata
 
 CARRIER_HZ  = 100e6
@@ -24,9 +24,7 @@ def deck(amplitude):
     return f"""* full-scale calibration at the typical corner
 {header()}
 {cells()}
-.param vfs = {amplitude}
-.param code = 32
-{inlined("benches/fixture.inc")}
+{fixture(vfs=amplitude, code=32)}
 .control
 set num_threads=1
 set wr_singlescale

@@ -6,7 +6,7 @@ import argparse
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from decks import ROOT, STEPPING, cells, header, run_deck, inlined
+from decks import STEPPING, cells, fixture, header, run_deck, inlined
 from ishrms import trim
 from readings import reading
 
@@ -17,9 +17,7 @@ def deck(process):
     return f"""* nominal trim readings, {process} process at 27 C and 3.0 V
 {header(process)}
 {cells()}
-{(ROOT / "benches" / "fs_drive.inc").read_text()}
-.param code = 0
-{inlined("benches/fixture.inc")}
+{fixture(code=0)}
 .control
 set num_threads=1
 alterparam code=0

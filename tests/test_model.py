@@ -285,6 +285,12 @@ def test_inline_swaps_a_named_include():
     assert not [line for line in lines if line.lower().startswith(".nodeset")]
 
 
+def test_inline_swaps_an_include_named_by_its_path():
+    lines = inline(ROOT / "benches" / "reading.inc", swap={ROOT / "benches" / "start.inc": ["* start swapped"]})
+    assert "* start swapped" in lines
+    assert not [line for line in lines if "supply sweep" in line]
+
+
 def test_model_deck_replaces_the_chain(tmp_path):
     text = bench.model_deck(tmp_path / "header.spice", tmp_path / "ishrms.osdi", FITTED, 2e-6, 0.193)
     lines = text.splitlines()

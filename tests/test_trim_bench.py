@@ -89,3 +89,47 @@ def test_log_failures():
             "case 0 did not balance after 8 shots\n")
     assert bench.log_failures(text) == ["Error: Transient op failed, timestep too small",
                                         "case 0 did not balance after 8 shots"]
+
+
+# ---------------------------------------------------------------------------
+# Deck text
+# ---------------------------------------------------------------------------
+
+def analyses(lines):
+    return [line.split()[:2] for line in lines if line.split()[:1] in (["dc"], ["op"], ["tran"])]
+
+
+def test_reading_start_sweeps_the_supply_once():
+    lines = bench.reading_start(20, 6)
+    sweeps = [words for words in analyses(lines) if words == ["dc", "vdd"]]
+    assert len(sweeps) == 1
+    assert ["dc", "vhold"] in analyses(lines)
+    assert ["dc", "vpath"] in analyses(lines)
+
+
+def test_reading_start_stands_in_for_the_start():
+    lines = bench.reading_steps(20, 6)
+    assert not [line for line in lines if line.lower().startswith(".include")]
+    assert len([words for words in analyses(lines) if words == ["dc", "vdd"]]) == 1
+    assert "alterparam code=20" in lines
+
+
+def test_reading_runs_with_the_switch_open():
+    lines = [line.strip() for line in bench.reading_start(0, 14)]
+    assert lines[-2:] == [f"alterparam path={bench.OPEN_PATH:g}", "let vnow = vfree"]
+
+
+def test_path_sweep_reads_each_whole_step():
+    lines = bench.along(bench.RATIO_PATH)
+    sweep = next(line for line in lines if line.startswith("dc vpath"))
+    start, stop, step = (float(word) for word in sweep.split()[2:])
+    assert start == bench.SHUT_PATH
+    assert round((stop - start) / step - 0.5) == round(bench.RATIO_PATH / bench.PATH_STEP)
+    assert f"let reading = i(vmo)[{round(1 / bench.PATH_STEP)}]" in lines
+    assert f"let reading = i(vmo)[{round(2 / bench.PATH_STEP)}]" in lines
+
+
+def test_bit_current_raises_the_ratio_code():
+    assert 1 << bench.RATIO_BIT == 16
+    element = next(line for line in bench.hold_switch() if line.startswith("BBIT"))
+    assert element.split()[2] == f"t{bench.RATIO_BIT}"

@@ -21,6 +21,9 @@ CONFIG      = ROOT / "signoff" / "ishrms.toml"
 FIXTURE     = ROOT / "benches" / "fixture.inc"
 READING     = ROOT / "benches" / "reading.inc"
 START       = ROOT / "benches" / "start.inc"
+HINTS_SAVE  = ROOT / "benches" / "hints_save.inc"
+HINTS_OP    = ROOT / "benches" / "hints_op.inc"
+HINTS_TAKE  = ROOT / "benches" / "hints_take.inc"
 MAX_DEPTH   = 8
 
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))\s*$", re.IGNORECASE)
@@ -40,14 +43,14 @@ class BenchError(Exception):
 def inline(path, depth=0, swap=None):
     """Lines of a deck with its includes in place.
 
-    swap maps an included file, relative to the project's root, to the lines
-    that stand in its place.
+    swap maps an included file, relative to the project's root or absolute,
+    to the lines that stand in its place.
     """
     if depth > MAX_DEPTH:
         raise BenchError(f"{path}: includes nest deeper than {MAX_DEPTH}")
     if not path.is_file():
         raise BenchError(f"{path}: missing")
-    swap = swap or {}
+    swap = {_relative(ROOT / key): value for key, value in (swap or {}).items()}
     lines = []
     for line in path.read_text().splitlines():
         match = INCLUDE.match(line)
