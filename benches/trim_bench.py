@@ -31,6 +31,7 @@ GAIN_BELOW_DB   = 6
 CARRIER_HZ      = 100e6
 PERIODS         = 10
 HOLD_STEP_V     = 0.01
+LOWEST_START_V  = 0.5
 SHUT_LN_S       = 7
 OPEN_LN_S       = -35
 PATH_STEP       = 0.0125
@@ -138,28 +139,45 @@ def zero_input(name, whole):
 def reading_start(code, below_db):
     """Stand-in for the reading's start, reached through AV held.
 
-    The held sweep gives the code's pedestal and the averager's current at
-    the hold. From them the equilibrium of the case is estimated as the AV
-    at which the averager carries the pedestal and the nominal mean square,
-    and the hold is swept there. The start then reports that held point as
-    vnow and vfree, with a Q6 current of 1 A in qfree, so that the
-    reading's first preset, vfree + V_T ln(1 + I_MS/qfree), is the point
-    itself and its preset walk a single step from exact hints. A die whose
-    estimate lies under 0.2 V settles near the rest of its negative
-    pedestal, and is let go at zero input as the reading's own start
-    would leave it.
+    The held sweep leaves AV at the hold and the averager's current there.
+    A transient of two windows with the case's drive and AV still held then
+    gives the squarer's mean output, pedestal and mean square together, as
+    the averager's current plus the mean current into the hold over the
+    second window. The equilibrium lies where the averager carries that
+    mean, V_T ln(mean/averager) from the hold, and the hold is swept there.
+    The start then reports that held point as vnow and vfree, with a Q6
+    current of 1 A in qfree, so that the reading's first preset,
+    vfree + V_T ln(1 + I_MS/qfree), is the point itself and its preset walk
+    a single step from exact hints.
+
+    Below 0.5 V an operating point with C_AV held by .ic did not converge
+    at fast_hot even from those hints, so a die whose equilibrium lies
+    lower, or whose mean output is not positive, is let go at zero input
+    and read from its rest, as the reading's own start would leave it.
     """
-    ms = 0.75 * 0.75 * trim.IB / 2 * 10 ** (-below_db / 10)
+    window = PERIODS / CARRIER_HZ
+    step = 1 / (30 * CARRIER_HZ)
     lines = held_start(code)
     lines += [f"let averager = {averager_current()}",
-              "let pedestal = averager + @vhold[i]",
+              "set carry_averager = \"$&averager\"",
+              f"let probe = vfs*exp(-ln(10)*{below_db:g}/20)",
+              "alterparam amp=$&probe",
+              f"alterparam vpre={HOLD_V}",
+              "reset",
+              "save i(vhold)",
+              f"tran {step:.6g} {2 * window:.6g} 0 {step:.6g}",
+              f"meas tran diverted avg i(vhold) from={window:.6g} to={2 * window - step / 10:.6g}",
+              "let averager = $carry_averager",
+              "let carried = averager + diverted",
               "let vguess = 0",
-              f"if pedestal + {ms:.6g} > averager*exp((0.2 - {HOLD_V})/vtz)",
-              f"  let vguess = {HOLD_V} + vtz*ln((pedestal + {ms:.6g})/averager)",
+              f"if carried > averager*exp(({LOWEST_START_V} - {HOLD_V})/vtz)",
+              f"  let vguess = {HOLD_V} + vtz*ln(carried/averager)",
               "end",
-              "echo \"held at $&vfree V: pedestal $&pedestal A, averager $&averager A, equilibrium estimate $&vguess V\"",
+              "echo \"held at $&vfree V with drive: mean output $&carried A, averager $&averager A, "
+              "equilibrium estimate $&vguess V\"",
               "set carry_guess = \"$&vguess\"",
               "destroy all",
+              "alterparam amp=0",
               "let vguess = $carry_guess"]
 
     # Hold swept to the estimate

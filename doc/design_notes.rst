@@ -615,3 +615,28 @@ of a model's voltage warning and a gmin stepping note. ngspice writes its
 notes to stderr and the models' warnings to buffered stdout, which shared
 one file, so lines split each other. The generators' runs now write stderr
 to a file of its own, and both files are scanned.
+
+42. Trim samples without a figure
+=================================
+
+At the start of this work three trim samples gave no figure: seed 2 at
+fast_hot, whose supply sweep with AV open fell back to a transient
+operating point near 1.7 V and failed there, and seeds 1 and 2 at tt, whose
+gain reading started at the rest of a negative pedestal (0.14 and 0.10 V)
+and lost the held preset ten times in the first steps of the walk. The
+supply sweep with AV open needed gmin and source stepping near 1.7 V at 27
+C in the trim decks of all four samples run before the change, while the
+same sweep with AV held converged point by point, and an operating point
+that let AV go from the hints in one step needed stepping at fast_hot and
+fell back to a transient operating point as well. The trim bench now holds
+AV for its one supply sweep, through a behavioural switch to the hold, and
+lets it go by a DC sweep of the switch's control, so that each point starts
+from the last. The same sweep then turns on trim bit 4 by a current into
+T4, which takes the die from code 0 to code 16 with AV open (R0 and R16).
+The gain reading starts held at its estimated equilibrium, the AV at which
+the averager carries the held pedestal and the nominal mean square, so that
+it does not walk up from the rest. The die's own gain is not known there,
+and at tt seed 4, whose pedestal took up all but -1.3 uA of the nominal 7.1
+uA, settled near 0.51 V after a start at its rest. The estimate therefore
+takes at least a twentieth of the mean square, and only a die whose
+pedestal exceeds the mean square by half of it starts at the rest.
