@@ -369,3 +369,161 @@ Every figure is from the schematic of the bias, attenuator and pair with
 the extracted squarer, averager and rooter, as in the sign-off. The build
 folder is not committed.
 
+
+
+6. Trim bench
+=============
+
+A trim sample runs two ngspice decks, and a third only where the trim
+procedure falls back on the -14 dB reading. The first deck, at 27 C and
+3.0 V, sweeps the supply once with AV held at 0.58 V at code 32, which
+gives the held pedestal at code 32, and takes the held operating point at
+code 0 from its hints. One DC sweep of a control voltage then opens a
+switch between AV and the hold and afterwards raises trim bit 4, so that
+R0 and R16 are read at zero input with AV let go, each point of the sweep
+starting from the last. The second deck, at the corner, sweeps the supply
+once with AV held at the chosen code, runs two windows of the -6 dB drive
+with AV still held, and takes the equilibrium of the reading from the mean
+current into the hold. The hold is swept there, and the reading starts
+from that point. A die whose equilibrium lies below 0.5 V is let go at zero
+input and read from its rest. Nothing is carried from one run to another.
+
+Before the change a sample ran three decks (four on the fallback path),
+each from a supply sweep with AV open. That sweep needed gmin and source
+stepping near 1.7 V at 27 C, and fell back to a transient operating point
+at fast_hot, and a die whose reading started at the rest of a negative
+pedestal walked its preset up through held operating points below 0.5 V
+(design notes, note 42).
+
+6.1 Samples before and after
+----------------------------
+
+The table below gives the CPU minutes and figures of the samples that were
+run before and after the change. A sample's minutes are the time from its
+first deck to its last file (each sample is one single-threaded ngspice run
+at a time), with four to six other simulations on the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 12 24 12 24
+
+   * - Corner
+     - Seed
+     - Before
+     - Margin, gain before
+     - After
+     - Margin, gain after
+   * - tt
+     - 1
+     - 13.1
+     - -9.6226 LSB, none (preset lost ten times)
+     - 1.67
+     - -9.6226 LSB, -0.2701 dB
+   * - tt
+     - 2
+     - 12.3
+     - -35.1679 LSB, none (preset lost ten times)
+     - 1.33
+     - -35.1681 LSB, -3.3600 dB
+   * - fast_hot
+     - 1
+     - 5.97
+     - -2.2755 LSB, +1.5449 dB
+     - 4.91
+     - -2.2755 LSB, +1.5471 dB
+   * - fast_hot
+     - 2
+     - 3.99
+     - none (supply sweep failed)
+     - 2.76
+     - -33.4171 LSB, -2.8897 dB
+
+The margins agree within 0.0002 LSB, because the held pedestal is taken as
+before, and the one gain that both gave within 0.0022 dB.
+
+6.2 Cost of the ten samples
+---------------------------
+
+The table below gives the CPU minutes of each sample after the change at
+each corner, and the total of the ten.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Seed
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 1
+     - 1.67
+     - 1.82
+     - 4.91
+   * - 2
+     - 1.33
+     - 3.24 (no gain)
+     - 2.76
+   * - 3
+     - 1.63
+     - 2.24
+     - 1.92
+   * - 4
+     - 1.63
+     - 2.16
+     - 1.51
+   * - 5
+     - 2.18
+     - 3.21 (with -14 dB reading)
+     - 2.16
+   * - 6
+     - 1.81
+     - 2.10
+     - 5.43 (no gain)
+   * - 7
+     - 1.86
+     - 2.10
+     - 5.78
+   * - 8
+     - 1.84
+     - 1.71
+     - 5.07
+   * - 9
+     - 1.65
+     - 1.37
+     - 4.34
+   * - 10
+     - 1.64
+     - 1.81
+     - 2.22
+   * - Total
+     - 17.2
+     - 21.8
+     - 36.1
+
+The 30 samples take 75 CPU minutes against about 104 before (Section 2),
+and the longest 5.8 minutes against 13.1 for tt seed 1 before the change.
+At tt a sample takes 1.3 to 2.2 minutes. At fast_hot up to five operating
+points of a sample with C_AV held by .ic, in the preset walk and at the
+start of the shots, need gmin and source stepping, which the design notes
+(note 34) put at 35 to 50 s each, and the five samples with three or more
+of them take 4.3 to 5.8 minutes. The target of 45 minutes is not reached.
+
+Two samples still give no gain figure, and with it no margin in the
+sign-off, because the command exits with an error: seed 2 at slow_cold,
+whose held supply sweep was lost near 1.93 V in a bias npn13G2 at -20 C,
+and seed 6 at fast_hot (design notes, note 42). Where the held supply sweep
+of the gain reading fails, the bench now runs the reading again from its
+own start, with AV open.
+
+6.3 Runs
+--------
+
+Every run was made on this machine with the schematic of the bias,
+attenuator, pair, averager and rooter and the extracted squarer, as the
+trim bench simulates them. The folders are build/time_trim_CORNER_new for
+the samples after the change (``signoff sim`` with ``--samples 10 -j 2``),
+build/time_trim_tt_before and build/time_trim_fast_hot_before for seeds 1
+and 2 before it (``signoff sim`` with ``--samples 2 -j 1``, of which only
+tt seed 2 and fast_hot seeds 1 and 2 ran the code before the change), and
+build/time_trim_tt_base/s1 for tt seed 1 before it, run from a copy of the
+sources before the change with the sample's own header outside signoff.

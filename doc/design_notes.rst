@@ -633,10 +633,15 @@ AV for its one supply sweep, through a behavioural switch to the hold, and
 lets it go by a DC sweep of the switch's control, so that each point starts
 from the last. The same sweep then turns on trim bit 4 by a current into
 T4, which takes the die from code 0 to code 16 with AV open (R0 and R16).
-The gain reading starts held at its estimated equilibrium, the AV at which
-the averager carries the held pedestal and the nominal mean square, so that
-it does not walk up from the rest. The die's own gain is not known there,
-and at tt seed 4, whose pedestal took up all but -1.3 uA of the nominal 7.1
-uA, settled near 0.51 V after a start at its rest. The estimate therefore
-takes at least a twentieth of the mean square, and only a die whose
-pedestal exceeds the mean square by half of it starts at the rest.
+The gain reading runs two windows of its drive with AV still held, takes
+its equilibrium from the mean current into the hold, and starts held there,
+so that it does not walk up from the rest. An estimate from the held
+pedestal and the nominal mean square alone missed by up to 20 mV, and at tt
+seed 4, whose pedestal took up all but -1.3 uA of the nominal 7.1 uA, found
+no equilibrium where the reading settled near 0.51 V. With the held drive
+the first shot of fast_hot seed 5 was balanced to 0.02%. A die whose
+equilibrium lies below 0.5 V is still read from its rest. At fast_hot seed
+6 (equilibrium 0.518 V) the operating point of the third shot, with C_AV
+held by .ic, fell back to a transient operating point and dropped the
+preset, although the walk's operating point at the same preset had
+converged just before, so that sample still gives no figure.
