@@ -32,7 +32,6 @@ CARRIER_HZ      = 100e6
 PERIODS         = 10
 HOLD_STEP_V     = 0.01
 LOWEST_START_V  = 0.5
-HELD_MARK       = "held at"
 SHUT_LN_S       = 7
 OPEN_LN_S       = -35
 PATH_STEP       = 0.0125
@@ -174,7 +173,7 @@ def reading_start(code, below_db):
               f"if carried > averager*exp(({LOWEST_START_V} - {HOLD_V})/vtz)",
               f"  let vguess = {HOLD_V} + vtz*ln(carried/averager)",
               "end",
-              f"echo \"{HELD_MARK} $&vfree V with drive: mean output $&carried A, averager $&averager A, "
+              "echo \"held at $&vfree V with drive: mean output $&carried A, averager $&averager A, "
               "equilibrium estimate $&vguess V\"",
               "set carry_guess = \"$&vguess\"",
               "destroy all",
@@ -292,21 +291,9 @@ def main():
 
     # Gain at the corner's temperature and supply
     steps = ["echo \"bench step gain\""] + reading_steps(result.code, GAIN_BELOW_DB)
-    run = folder / "gain"
-    try:
-        simulate(run, deck(f"gain at code {result.code}", header, netlist, [], steps, hold_switch(),
-                           readings=False))
-    except BenchError as error:
-        if HELD_MARK in (run / "gain.log").read_text(errors="replace"):
-            raise
-
-        # The held supply sweep was lost (seen at slow_cold near 1.93 V in a
-        # bias npn13G2), so the reading runs again from its own start
-        print(f"# held start failed, reading from the supply sweep with AV open: {error}")
-        steps = [f"alterparam code={result.code}", "reset", "echo \"bench step gain\""] + drive(GAIN_BELOW_DB)
-        run = folder / "gain_open"
-        simulate(run, deck(f"gain at code {result.code}", header, netlist, [], steps, hold_switch()))
-    gain = reading(run, 0)
+    simulate(folder / "gain", deck(f"gain at code {result.code}", header, netlist, [], steps, hold_switch(),
+                                   readings=False))
+    gain = reading(folder / "gain", 0)
     report(gain, "gain")
     print(f"gain_error_db = {gain.error_db:.4f}")
     return 0

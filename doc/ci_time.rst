@@ -509,11 +509,14 @@ start of the shots, need gmin and source stepping, which the design notes
 of them take 4.3 to 5.8 minutes. The target of 45 minutes is not reached.
 
 Two samples still give no gain figure, and with it no margin in the
-sign-off, because the command exits with an error: seed 2 at slow_cold,
-whose held supply sweep was lost near 1.93 V in a bias npn13G2 at -20 C,
-and seed 6 at fast_hot (design notes, note 42). Where the held supply sweep
-of the gain reading fails, the bench now runs the reading again from its
-own start, with AV open.
+sign-off, because the command exits with an error. At slow_cold seed 2 the
+supply sweep of the gain reading at -20 C is lost near 1.93 V in a bias
+npn13G2. A trial version of the bench that then ran the reading again from
+its own start, with AV open, lost that sweep too
+(build/time_trim_harness/sc2), and was dropped. Before the change the sweep
+with AV open of the same sample's trim readings at 27 C failed
+(build/time_trim_harness/sc2_base). At fast_hot seed 6 a shot's held
+operating point fell back to a transient one (design notes, note 42).
 
 6.3 Runs
 --------
@@ -527,3 +530,7 @@ and 2 before it (``signoff sim`` with ``--samples 2 -j 1``, of which only
 tt seed 2 and fast_hot seeds 1 and 2 ran the code before the change), and
 build/time_trim_tt_base/s1 for tt seed 1 before it, run from a copy of the
 sources before the change with the sample's own header outside signoff.
+The two runs of slow_cold seed 2 under build/time_trim_harness were made
+the same way. The samples after the change ran at commits 2a8c62e and
+e82a434, whose trim bench differs from the present one only by the rerun
+of the reading, which none of them took.

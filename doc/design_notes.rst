@@ -644,4 +644,8 @@ equilibrium lies below 0.5 V is still read from its rest. At fast_hot seed
 6 (equilibrium 0.518 V) the operating point of the third shot, with C_AV
 held by .ic, fell back to a transient operating point and dropped the
 preset, although the walk's operating point at the same preset had
-converged just before, so that sample still gives no figure.
+converged just before, so that sample still gives no figure. At
+slow_cold seed 2 the supply sweep of the gain reading at -20 C is lost
+near 1.93 V in a bias npn13G2 with AV held, and was lost as well in a
+trial that swept it again with AV open. Both samples print their margin,
+which the sign-off does not take from a command that fails.
