@@ -619,33 +619,34 @@ to a file of its own, and both files are scanned.
 42. Trim samples without a figure
 =================================
 
-At the start of this work three trim samples gave no figure: seed 2 at
-fast_hot, whose supply sweep with AV open fell back to a transient
-operating point near 1.7 V and failed there, and seeds 1 and 2 at tt, whose
-gain reading started at the rest of a negative pedestal (0.14 and 0.10 V)
-and lost the held preset ten times in the first steps of the walk. The
-supply sweep with AV open needed gmin and source stepping near 1.7 V at 27
-C in the trim decks of all four samples run before the change, while the
-same sweep with AV held converged point by point, and an operating point
-that let AV go from the hints in one step needed stepping at fast_hot and
-fell back to a transient operating point as well. The trim bench now holds
-AV for its one supply sweep, through a behavioural switch to the hold, and
-lets it go by a DC sweep of the switch's control, so that each point starts
-from the last. The same sweep then turns on trim bit 4 by a current into
-T4, which takes the die from code 0 to code 16 with AV open (R0 and R16).
-The gain reading runs two windows of its drive with AV still held, takes
-its equilibrium from the mean current into the hold, and starts held there,
-so that it does not walk up from the rest. An estimate from the held
-pedestal and the nominal mean square alone missed by up to 20 mV, and at tt
-seed 4, whose pedestal took up all but -1.3 uA of the nominal 7.1 uA, found
-no equilibrium where the reading settled near 0.51 V. With the held drive
-the first shot of fast_hot seed 5 was balanced to 0.02%. A die whose
+Before this change four of the five trim samples that were run gave no gain
+figure: seeds 2 at fast_hot and at slow_cold, whose supply sweep with AV
+open for the trim readings fell back to a transient operating point and
+failed there, and seeds 1 and 2 at tt, whose gain reading started at the
+rest of a negative pedestal (0.14 and 0.10 V) and lost the held preset ten
+times in the first steps of the walk. The supply sweep with AV open needed
+gmin and source stepping between about 1.7 and 1.9 V at 27 C in the trim
+decks of every sample run before the change, while the same sweep with AV
+held converged point by point, and an operating point that let AV go from
+the hints in one step needed stepping at fast_hot and fell back to a
+transient operating point as well. The trim bench now holds AV for its one
+supply sweep, through a behavioural switch to the hold, and lets it go by a
+DC sweep of the switch's control, so that each point starts from the last.
+The same sweep then turns on trim bit 4 by a current into T4, which takes
+the die from code 0 to code 16 with AV open (R0 and R16). The gain reading
+runs two windows of its drive with AV still held, takes its equilibrium
+from the mean current into the hold, and starts held there, so that it does
+not walk up from the rest. An estimate from the held pedestal and the
+nominal mean square alone missed by up to 20 mV, and at tt seed 4, whose
+pedestal took up all but -1.3 uA of the nominal 7.1 uA, found no
+equilibrium where the reading settled near 0.51 V. With the held drive the
+first shot of fast_hot seed 5 was balanced to 0.02%. A die whose
 equilibrium lies below 0.5 V is still read from its rest. At fast_hot seed
 6 (equilibrium 0.518 V) the operating point of the third shot, with C_AV
 held by .ic, fell back to a transient operating point and dropped the
 preset, although the walk's operating point at the same preset had
-converged just before, so that sample still gives no figure. At
-slow_cold seed 2 the supply sweep of the gain reading at -20 C is lost
-near 1.93 V in a bias npn13G2 with AV held, and was lost as well in a
-trial that swept it again with AV open. Both samples print their margin,
-which the sign-off does not take from a command that fails.
+converged just before, so that sample still gives no figure. At slow_cold
+seed 2 the supply sweep of the gain reading at -20 C is lost near 1.93 V in
+a bias npn13G2 with AV held, and was lost as well in a trial that swept it
+again with AV open. Both samples print their margin, which the sign-off
+does not take from a command that fails.
