@@ -388,12 +388,12 @@ current into the hold. The hold is swept there, and the reading starts
 from that point. A die whose equilibrium lies below 0.5 V is let go at zero
 input and read from its rest. Nothing is carried from one run to another.
 
-Before the change a sample ran three decks (four on the fallback path),
-each from a supply sweep with AV open. That sweep needed gmin and source
-stepping between about 1.7 and 1.9 V at 27 C, and fell back to a transient
-operating point at fast_hot, and a die whose reading started at the rest of
-a negative pedestal walked its preset up through held operating points
-below 0.5 V (design notes, note 42).
+Before the change a sample ran three decks (four on the fallback path) with
+four supply sweeps, three of them with AV open. A sweep with AV open needed
+gmin and source stepping between about 1.7 and 1.9 V at 27 C, and fell back
+to a transient operating point at fast_hot and slow_cold, and a die whose
+reading started at the rest of a negative pedestal walked its preset up
+through held operating points below 0.5 V (design notes, note 42).
 
 6.1 Samples before and after
 ----------------------------
