@@ -425,6 +425,24 @@ at a time), with four to six other simulations on the machine.
      - -35.1679 LSB, none (preset lost ten times)
      - 1.33
      - -35.1681 LSB, -3.3600 dB
+   * - tt
+     - 5
+     - 5.60
+     - +6.9978 LSB, -0.9746 dB
+     - 2.18
+     - +6.9978 LSB, -0.9734 dB
+   * - tt
+     - 9
+     - 1.87
+     - +10.4436 LSB, +0.3088 dB
+     - 1.65
+     - +10.4436 LSB, +0.3088 dB
+   * - slow_cold
+     - 2
+     - 3.55
+     - none (supply sweep failed)
+     - 3.24
+     - -36.4575 LSB, none (supply sweep failed)
    * - fast_hot
      - 1
      - 5.97
@@ -439,7 +457,9 @@ at a time), with four to six other simulations on the machine.
      - -33.4171 LSB, -2.8897 dB
 
 The margins agree within 0.0002 LSB, because the held pedestal is taken as
-before, and the one gain that both gave within 0.0022 dB.
+before, and the three gains that both gave within 0.0022 dB. R0, R16 and
+the code agree to the printed digits at tt seeds 5 and 9, the two samples
+of the ratio method that were run before and after.
 
 6.2 Cost of the ten samples
 ---------------------------
@@ -530,7 +550,8 @@ and 2 before it (``signoff sim`` with ``--samples 2 -j 1``, of which only
 tt seed 2 and fast_hot seeds 1 and 2 ran the code before the change), and
 build/time_trim_tt_base/s1 for tt seed 1 before it, run from a copy of the
 sources before the change with the sample's own header outside signoff.
-The two runs of slow_cold seed 2 under build/time_trim_harness were made
-the same way. The samples after the change ran at commits 2a8c62e and
+The runs under build/time_trim_harness (tt seeds 5 and 9 and slow_cold
+seed 2 before the change, and slow_cold seed 2 with the dropped rerun) were
+made the same way. The samples after the change ran at commits 2a8c62e and
 e82a434, whose trim bench differs from the present one only by the rerun
 of the reading, which none of them took.
