@@ -38,11 +38,11 @@ TRIM_CODE   = "benches/trim_code.inc"
 STEPPING = r"^(Note: .*|Warning: (Dynamic gmin|True gmin|source) stepping failed)$"
 
 
-def header(process="tt", temperature=27, vdd=3.0, vddd=1.2):
+def header(process="tt", temperature=27, vdd=3.0, vddd=1.2, solver="klu"):
     mos, hbt, res, cap = PROCESSES[process]
     return (f".lib cornerMOShv.lib {mos}\n.lib cornerHBT.lib {hbt}\n"
             f".lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n"
-            f".temp {temperature}\n.option method=gear reltol=1e-4\n"
+            f".temp {temperature}\n.option method=gear reltol=1e-4 {solver}\n"
             f".param vdd={vdd} vddd={vddd}\n")
 
 

@@ -3,16 +3,21 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import re
 from pathlib import Path
 
-from decks import STEPPING, cells, fixture, header, run_deck, inlined
+from decks import ROOT, STEPPING, cells, fixture, header, run_deck, inlined
 from ishrms import measure, wrdata
 
 CARRIER_HZ  = 100e6
 CYCLES      = 20
 MEASURED    = 10
-PASSES      = 3
+PASSES      = 5
 START_V     = 0.4
+
+# KLU flags a singular matrix at a PMOS body node in this deck's first
+# sweep points, which Sparse solves without a warning
+SOLVER      = "sparse"
 
 
 def deck(amplitude):
@@ -22,7 +27,7 @@ def deck(amplitude):
     icp = "+".join(probes[:4])
     icn = "+".join(probes[4:])
     return f"""* full-scale calibration at the typical corner
-{header()}
+{header(solver=SOLVER)}
 {cells()}
 {fixture(vfs=amplitude, code=32)}
 .control
@@ -44,6 +49,15 @@ wrdata calibration iin ib
 """
 
 
+def committed():
+    """Drive level of the committed benches/fs_drive.inc, or None."""
+    path = ROOT / "benches" / "fs_drive.inc"
+    if not path.is_file():
+        return None
+    found = re.search(r"^\.param vfs = ([0-9.]+)\s*$", path.read_text(), re.MULTILINE)
+    return float(found.group(1)) if found else None
+
+
 def peak_ratio(folder):
     data = wrdata.read(folder / "calibration", ["iin", "ib"])
     t = data["time"]
@@ -59,12 +73,20 @@ def main():
     parser.add_argument("--work", required=True)
     arguments = parser.parse_args()
 
-    amplitude = START_V
+    # The committed level is the first guess, so that a design which has not
+    # moved needs one pass to show that the level holds to its last digit.
+    amplitude = committed() or START_V
     for number in range(PASSES):
         folder = run_deck(deck(amplitude), arguments.work, f"pass{number}", STEPPING)
         ratio = peak_ratio(folder)
         print(f"pass {number}: {amplitude:.6f} V per side gives a peak of {ratio:.5f} I_B")
-        amplitude = measure.fs_drive(amplitude, ratio)
+        following = measure.fs_drive(amplitude, ratio)
+        settled = round(following, 4) == round(amplitude, 4)
+        amplitude = following
+        if settled:
+            break
+    else:
+        raise SystemExit(f"fs_calibrate: the drive did not settle to 0.1 mV in {PASSES} passes")
 
     amplitude = round(amplitude, 4)
     Path(arguments.out).write_text(
