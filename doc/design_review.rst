@@ -412,7 +412,12 @@ each is fixed or listed.
        trim bench and the deck scripts held two inliners that built
        different text from the same files.
      - minor
-     - W6_FIX
+     - The drawn core's bench includes the shared fixture, and every deck
+       that a script builds (trim, model and load benches, ``make fs`` and
+       ``make trim-code``) comes from one inliner in ``python/ishrms``.
+       The start-up bench keeps its own supplies, trim word and load,
+       because they ramp from zero, and a ramp in the shared fixture
+       would put breakpoints into every other bench.
      - drawn core, trim and model benches, ``make fs`` and ``make trim-code``
    * - W7
      - On a fresh clone, ``make chain`` stopped because it built nothing
