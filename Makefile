@@ -82,22 +82,21 @@ signoff:
 	bash scripts/signoff_all.sh $(CONFIGS)
 
 # The drawn configurations need the layout alone, so they are signed off on
-# half the cores while the drive and the trim code are found. The detector's
-# configuration compares those with the committed files, so it comes last.
+# two cores beside the rest. The detector's configuration compares the drive
+# and the trim code with the committed files, so it starts once they are
+# built, on every core.
 DRAWN    := signoff/ishrms_core.toml signoff/ishrms_frontend.toml signoff/ishrms_chain.toml
 DETECTOR := $(filter-out $(DRAWN),$(CONFIGS))
 
 signoff-drawn:
-	SIGNOFF_CORES=4 bash scripts/signoff_all.sh $(DRAWN)
+	SIGNOFF_CORES=2 bash scripts/signoff_all.sh $(DRAWN)
 
-signoff-detector:
+signoff-detector: fs trim-code
 	bash scripts/signoff_all.sh $(DETECTOR)
 
 check: packages
 	$(MAKE) tables layout hints logic model
-	$(MAKE) -k -j 3 -O fs trim-code signoff-drawn
-	$(MAKE) test
-	$(MAKE) signoff-detector
+	$(MAKE) -k -j 4 -O test signoff-drawn signoff-detector
 
 # ---------------------------------------------------------------- main job and long records
 # The chain bench simulates the extracted leaves, which a fresh clone lacks.
