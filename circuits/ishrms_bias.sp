@@ -50,15 +50,18 @@ XR1B    B    VSS  VSS       rhigh        w=1u   l=10u b=68
 * PMOS inputs, because A and B sit at 0.58 to 0.72 V. Input pair in weak
 * inversion (gm/ID 17.7), loads at gm/ID 12.6. XMD1 matches the loads' density
 * and drives the gate line through a quarter-width diode.
-* 1.35 pF behind 140 kohm sets the dominant pole near 1 kHz and a zero near
-* 0.8 MHz, ahead of the gate line and core poles of a few MHz.
+* 2.7 pF behind 140 kohm sets the dominant pole near 0.5 kHz and a zero near
+* 0.4 MHz, below the crossover of about 0.7 to 1.2 MHz. With half the
+* capacitance the extracted block kept only 44 degrees at slow_cold, because
+* its wiring brings the gate line and core poles down to a few MHz.
 XMT1    T1   VBI  VDD  VDD  sg13_hv_pmos w=4u   l=2u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
 XMI1A   D1   A    T1   VDD  sg13_hv_pmos w=8u   l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
 XMI1B   G1   B    T1   VDD  sg13_hv_pmos w=8u   l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
 XML1D   D1   D1   VSS  VSS  sg13_hv_nmos w=2u   l=4u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
 XML1O   G1   D1   VSS  VSS  sg13_hv_nmos w=2u   l=4u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
 XRZ1    G1   GZ   VSS       rhigh        w=1u   l=10u b=8
-XCG1    GZ   VSS            cap_cmim     w=30u  l=30u
+XCG1A   GZ   VSS            cap_cmim     w=30u  l=30u
+XCG1B   GZ   VSS            cap_cmim     w=30u  l=30u
 XMD1    VBG  G1   VSS  VSS  sg13_hv_nmos w=2u   l=4u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
 XMPD    VBG  VBG  VDD  VDD  sg13_hv_pmos w=2u   l=4u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
 

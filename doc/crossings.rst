@@ -29,63 +29,44 @@ ff_passives_wcs      ff       27         3.0 V   wcs                    bcs
 2. Results
 ==========
 
-The figures below come from one ``make crossings`` run of commit 127e7ba
-(``build/crossings`` of a clean clone after its CI run), on the extracted squarer, averager and rooter and the
-schematic of the bias, attenuator and pair. The chain figure is the -6 dB
-reading against RMS(I_IN), vce the largest collector-emitter voltage of any
-npn13G2 and input_peak the pair's peak input current at full scale, both from
-the stress bench.
+The figures below come from one ``make crossings`` run of commit 86a0abf
+(build/crossings), on the extracted leaves with R_E of rsil, and the start-up
+and stability reruns at ff_passives_wcs in build/cross_fpw. The chain figure
+is the -6 dB reading against RMS(I_IN), flatness the 1 GHz reading against
+the 100 MHz one, settle the time to stay within 10% after the step from
+-14 dB to FS, vce the largest collector-emitter voltage of any npn13G2 and
+input_peak the pair's peak input current at full scale, both from the stress
+bench, and start-up the time for I_R and VBN to stay within 1% after the
+1 us supply ramp.
 
-===================  ==============  ===============  ==========  ===============
-Name                 chain (dB)      stability (deg)  vce (V)     input_peak (I_B)
-===================  ==============  ===============  ==========  ===============
-ff_hot_low           +0.023          52.4             0.968       0.741
-ss_hot_low           -0.131          53.0             0.983       0.617
-ff_cold_high         +0.169          no figure        1.016       0.911
-ss_passives_bcs      -0.029          no figure        1.006       0.818
-ff_passives_wcs      +0.072          54.9             1.105       0.685
-===================  ==============  ===============  ==========  ===============
+===================  ==========  ==========  ==========  ===========  =======  ===========  ==========
+Name                 chain (dB)  flat. (dB)  settle (us) stab. (deg)  vce (V)  peak (I_B)   start (us)
+===================  ==========  ==========  ==========  ===========  =======  ===========  ==========
+ff_hot_low           +0.038      -0.375      0.315       no figure    0.970    0.727        2.28
+ss_hot_low           -0.028      -1.813      0.500       51.99        0.964    0.730        2.40
+ff_cold_high         +0.032      -0.051      0.158       51.44        1.175    0.765        2.14
+ss_passives_bcs      -0.025      -0.042      0.237       48.13        1.019    0.737        2.45
+ff_passives_wcs      +0.031      -0.901      0.356       no figure    1.044    0.753        no figure
+===================  ==========  ==========  ==========  ===========  =======  ===========  ==========
 
-The chain and vce rows hold at every crossing. Two cases stand in
-``signoff/pending`` under keys of their own.
+With I_B set by the reference through R_REF, the input peak stays between
+0.727 and 0.765 I_B at every crossing, against 0.617 to 0.911 I_B with the
+earlier fixed I_B, and vce, the chain and settle hold everywhere. Settle at
+ss_hot_low lies exactly on its 0.5 us limit.
 
-The input peak exceeds the specification's 0.8 I_B at ff_cold_high and at
-ss_passives_bcs (input_peak_crossings). The full-scale
-drive is a fixed voltage, calibrated at the typical corner, and the pair's
-transconductance rises with low rsil sheet resistance and at the cold end,
-so its peak current follows them. The repair, a bias that makes I_B follow
-the pair's degeneration, is not built; it is part of the reason of
-input_peak_crossings.
+Flatness misses the specification's 1 dB at ss_hot_low, where I_B is lowest
+and the loop nodes X and K are slowest, and comes within 0.1 dB of it at
+ff_passives_wcs. The case stands in ``signoff/pending`` as
+flatness_crossings, and its repair belongs with the loop-node capacitance
+of the drawn chain.
 
-At the same two crossings the stability bench gives no figure
-(stability_crossings), a bench fault not repaired yet. At ss_passives_bcs
-the walk's first operating point at zero input converges and the second,
-at the same input from the hints of the first, fails with a singular matrix
-at a Q1 collector; at ff_cold_high the walk's step from zero to -0.005 I_B
-fails the same way (design notes, 28). The other three crossings give 52.4
-to 54.9 degrees.
-
-3. Settling and flatness at the lowest I_B
-==========================================
-
-I_B is lowest at ss_hot_low, where the averager settles slowest and the
-loop nodes X and K have the least current to drive their capacitance. The
-settle and flatness benches were run once there, on the six extracted
-leaves at commit 024e5a5 (``signoff sim benches/crossings.toml settle
---corner ss_hot_low``, and the same for flatness). The figures are given
-in the table below.
-
-=================  ==========  ===========  ========================================
-Figure             Value       Limit        Run
-=================  ==========  ===========  ========================================
-settle.time_us     0.3983 us   at most 0.5  build/sim_cross_settle, 4.8 CPU min
-flatness.error_db  -1.1835 dB  within +-1   build/sim_cross_flatness, 8.1 CPU min
-=================  ==========  ===========  ========================================
-
-The settle figure holds. The flatness figure misses the specification's
-1 dB. At 100 MHz the -6 dB reading is 23.113 uA against an RMS(I_IN) of
-22.188 uA (+0.354 dB), and at 1 GHz 20.168 uA against 22.263 uA
-(-0.858 dB). The case stands in ``signoff/pending`` as flatness_crossings.
-The -14 dB reading of the settle run is 1.919 dB above RMS(I_IN) at this
-crossing, which points to the nominal die's pedestal drift that the
-pedestal row shows at slow_cold and fast_hot.
+The stability bench gives no figure at ff_hot_low and ff_passives_wcs, as at
+fast_hot, and the start-up bench none at ff_passives_wcs, whose final
+operating point falls back to a transient one that finds the bandgap's
+zero-current state. Both are bench faults that are not repaired
+(stability_crossings and startup_crossings in ``signoff/pending``, design
+notes 47). The stability runs of ss_hot_low, ff_cold_high and
+ss_passives_bcs started before the bench's hint files changed, and the
+bias block then still had half its present compensation capacitance
+(design notes 46), which affects the bandgap loop's margin and its start-up
+time alone.

@@ -791,3 +791,39 @@ seed 2 the supply sweep of the gain reading at -20 C is lost near 1.93 V in
 a bias npn13G2 with AV held, and was lost as well in a trial that swept it
 again with AV open. Both samples print their margin, which the sign-off
 does not take from a command that fails.
+
+46. Bandgap loop margin on the extracted bias
+=============================================
+
+With the bias block extracted, the stability bench read 44.48 degrees in
+the bandgap loop at slow_cold, against 45, with its crossover at 1.25 MHz
+(build/stab_main_slow_cold), and 60.08 degrees at tt. The wiring brings the
+gate line's pole and the core nodes down towards the crossover. A four
+times wider gate-line diode and its driver moved that pole up but raised
+the crossover to 2.34 MHz, where slow_cold kept 26.49 degrees (scratch
+runs in /tmp/bg). Twice the capacitance behind the same 140 kohm halves the
+zero to about 0.4 MHz and leaves the crossover where it was, and the scratch
+runs of the extracted block with it gave 82.21 degrees at tt and 54.55 at
+slow_cold. XCG1 is now two 30 um cap_cmim units, and the bench on the
+redrawn block reads 54.54 degrees in the bandgap loop at slow_cold, where
+the squarer's 51.75 degrees is then the least (build/cap2_stability_sc).
+The start-up at slow_cold takes 5.52 us with the larger capacitor
+(build/cap2_startup_sc), against the project's 10 us.
+
+47. Stability bench at fast_hot
+===============================
+
+At fast_hot the stability bench reaches its 5-minute limit with no figure
+on the extracted leaves, while it gives its figure at tt, slow_cold and at
+three of the five crossings. Nearly every operating point of the walk and
+of each ac run fails Newton's method and gmin stepping and converges only
+by source stepping, 12 to 40 s each, which adds up to about 20 minutes.
+The first operating point at zero input fails although it starts from the
+hints of the supply sweep's last point. None of these changed it: KLU in
+place of Sparse 1.3, hints on every net of the extracted leaves, the
+operating point at reltol 1e-3, abstol 1e-10, a walk by one continuation
+sweep of the input (which passes all 51 steps, while the op of each
+measured point and each ac run still steps), and AV held at the walk's
+value through a 1e12 H inductor at each measured point. With gmin stepping
+left out each operating point goes straight to source stepping at about
+12 s. The fault is not repaired and stands in the pending list.

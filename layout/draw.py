@@ -927,7 +927,7 @@ BIAS_RPPD = [("rppd", {"w": "1u", "l": "15u", "b": 4}, "VBD", "VBN"),
              ("rppd", {"w": "1u", "l": "31u", "b": 3}, "NQ", "VSS")]
 
 # top net, size, count, columns, over a VSS bottom plate
-BIAS_CAPS = [("GZ", 30, 1, 1), ("VB", 30, 1, 1), ("VCOL", 40, 1, 1), ("VREF", 20, 1, 1), ("VBN", 20, 1, 1),
+BIAS_CAPS = [("GZ", 30, 2, 1), ("VB", 30, 1, 1), ("VCOL", 40, 1, 1), ("VREF", 20, 1, 1), ("VBN", 20, 1, 1),
              ("VCASN", 20, 1, 1), ("VGCOL", 20, 1, 1), ("VCQ", 20, 1, 1)]
 
 BIAS_SPINES = ["IREF", "VBI", "VBG", "A", "B", "B8", "T1", "D1", "G1", "GZ", "ST", "SK", "VREF", "T2", "D2",
