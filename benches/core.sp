@@ -5,10 +5,12 @@
 * The input pair stays in at zero RF input, so that I_B, the impedance and
 * the capacitance at X and K are its own, and a 100 MHz current between its
 * collectors adds +-I_IN. The chain and its load are the other benches'
-* fixture, whose core and chain levels come from circuits/.
-.include circuits/ishrms_bias.sp
-.include circuits/ishrms_atten.sp
-.include circuits/ishrms_pair.sp
+* fixture, whose core and chain levels come from circuits/. The bias,
+* attenuator and pair are their drawn and extracted netlists (make layout),
+* as in the detector's configuration, whose hints the fixture carries.
+.include build/extracted/own/ishrms_bias.spice
+.include build/extracted/own/ishrms_atten.spice
+.include build/extracted/own/ishrms_pair.spice
 .include benches/fixture.inc
 
 * ---------------------------------------------------------------- current drive between the collectors

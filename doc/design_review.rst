@@ -370,7 +370,9 @@ each is fixed or listed.
      - ``make crossings`` runs settle, flatness and start-up as well, and
        C_AV is twelve 5 pF units, sized for the lowest full-scale mean
        square (T2).
-     - CROSSINGS_RUN
+     - ``make crossings`` of commit 86a0abf (Crossings of the ranges,
+       section 2), where settle holds at every crossing and flatness misses
+       at ss_hot_low (flatness_crossings in the pending list)
    * - W2
      - The stress bench's operating points at slow_cold and fast_hot
        converged only through ngspice's transient fallback, so its figures
