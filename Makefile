@@ -62,7 +62,6 @@ model:
 layout: packages
 	$(PYTHON_EXE) layout/draw.py --out build/gds
 	signoff extract -D netlist= signoff/ishrms_core.toml
-	signoff extract -D netlist= signoff/ishrms_frontend.toml
 	signoff extract -D netlist= signoff/ishrms_chain.toml
 	$(PYTHON) layout/netlist.py $(LEAVES) ishrms_chain
 	$(PYTHON) layout/flat_bench.py --out build/chain
@@ -85,7 +84,7 @@ signoff:
 # two cores beside the rest. The detector's configuration compares the drive
 # and the trim code with the committed files, so it starts once they are
 # built, on every core.
-DRAWN    := signoff/ishrms_core.toml signoff/ishrms_frontend.toml signoff/ishrms_chain.toml
+DRAWN    := signoff/ishrms_core.toml signoff/ishrms_chain.toml
 DETECTOR := $(filter-out $(DRAWN),$(CONFIGS))
 
 signoff-drawn:

@@ -5,12 +5,9 @@
 * The input pair stays in at zero RF input, so that I_B, the impedance and
 * the capacitance at X and K are its own, and a 100 MHz current between its
 * collectors adds +-I_IN. The chain and its load are the other benches'
-* fixture, whose core and chain levels come from circuits/. The bias,
-* attenuator and pair are their drawn and extracted netlists (make layout),
-* as in the detector's configuration, whose hints the fixture carries.
-.include build/extracted/own/ishrms_bias.spice
-.include build/extracted/own/ishrms_atten.spice
-.include build/extracted/own/ishrms_pair.spice
+* fixture, whose core and chain levels come from circuits/. Every leaf is
+* its extracted netlist, as in the detector's configuration, whose hints the
+* fixture carries.
 .include benches/fixture.inc
 
 * ---------------------------------------------------------------- current drive between the collectors
@@ -45,16 +42,20 @@ alterparam fc=$&fcar
 * output, so C_AV's voltage at the end of a supply sweep with that input is
 * the first preset. The supply is swept up from 1 V with C_AV open, each
 * step from the last, as benches/start.inc does, and the input follows the
-* supply so that the chain starts from off.
+* supply so that the chain starts from off. The sweeps run in 10 mV steps
+* at reltol 1e-3, as benches/start.inc does, because the reference's loops
+* lost a 20 mV step at slow_cold.
 let vsupply   = @vdd[dc]
-let sweepstep = (vsupply - 1)/ceil((vsupply - 1)/0.02)
+let sweepstep = (vsupply - 1)/ceil((vsupply - 1)/0.01)
 let sweepstop = vsupply + sweepstep/2
 let irms      = ipeak/sqrt(2)
 alterparam idc=$&irms
 .include benches/hints_clear.inc
 reset
 save v(vdd) v(xdut.xcore.av)
+option reltol=1e-3
 dc vdd 1 $&sweepstop $&sweepstep
+option reltol=1e-4
 let hintpoint = length(v(xdut.xcore.av)) - 1
 let vfirst = v(xdut.xcore.av)[hintpoint]
 let vlast  = v(vdd)[hintpoint]
@@ -76,7 +77,9 @@ alterparam idc=0
 reset
 .include benches/hints_save.inc
 save v(vdd) i(vmo)
+option reltol=1e-3
 dc vdd 1 $&sweepstop $&sweepstep
+option reltol=1e-4
 let hintpoint = length(v(xdut.xcore.av)) - 1
 .include benches/hints_take.inc
 let vfree = v(xdut.xcore.av)[hintpoint]
