@@ -87,11 +87,15 @@ signoff:
 DRAWN    := signoff/ishrms_core.toml signoff/ishrms_chain.toml
 DETECTOR := $(filter-out $(DRAWN),$(CONFIGS))
 
+# The sign-off's own make runs (the register's flow, the faults' builds) must
+# not inherit this make's jobs, so its flags are cleared.
+SIGNOFF_ENV := MAKEFLAGS= MFLAGS= MAKELEVEL=
+
 signoff-drawn:
-	SIGNOFF_CORES=2 bash scripts/signoff_all.sh $(DRAWN)
+	$(SIGNOFF_ENV) SIGNOFF_CORES=2 bash scripts/signoff_all.sh $(DRAWN)
 
 signoff-detector: fs trim-code
-	bash scripts/signoff_all.sh $(DETECTOR)
+	$(SIGNOFF_ENV) bash scripts/signoff_all.sh $(DETECTOR)
 
 check: packages
 	$(MAKE) tables layout hints logic model
