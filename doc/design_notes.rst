@@ -827,3 +827,35 @@ measured point and each ac run still steps), and AV held at the walk's
 value through a 1e12 H inductor at each measured point. With gmin stepping
 left out each operating point goes straight to source stepping at about
 12 s. The fault is not repaired and stands in the pending list.
+
+48. Model bench at slow_cold
+============================
+
+In the clean-clone CI run of commit fabec19 the model bench gave no figure
+at slow_cold. Its block runs sweep the squarer's DC input at code 0 up to
+the top of the range, take the hints of that last point, and then sweep at
+code 32 down from the top. The first operating point of that sweep, at the
+new code, failed Newton's method and gmin and source stepping and fell back
+to a transient operating point, which the bench refuses. Sparse 1.3 in
+place of KLU failed at the same point (build/chk_model_sc). The earlier
+runs with the schematic bias gave their figure there. The fault is not
+repaired and stands in the pending list.
+
+49. The register's flow under a parallel make
+=============================================
+
+The same CI run lost the flow bench: the OpenROAD flow's make found no rule
+for the floorplan's SDC file. ``make check`` now runs the tests and the two
+sign-offs as jobs of one ``make -j``, and the flow's make, started by the
+sign-off, inherited its job server and ran its stages out of order. The
+sign-off targets clear MAKEFLAGS, MFLAGS and MAKELEVEL for the commands
+that they start.
+
+50. Time limits on a loaded machine
+===================================
+
+With the drawn configurations beside the detector's, CI keeps ten
+single-threaded runs on eight cores. In the same run the stability bench at
+tt and the chain bench of the replica_unit_missing fault reached their
+5-minute limits, which the benches meet in under 4 minutes alone, and the
+fault then counted as not caught. Both benches now have 10 minutes.
