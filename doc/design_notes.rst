@@ -859,3 +859,18 @@ single-threaded runs on eight cores. In the same run the stability bench at
 tt and the chain bench of the replica_unit_missing fault reached their
 5-minute limits, which the benches meet in under 4 minutes alone, and the
 fault then counted as not caught. Both benches now have 10 minutes.
+
+51. Open faults of the clean-clone run of commit 75e3396
+========================================================
+
+Two faults of that run are not repaired. The planted fault
+replica_unit_missing was not caught: with one replica unit gone the
+pedestal is far from the trimmed one, the chain bench at tt started its
+reading from a rest far below its equilibrium, and every held operating
+point on the way up needed source stepping, so the run reached its
+10-minute limit and gave no value where a failing one was expected. It
+stands in the pending list. The stress bench at tt converged one operating
+point only through ngspice's transient fallback, which the sign-off notes,
+and its largest V_CE there, 1.346 V against 1.035 V before the reference,
+may come from that point. Its run at slow_cold and fast_hot left no such
+note.

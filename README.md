@@ -60,86 +60,97 @@ typical corner. Its drive, 0.388 V peak per side, is measured by
 
 ## 2. Results
 
-The table below gives every transistor row of the specification and the
-model row at each corner. The squarer, averager and rooter are simulated from their extracted
-layouts (`make layout`) and the bias, attenuator and input pair from their
-schematics. The figures come from the whole sign-off run of `.ci/run` on a
-clean clone of commit 7d38523 with an empty HOME, and were written by
-`scripts/results_table.py` from that run's folder. Every row gives a figure
-at every corner, and every row in the table is met. The figures hold at the
-trim code that the trim procedure picks for the nominal die at 27 C and
-3.0 V, which is 32 for every process.
+The table below gives every transistor row of the specification, the model
+row and the project's own rows at each corner. Every leaf is simulated from
+its drawn and extracted layout (`make layout`). The figures come from the
+whole sign-off run of `.ci/run` on a clean clone of commit 75e3396 with an
+empty HOME, which took 2633 s, and were written by
+`scripts/results_table.py` from that run's folder. The nominal die's trim
+code at 27 C and 3.0 V is 32 for every process.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| function | chain.error_db | within +-1 dB | 0.0252 dB | -0.1199 dB | 0.1858 dB |
-| transfer | transfer.error_db | at most 1 dB | 0.0567 dB | 0.1815 dB | 0.4534 dB |
-| range17 | transfer.error17_db | at most 1 dB | 0.09 dB | 0.2484 dB | 0.751 dB |
-| crest3 | crest.cf3_error_db | within +-0.3 dB | 0.0176 dB | 0.0215 dB | 0.0208 dB |
-| crest5 | crest.cf5_error_db | within +-0.5 dB | 0.0403 dB | 0.0414 dB | 0.0512 dB |
-| flatness | flatness.error_db | within +-1 dB | -0.4506 dB | -0.4236 dB | -0.4502 dB |
-| settle | settle.time_us | at most 0.5 us | 0.3368 us | 0.284 us | 0.35 us |
-| supply | supply.idd_ua | at most 1200 uA | 1175 uA | not judged | not judged |
-| vce | stress.vce_max_v | at most 1.4 V | 1.035 V | 1.02 V | 1.103 V |
-| input_peak | stress.iin_peak_ratio | at most 0.8 I_B | 0.748 I_B | 0.784 I_B | 0.7412 I_B |
-| stability | stability.phase_margin_deg | at least 45 deg | 52.1 deg | 53.31 deg | 50.64 deg |
-| model | model.agreement_db | at most 0.2 dB | 0.0255 dB | 0.0174 dB | 0.0398 dB |
+| function | chain.error_db | within +-1 dB | 0.0139 dB | -0.042 dB | 0.0826 dB |
+| transfer | transfer.error_db | at most 1 dB | 0.0394 dB | 0.0687 dB | 0.2681 dB |
+| range17 | transfer.error17_db | at most 1 dB | 0.069 dB | 0.097 dB | 0.4749 dB |
+| crest3 | crest.cf3_error_db | within +-0.3 dB | 0.0222 dB | 0.0251 dB | 0.0266 dB |
+| crest5 | crest.cf5_error_db | within +-0.5 dB | 0.0413 dB | 0.0532 dB | 0.0483 dB |
+| flatness | flatness.error_db | within +-1 dB | -0.3612 dB | -0.2719 dB | -0.3543 dB |
+| settle | settle.time_us | at most 0.5 us | 0.2933 us | 0.2494 us | 0.3119 us |
+| supply | supply.idd_ua | at most 1200 uA | 1181 uA | not judged | not judged |
+| vce | stress.vce_max_v | at most 1.4 V | 1.346 V | 1.024 V | 1.092 V |
+| input_peak | stress.iin_peak_ratio | at most 0.8 I_B | 0.7461 I_B | 0.7704 I_B | 0.7254 I_B |
+| stability | stability.phase_margin_deg | at least 45 deg | 51.76 deg | 51.75 deg | no figure |
+| model | model.agreement_db | at most 0.2 dB | 0.018 dB | no figure | 0.0291 dB |
+| startup | startup.time_us | at most 10 us | 4.039 us | 5.521 us | 2.454 us |
+| pedestal | pedestal.lsb | within +-1 LSB | 0.1632 LSB | 0.123 LSB | 0.4701 LSB |
+| load | load.difference_db | within +-0.05 dB | -0.0212 dB | -0.0144 dB | -0.025 dB |
 
 Range17 and crest5 are stretch rows. The model row compares the Verilog-A
-model with the transistor chain (the same extracted leaves and schematics as
-the other rows) over FS, -6, -10 and
--14 dB at each corner, with parameters fitted from block runs at that corner.
-The drawn core's own configuration (`signoff/ishrms_core.toml`) passes drc,
-lvs and extraction of the three leaves, its core row (extracted, -6 dB) and
-its planted layout fault, and ends in SIGNOFF PASS. The detector's
-configuration ends in SIGNOFF OPEN, with trim_cover and trim_gain open and
-listed in `signoff/pending`. The trim rows run over ten mismatch seeds at
-each corner. In that run all 30 runs gave both figures: the trim margin lay
-between -245.7 and +11.03 LSB with 25 of 30 outside its limit, and the
-trimmed gain error between -22.52 and +7.82 dB with 26 of 30 outside, because
-most seeds lie far outside the trim range, as the plan's mismatch analysis
-and the three attempts in the trim attempts record show.
+model with the transistor chain over FS, -6, -10 and -14 dB at each corner,
+with parameters fitted from block runs at that corner. The load row reads
+the whole circuit with code 21 loaded through the register's strobe against
+the same word held on the trim inputs, and the pedestal row the nominal
+die's residual pedestal at its code. The layout rule rows of the same run
+read 13.7 um of largest tie distance (tie_distance, at most 20 um) and no wide-line spacing violation (wide_space).
 
-The trim register's rows come from the same run. The logic bench and the
-Icarus reset test gave 0 failures and 0 unknown outputs, and the flow routed
-the register with 0 violations at 39.50 ns setup slack and 0.199 ns hold
-slack over the slow and fast corners with a 5% derate. All three planted
-faults of the detector's configuration (the missing replica unit, a rooter
-output mirror with three units in place of two, and the reset to code 31)
-were caught. The load bench, then run by `make load` in the same CI run,
-read the whole circuit with code 21 loaded through the register's strobe
-within -0.026, -0.018 and -0.030 dB of the same word held on the trim
-inputs at tt, slow_cold and fast_hot (extracted leaves, bias, attenuator and
-pair from schematics, register on the kit's standard-cell SPICE).
-`make recovery`, in the same CI run (squarer, averager and rooter
-extracted, bias, attenuator and pair from schematics), measured a zero-input
-floor of 2.09, 2.06 and 3.11 uA with C_AV resting at 0.365, 0.340 and
-0.421 V, and a recovery from zero input to within 10% of the settled reading
-of 0.95, 1.18 and 0.59 us to FS and 17.4, 24.4 and 7.7 us to -14 dB at tt,
-slow_cold and fast_hot (Section 6.5 of the datasheet). That run's own check
-then failed on the reading include's repeated measures, which `signoff sim`
-prints as ranges; the check now reads them (design note 27).
+The detector's configuration ended in SIGNOFF FAIL in that run, on the planted fault replica_unit_missing alone, whose chain run reached its limit with no value (design notes, 51); the spec check itself ended OPEN, with every miss on the pending list, and the fault now stands there too. Two rows give no figure
+at one corner each, a bench fault that is not repaired and stands in
+`signoff/pending`: stability at fast_hot, where every operating point of
+the walk converges only by source stepping and the run reaches its limit
+(design notes, 47), and model at slow_cold, whose block runs lose an
+operating point at the code change (design notes, 48). The trim rows run
+over ten mismatch seeds at each corner and are out of reach, as the three
+trim attempt records show. In this run all 30 runs printed their margin, from -194.3 to +27.62 LSB with 24 outside, and 27 their trimmed gain, from -22.75 to +6.63 dB with 21 outside. At tt seeds 3 and 6 and fast_hot seed 6 the gain reading of a die far below the trim range stopped on an operating point that fell back to a transient one, so the sign-off took neither figure of those three runs (design notes, 45).
 
-The detector's configuration also holds rows of the project's own, which
-`signoff` judges like the specification's. Besides the start-up row, they
-are the load row (the whole circuit with the trim register, at every
-corner), the pedestal row (the nominal die's residual pedestal after trim,
-at every corner) and the two layout rule rows (tie_distance and
-wide_space, from one run of the rules bench). None was part of the run
-above. The table below gives single `signoff sim` runs at commit 024e5a5
-on the six extracted leaves (build/sim_load2_CORNER,
-build/sim_pedestal_CORNER and build/sim_rules).
+The drawn leaves' configuration (`signoff/ishrms_core.toml`) passes drc, lvs
+and extraction of all six leaves, its core row and its planted layout
+fault, and the drawn chain's configuration (`signoff/ishrms_chain.toml`)
+passes drc, lvs, extraction, its LEF and its chain_drawn row at every
+corner on the extracted top cell (+0.0150, -0.0414 and +0.0844 dB at tt, slow_cold and fast_hot, with the core row at +0.0202, -0.0321 and +0.0770 dB). Both end in SIGNOFF PASS.
+Of the detector's three planted faults, rooter_mirror_gain and trim_reset_code were caught. The stress bench at tt converged one operating point only by ngspice's transient fallback, so its V_CE of 1.346 V there may come from an unsettled node (design notes, 51).
 
-| Row | Figure | Limit | tt | slow_cold | fast_hot |
+The CI wall time, 2633 s, misses the specification's 30 minutes. The table
+below gives the minutes of every run of the detector's configuration in
+that run (`scripts/run_times.py`, from the first to the last file of each
+run folder), with the longest run of a bench at each corner and the total
+over every run. The CI time record gives the critical path and where the
+time goes.
+
+| Bench | Runs | fast_hot | slow_cold | tt | Total |
 |---|---|---|---|---|---|
-| load | load.difference_db | within +-0.05 dB | -0.0205 dB | -0.0277 dB | -0.0096 dB |
-| pedestal | pedestal.lsb | within +-1 LSB | 0.4046 LSB | -3.0709 LSB | 7.8083 LSB |
-| tie_distance | rules.lub_max_um | at most 20 um | 13.743 um | no corner | no corner |
-| wide_space | rules.wide_space_violations | at most 0 | 0 | no corner | no corner |
+| chain | 3 | 2.4 | 2.1 | 2.4 | 6.9 |
+| crest | 3 | 8.1 | 7.4 | 7.7 | 23.1 |
+| flatness | 3 | 6.3 | 6.6 | 6.7 | 19.5 |
+| flow | 1 |  |  | 1.1 | 1.1 |
+| load | 3 | 2.6 | 4.1 | 3.2 | 10.0 |
+| logic | 1 |  |  | 0.0 | 0.0 |
+| model | 3 | 5.9 | 4.3 | 5.6 | 15.7 |
+| pedestal | 3 | 0.9 | 0.9 | 0.8 | 2.6 |
+| rules | 1 |  |  | 1.3 | 1.3 |
+| settle | 3 | 5.0 | 4.6 | 4.5 | 14.2 |
+| stability | 3 | 10.0 | 4.1 | 4.1 | 18.2 |
+| startup | 3 | 1.6 | 0.9 | 1.3 | 3.7 |
+| stress | 3 | 4.5 | 4.1 | 5.3 | 13.9 |
+| supply | 1 |  |  | 3.6 | 3.6 |
+| transfer | 3 | 7.1 | 6.3 | 5.7 | 19.1 |
+| trim | 30 | 10.0 | 2.9 | 7.2 | 74.3 |
 
-The pedestal row is not met at slow_cold and fast_hot and stands in
-`signoff/pending`. The nominal die is trimmed at 27 C and 3.0 V, and at the
-two outer corners its replica no longer matches the squarer's pedestal.
+67 runs, 227.3 minutes in all, 28.4 minutes on 8 cores; longest run trim at fast_hot, 10.0 minutes
+
+The drawn configurations ran beside it on two cores: the drawn leaves'
+configuration in 250 s and the drawn chain's in 310 s.
+
+Outside CI, `make crossings` of commit 86a0abf ran the short benches at the
+five crossings of the ranges (Crossings of the ranges). The input peak
+stays between 0.727 and 0.765 I_B there, and chain, settle, vce and input
+peak hold everywhere, while flatness misses at ss, 70 C, 2.7 V with wcs
+passives (-1.81 dB). `make gain-temperature` of commit a6a0f69 gives the
+conversion gain at the -6 dB drive over temperature, 96.6 uA/V at tt and
+27 C with +1.6 and -1.3 dB at -20 and 70 C (Conversion gain over
+temperature). `make recovery` was last run on commit 7d38523, before the
+reference and the drawn front end, and its figures in the datasheet
+(Section 6.5) are from that design.
 
 ## 3. Use
 
