@@ -28,23 +28,29 @@ SCHEMATICS = "circuits/"
 EXTRACTED  = f"the extracted leaves of {CONFIG}"
 
 
+def collect(lines, cells):
+    """Ports and device lines of each subcircuit in lines, into cells."""
+    name = None
+    for raw in lines:
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1].lower()
+            cells[name] = ([port.lower() for port in words[2:] if "=" not in port], [])
+        elif keyword == ".ends":
+            name = None
+        elif name and not keyword.startswith("."):
+            cells[name][1].append(words)
+    return cells
+
+
 def subcircuits(folder):
     cells = {}
     for path in sorted(folder.glob("*.sp")):
-        name = None
-        for raw in path.read_text().splitlines():
-            line = raw.split(";")[0].strip()
-            if not line or line.startswith("*"):
-                continue
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                name = words[1].lower()
-                cells[name] = ([port.lower() for port in words[2:] if "=" not in port], [])
-            elif keyword == ".ends":
-                name = None
-            elif name and not keyword.startswith("."):
-                cells[name][1].append(words)
+        collect(path.read_text().splitlines(), cells)
     return cells
 
 
@@ -145,20 +151,7 @@ def subcircuits_of(path):
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
-    cells, name = {}, None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            name = words[1].lower()
-            cells[name] = ([port.lower() for port in words[2:] if "=" not in port], [])
-        elif keyword == ".ends":
-            name = None
-        elif name and not keyword.startswith("."):
-            cells[name][1].append(words)
-    return cells
+    return collect(lines, {})
 
 
 def all_nets(cells, cell, prefix, mapping, nets):
