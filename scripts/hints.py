@@ -81,13 +81,15 @@ def chained(ports, lines):
             if net not in ports and len(found) == 2 and None not in found and found[0] == found[1]}
 
 
-def flatten(cells, cell, prefix, mapping, nets):
+def flatten(cells, cell, prefix, mapping, nets, leave_out=chained):
+    """Every net of a hierarchy by its highest name, but those that
+    leave_out(ports, lines) gives for each cell."""
     ports, lines = cells[cell]
-    inner = chained(ports, lines)
+    left = leave_out(ports, lines)
     for words in lines:
         name, connections, child = instance(words)
         for net in connections:
-            if net not in mapping and net not in ports and net not in inner:
+            if net not in mapping and net not in ports and net not in left:
                 full = prefix + net
                 if full not in nets:
                     nets.append(full)
@@ -95,10 +97,8 @@ def flatten(cells, cell, prefix, mapping, nets):
             child_ports = cells[child][0]
             if len(child_ports) != len(connections):
                 raise SystemExit(f"{prefix}{name}: {len(connections)} nets for the {len(child_ports)} ports of {child}")
-            inner = {}
-            for port, net in zip(child_ports, connections):
-                inner[port] = mapping.get(net, prefix + net)
-            flatten(cells, child, f"{prefix}{name}.", inner, nets)
+            inner = {port: mapping.get(net, prefix + net) for port, net in zip(child_ports, connections)}
+            flatten(cells, child, f"{prefix}{name}.", inner, nets, leave_out)
 
 
 def top_nets(cells):
@@ -154,22 +154,9 @@ def subcircuits_of(path):
     return collect(lines, {})
 
 
-def all_nets(cells, cell, prefix, mapping, nets):
-    """Every net of a hierarchy by its highest name, ground left out."""
-    ports, lines = cells[cell]
-    for words in lines:
-        name, connections, child = instance(words)
-        for net in connections:
-            if net not in mapping and net not in ports and net != "0":
-                full = prefix + net
-                if full not in nets:
-                    nets.append(full)
-        if child in cells:
-            child_ports = cells[child][0]
-            if len(child_ports) != len(connections):
-                raise SystemExit(f"{prefix}{name}: {len(connections)} nets for the {len(child_ports)} ports of {child}")
-            inner = {port: mapping.get(net, prefix + net) for port, net in zip(child_ports, connections)}
-            all_nets(cells, child, f"{prefix}{name}.", inner, nets)
+def ground(ports, lines):
+    """Nets left out of an extracted leaf, whose series resistors are merged already."""
+    return {"0"}
 
 
 def drawn_node_list(named):
@@ -178,7 +165,7 @@ def drawn_node_list(named):
     ports = cells[TOP][0]
     mapping = dict(zip(ports, top_nets(cells)))
     nets = []
-    all_nets(cells, TOP, INSTANCE.lower() + ".", mapping, nets)
+    flatten(cells, TOP, INSTANCE.lower() + ".", mapping, nets, ground)
     taken = set(named)
     return [net for net in nets if net not in taken]
 

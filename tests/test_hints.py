@@ -39,7 +39,7 @@ def test_extracted_leaf_nets_by_their_highest_name(tmp_path):
                        "Rfloat0 net_5_6_7_8 0 1e15\n.ends\n")
     cells = {"top": (["p"], [["XL", "p", "q", "leaf"]])} | hints.subcircuits_of(netlist)
     nets = []
-    hints.all_nets(cells, "top", "x.", {"p": "p"}, nets)
+    hints.flatten(cells, "top", "x.", {"p": "p"}, nets, hints.ground)
     assert nets == ["x.q", "x.xl.net_1_2_3_4", "x.xl.net_5_6_7_8"]
 
 
