@@ -100,6 +100,14 @@ def test_folder_figures(tmp_path, monkeypatch, capsys):
     assert float(values["kick_na"]) == pytest.approx(1e-4)
 
 
+@pytest.mark.parametrize("bias_peak, peak", [(0.85, 1.0), (1.2, 1.2)])
+def test_peak_over_bias_and_chain_in_both_orders(tmp_path, monkeypatch, capsys, bias_peak, peak):
+    write_folder(tmp_path, bias_peak=bias_peak)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    startup.main()
+    assert float(figures(capsys.readouterr().out)["vce_peak_v"]) == pytest.approx(peak)
+
+
 def test_missing_final_point_raises(tmp_path, monkeypatch):
     write_folder(tmp_path)
     (tmp_path / "final").unlink()

@@ -91,6 +91,7 @@ def main():
     print(f"time_us = {max(time_ir, time_vbn) * 1e6:.4f}")
     print(f"vce_max_v = {bias_peak:.4f}")
     print(f"vce_chain_max_v = {chain_peak:.4f}")
+    print(f"vce_peak_v = {max(bias_peak, chain_peak):.4f}")
     print(f"kick_na = {kick * 1e9:.4g}")
 
 

@@ -108,6 +108,10 @@ and extraction of all six leaves, its core row and its planted layout
 fault, and the drawn chain's configuration (`signoff/ishrms_chain.toml`)
 passes drc, lvs, extraction, its LEF and its chain_drawn row at every
 corner on the extracted top cell (+0.0150, -0.0414 and +0.0844 dB at tt, slow_cold and fast_hot, with the core row at +0.0202, -0.0321 and +0.0770 dB). Both end in SIGNOFF PASS.
+The vce row judges settled states alone. The 1 us power-up fails the
+specification's 1.4 V invariant: the start-up bench reads 1.8296, 1.9137
+and 1.7586 V on the input pair's QN at tt, slow_cold and fast_hot (row
+vce_power_up, listed in `signoff/pending`).
 Of the detector's three planted faults, rooter_mirror_gain and trim_reset_code were caught. The stress bench at tt converged one operating point only by ngspice's transient fallback, so its V_CE of 1.346 V there may come from an unsettled node (design notes, 51).
 
 The CI wall time, 2633 s, misses the specification's 30 minutes. The table
