@@ -77,10 +77,10 @@ foreach source vdd vddd iref vt0 vt1 vt2 vt3 vt4 vt5
 end
 * Collector-emitter voltages of every npn13G2, bias first, one line for each
 * distinct pair of nets as in the stress bench.
-save v(vdd) v(xdut.rref) v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.st)
-save v(xdut.vb) v(xdut.xbias.nb1) v(xdut.xbias.nc1) v(xdut.xbias.ng1) v(xdut.xbias.a) v(xdut.xbias.b8)
+save v(vdd) v(xdut.rref) v(xdut.vbn) v(xdut.vbf) v(xdut.xbias.st)
+save v(xdut.vb) v(xdut.xbias.nb1) v(xdut.xbias.nc1) v(xdut.xbias.ng1) v(xdut.xbias.a) v(xdut.xbias.b8) v(xdut.xbias.vr) v(xdut.xbias.nv)
 save v(xdut.cn) v(xdut.cp) v(xdut.vcol) v(xdut.xcore.av) v(xdut.xcore.iav) v(xdut.xcore.xav.q7c)
-save v(xdut.xcore.xrt.a8) v(xdut.xcore.xrt.c10) v(xdut.xcore.xrt.c8) v(xdut.xcore.xrt.ng10) v(xdut.xcore.xrt.x9) v(xdut.xcore.xrt.y10)
+save v(xdut.xcore.xrt.c8f) v(xdut.xcore.xrt.a8) v(xdut.xcore.xrt.c10) v(xdut.xcore.xrt.c8) v(xdut.xcore.xrt.ng10) v(xdut.xcore.xrt.x9) v(xdut.xcore.xrt.y10)
 save v(xdut.xcore.xsq.a) v(xdut.xcore.xsq.c1) v(xdut.xcore.xsq.q5c) v(xdut.xcore.xsq.ra) v(xdut.xcore.xsq.rc1) v(xdut.xcore.xsq.ren)
 save v(xdut.xcore.xsq.rep) v(xdut.xcore.xsq.rk) v(xdut.xcore.xsq.ro) v(xdut.xcore.xsq.rx) v(xdut.xcore.xsq.ry) v(xdut.xcore.xsq.y)
 save v(xdut.xpair.en) v(xdut.xpair.ep)
@@ -89,16 +89,18 @@ tran 10n 20u 0 10n
 let vdd_ramp  = v(vdd)
 let rref_ramp = v(xdut.rref)
 let vbn_ramp  = v(xdut.vbn)
-let vbp_ramp  = v(xdut.vbp)
+let vbf_ramp  = v(xdut.vbf)
 let st_ramp   = v(xdut.xbias.st)
-wrdata ramp vdd_ramp rref_ramp vbn_ramp vbp_ramp st_ramp
+wrdata ramp vdd_ramp rref_ramp vbn_ramp vbf_ramp st_ramp
 let vce_qb1   = v(xdut.vb) - v(xdut.xbias.nb1)
 let vce_qb0   = v(xdut.xbias.nb1)
 let vce_qc    = v(xdut.xbias.nc1)
 let vce_qg    = v(xdut.xbias.ng1)
 let vce_qa    = v(xdut.xbias.a)
 let vce_qb    = v(xdut.xbias.b8)
-wrdata bias vce_qb1 vce_qb0 vce_qc vce_qg vce_qa vce_qb
+let vce_qv    = v(xdut.xbias.vr) - v(xdut.xbias.nv)
+let vce_qv0   = v(xdut.xbias.nv)
+wrdata bias vce_qb1 vce_qb0 vce_qc vce_qg vce_qa vce_qb vce_qv vce_qv0
 let vce_qp    = v(xdut.cp) - v(xdut.xpair.ep)
 let vce_qn    = v(xdut.cn) - v(xdut.xpair.en)
 let vce_q1    = v(xdut.xcore.xsq.c1)
@@ -119,7 +121,7 @@ let vce_qr5   = v(xdut.xcore.xsq.ro)
 let vce_q7    = v(xdut.xcore.xav.q7c)
 let vce_q8    = v(xdut.xcore.xrt.c8)
 let vce_qc8   = v(xdut.xcore.iav) - v(xdut.xcore.xrt.c8)
-let vce_q8f   = v(xdut.vcol) - v(xdut.xcore.xrt.a8)
+let vce_q8f   = v(xdut.xcore.xrt.c8f) - v(xdut.xcore.xrt.a8)
 let vce_q9    = v(xdut.xcore.xrt.x9) - v(xdut.xcore.xrt.a8)
 let vce_q10   = v(xdut.xcore.xrt.c10) - v(xdut.xcore.xrt.y10)
 let vce_q11   = v(xdut.xcore.xrt.y10)

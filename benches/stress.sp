@@ -35,7 +35,7 @@ while condition < 3
   end
   .include benches/preset.inc
   reset
-  save v(xdut.cn) v(xdut.cp) v(xdut.vb) v(xdut.vcol) v(xdut.xbias.a) v(xdut.xbias.b8) v(xdut.xbias.nb1) v(xdut.xbias.nc1) v(xdut.xbias.ng1) v(xdut.xcore.av) v(xdut.xcore.iav) v(xdut.xcore.xav.q7c) v(xdut.xcore.xrt.a8) v(xdut.xcore.xrt.c10) v(xdut.xcore.xrt.c8) v(xdut.xcore.xrt.ng10) v(xdut.xcore.xrt.x9) v(xdut.xcore.xrt.y10) v(xdut.xcore.xsq.a) v(xdut.xcore.xsq.c1) v(xdut.xcore.xsq.q5c) v(xdut.xcore.xsq.ra) v(xdut.xcore.xsq.rc1) v(xdut.xcore.xsq.ren) v(xdut.xcore.xsq.rep) v(xdut.xcore.xsq.rk) v(xdut.xcore.xsq.ro) v(xdut.xcore.xsq.rx) v(xdut.xcore.xsq.ry) v(xdut.xcore.xsq.y) v(xdut.xpair.en) v(xdut.xpair.ep)
+  save v(xdut.cn) v(xdut.cp) v(xdut.vb) v(xdut.vcol) v(xdut.xbias.a) v(xdut.xbias.b8) v(xdut.xbias.nb1) v(xdut.xbias.nc1) v(xdut.xbias.ng1) v(xdut.xbias.vr) v(xdut.xbias.nv) v(xdut.xcore.av) v(xdut.xcore.iav) v(xdut.xcore.xav.q7c) v(xdut.xcore.xrt.c8f) v(xdut.xcore.xrt.a8) v(xdut.xcore.xrt.c10) v(xdut.xcore.xrt.c8) v(xdut.xcore.xrt.ng10) v(xdut.xcore.xrt.x9) v(xdut.xcore.xrt.y10) v(xdut.xcore.xsq.a) v(xdut.xcore.xsq.c1) v(xdut.xcore.xsq.q5c) v(xdut.xcore.xsq.ra) v(xdut.xcore.xsq.rc1) v(xdut.xcore.xsq.ren) v(xdut.xcore.xsq.rep) v(xdut.xcore.xsq.rk) v(xdut.xcore.xsq.ro) v(xdut.xcore.xsq.rx) v(xdut.xcore.xsq.ry) v(xdut.xcore.xsq.y) v(xdut.xpair.en) v(xdut.xpair.ep)
   tran $&tmx $&tw 0 $&tmx
   let x = vecmax(v(xdut.vb,xdut.xbias.nb1))
   if x > vce
@@ -58,6 +58,14 @@ while condition < 3
     let vce = x
   end
   let x = vecmax(v(xdut.xbias.b8))
+  if x > vce
+    let vce = x
+  end
+  let x = vecmax(v(xdut.xbias.vr,xdut.xbias.nv))
+  if x > vce
+    let vce = x
+  end
+  let x = vecmax(v(xdut.xbias.nv))
   if x > vce
     let vce = x
   end
@@ -141,7 +149,7 @@ while condition < 3
   if x > vce
     let vce = x
   end
-  let x = vecmax(v(xdut.vcol,xdut.xcore.xrt.a8))
+  let x = vecmax(v(xdut.xcore.xrt.c8f,xdut.xcore.xrt.a8))
   if x > vce
     let vce = x
   end

@@ -12,10 +12,11 @@
 * slow_cold), unit PMOS 10u/1u at 26.6 uA (gm/ID 4.6 at tt), both from the
 * L = 1 um tables.
 * VB doubles as the base line of the npn cascodes (two V_BE).
-* VCOL is the collector rail, one V_BE plus 0.8 V, so that a collector on it
-* stays under 1.4 V even when its emitter node collapses.
+* VCOL is the collector rail, one V_BE plus 0.8 V.
+* The chain's copies of I_R come from VBF, which carries no current until VB
+* has charged at power-up (fold line below).
 
-.subckt ishrms_bias VDD VSS IREF VBN VBP VBPC VB VCASN VCOL VCQ RREF
+.subckt ishrms_bias VDD VSS IREF VBN VBF VBPC VB VCASN VCOL VCQ RREF
 
 * ---------------------------------------------------------------- amplifier bias from IREF
 * 100 uA at 5 uA/um. The L = 8 um copy gives 0.62 uA for the PMOS line VBI.
@@ -105,12 +106,41 @@ XMR     VBP  GR   RREF VSS  sg13_hv_nmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=2
 XMP1    VBP  VBP  VDD  VDD  sg13_hv_pmos w=4.65u l=1u ng=1 as=1.35p ad=1.35p ps=9.9u  pd=9.9u
 XCP     VDD  VBP            cap_cmim     w=20u  l=20u
 
+* ---------------------------------------------------------------- fold line
+* The folds, the collector rail and the NMOS master take VBF. A fold that
+* ran before VB, the pair's tail and Q1's cascode could sink its current
+* lifted X and K 1.8 V above the pair's emitters at power-up, and a rail
+* that ran before the folds stood across followers whose emitters were
+* still down.
+* VR is VB's stack at a ninth of its density and charges in nanoseconds,
+* while VB needs about a microsecond for its 4 pF. The tail, a copy of I_R,
+* moves from XMCR to XMCB and so into the VBF diode as VB comes within
+* 0.1 V of VR. Settled, XMCB takes 99% of it.
+XMPR    VR   VBP  VDD  VDD  sg13_hv_pmos w=1u   l=8u ng=1 as=0.29p ad=0.29p ps=2.6u  pd=2.6u
+XQV1_0  VR   VR   NV   VSS  npn13G2 Nx=1 selft=0
+XQV0_0  NV   NV   VSS  VSS  npn13G2 Nx=1 selft=0
+XMPT    TT   VBP  VDD  VDD  sg13_hv_pmos w=1u   l=1u ng=1 as=0.29p ad=0.29p ps=2.6u  pd=2.6u
+XMNT    TT   TT   VSS  VSS  sg13_hv_nmos w=1u   l=1u ng=1 as=0.29p ad=0.29p ps=2.6u  pd=2.6u
+XMCT    CS   TT   VSS  VSS  sg13_hv_nmos w=1u   l=1u ng=1 as=0.29p ad=0.29p ps=2.6u  pd=2.6u
+XMCB    VBF  VB   CS   VSS  sg13_hv_nmos w=8u   l=1u ng=2 as=2.32p ad=2.32p ps=17.2u pd=17.2u
+XMCR    CE   VR   CS   VSS  sg13_hv_nmos w=2u   l=1u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
+* 32 times XMCR's current into VB charges it in 0.1 us and holds it up
+* against the base currents of the lines coming up. Settled, under 1 uA.
+XMCQ    CE   CE   VDD  VDD  sg13_hv_pmos w=1u   l=1u ng=1 as=0.29p ad=0.29p ps=2.6u  pd=2.6u
+XMCN    VB   CE   VDD  VDD  sg13_hv_pmos w=32u  l=1u ng=4 as=9.28p ad=9.28p ps=64.6u pd=64.6u
+* 0.96 um, because a 1 um diode ran 4% below the VBP diode's density
+XMPF    VBF  VBF  VDD  VDD  sg13_hv_pmos w=0.96u l=1u ng=1 as=0.28p ad=0.28p ps=2.5u  pd=2.5u
+XCPF    VDD  VBF            cap_cmim     w=20u  l=20u
+
 * ---------------------------------------------------------------- nmos master
 * One 5 um finger like the tail's, at 25 uA. Narrower fingers run up to 58%
-* denser at the same V_GS. XMPN is 9.35 um, not 10 um, so that a fold over
-* the pair's tail keeps the ratio of the IREF mirrors (1.016 at tt), whose
-* NMOS feed ran about 7% high through its drain voltage.
-XMPN    VBD  VBP  VDD  VDD  sg13_hv_pmos w=9.35u l=1u ng=1 as=2.71p ad=2.71p ps=19.3u pd=19.3u
+* denser at the same V_GS. XMPN is 9.24 um, not 10 um, so that with XMPK's
+* 0.3 uA a fold over the pair's tail keeps the ratio of the IREF mirrors
+* (1.016 at tt), whose NMOS feed ran about 7% high through its drain voltage.
+XMPN    VBD  VBF  VDD  VDD  sg13_hv_pmos w=9.24u l=1u ng=1 as=2.68p ad=2.68p ps=19.1u pd=19.1u
+* XMPK holds the NMOS lines at their threshold while VBF is off, so that
+* they come up with the folds and not a few hundred ns after them
+XMPK    VBD  VBP  VDD  VDD  sg13_hv_pmos w=1u   l=8u ng=1 as=0.29p ad=0.29p ps=2.6u  pd=2.6u
 XMNN    VBD  VBD  VSS  VSS  sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
 XRF     VBD  VBN  VSS       rppd         w=1u   l=15u b=4
 XCF     VBN  VSS            cap_cmim     w=20u  l=20u
@@ -141,7 +171,7 @@ XQC_1   NC1  NC1  VSS  VSS  npn13G2 Nx=1 selft=0
 XCC     VCASN VSS           cap_cmim     w=20u  l=20u
 
 * ---------------------------------------------------------------- collector rail
-XMP5    VGCOL VBP VDD  VDD  sg13_hv_pmos w=4u   l=1u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
+XMP5    VGCOL VBF VDD  VDD  sg13_hv_pmos w=4u   l=1u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
 XMN5    VGCOL VGCOL NG2 VSS sg13_hv_nmos w=2u   l=1u ng=1 as=0.58p ad=0.58p ps=4.6u  pd=4.6u
 XRG     NG2  NG1  VSS       rppd         w=1u   l=77u b=3
 XQG_0   NG1  NG1  VSS  VSS  npn13G2 Nx=1 selft=0

@@ -7,7 +7,7 @@
 * Q10's cascode gate rides one V_BE and one V_GS above A8 and so follows the
 * loop down when the input stops, keeping Q10 under 1.4 V.
 
-.subckt ishrms_rooter IAV IOUT VDD VCOL VSS VB VBN VBP VBPC
+.subckt ishrms_rooter IAV IOUT VDD VCOL VSS VB VBN VBF VBPC
 
 * ---------------------------------------------------------------- Q8 and its follower
 XQ8_0    C8   A8   VSS  VSS  npn13G2 Nx=1 selft=0
@@ -28,19 +28,26 @@ XQ8_14   C8   A8   VSS  VSS  npn13G2 Nx=1 selft=0
 XQ8_15   C8   A8   VSS  VSS  npn13G2 Nx=1 selft=0
 XQC8_0   IAV  VB   C8   VSS  npn13G2 Nx=1 selft=0
 XQC8_1   IAV  VB   C8   VSS  npn13G2 Nx=1 selft=0
-XQ8F_0   VCOL IAV  A8   VSS  npn13G2 Nx=1 selft=0
-XQ8F_1   VCOL IAV  A8   VSS  npn13G2 Nx=1 selft=0
+XQ8F_0   C8F  IAV  A8   VSS  npn13G2 Nx=1 selft=0
+XQ8F_1   C8F  IAV  A8   VSS  npn13G2 Nx=1 selft=0
+* Q8F's collector rides about 0.1 V above its base. From power-up IAV
+* charges for tens of microseconds from the keep-alive alone, and Q8F's
+* emitter stays down meanwhile, which left 1.41 V on Q8F with its collector
+* on VCOL.
+XMPGF    VGF  VBF  VDD  VDD  sg13_hv_pmos w=1u   l=4u ng=1 as=0.29p ad=0.29p ps=2.6u  pd=2.6u
+XMFF     VSS  IAV  VGF  VDD  sg13_hv_pmos w=1u   l=1u ng=1 as=0.29p ad=0.29p ps=2.6u  pd=2.6u
+XMC8F    VCOL VGF  C8F  VSS  sg13_hv_nmos w=10u  l=1u ng=2 as=2.9p  ad=2.9p  ps=21.6u pd=21.6u
 * 2 pF makes IAV the dominant pole of the Q8 loop at every I_AV
-* A keep-alive of some tens of nA stops A8 collapsing when the averager is
-* off, which would leave Q8F with 1.42 V. It adds a fraction of an LSB to
-* the pedestal, which the trim takes out.
-XMKA     IAV  VBP  VDD  VDD  sg13_hv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
+* A keep-alive of some tens of nA keeps the loop from stalling when the
+* averager is off. It adds a fraction of an LSB to the pedestal, which the
+* trim takes out.
+XMKA     IAV  VBF  VDD  VDD  sg13_hv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
 XCK8     IAV  VSS            cap_cmim     w=36.5u l=36.5u
 XMS8     A8   VBN  VSS  VSS  sg13_hv_nmos w=10u  l=1u ng=2 as=2.9p  ad=2.9p  ps=21.6u pd=21.6u
 
 * ---------------------------------------------------------------- Q9 at I_B/4
 * 1.6 uA a unit (tt table: fT 2.1 GHz, Cbe 2.8 fF)
-XMP9     P9   VBP  VDD  VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
+XMP9     P9   VBF  VDD  VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
 XMP9C    X9   VBPC P9   VDD  sg13_hv_pmos w=10u  l=1u ng=1 as=2.9p  ad=2.9p  ps=20.6u pd=20.6u
 XQ9_0    X9   X9   A8   VSS  npn13G2 Nx=1 selft=0
 XQ9_1    X9   X9   A8   VSS  npn13G2 Nx=1 selft=0
@@ -94,7 +101,7 @@ XQ11_14  Y10  Y10  VSS  VSS  npn13G2 Nx=1 selft=0
 XQ11_15  Y10  Y10  VSS  VSS  npn13G2 Nx=1 selft=0
 
 * ---------------------------------------------------------------- Q10 cascode gate from A8
-XMPG     VG10 VBP  VDD  VDD  sg13_hv_pmos w=4u   l=1u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
+XMPG     VG10 VBF  VDD  VDD  sg13_hv_pmos w=4u   l=1u ng=1 as=1.16p ad=1.16p ps=8.6u  pd=8.6u
 XMNG     VG10 VG10 NG10 VSS  sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
 XQG_0    NG10 NG10 A8   VSS  npn13G2 Nx=1 selft=0
 XMC10    OD   VG10 C10  VSS  sg13_hv_nmos w=5u   l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u

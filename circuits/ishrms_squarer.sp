@@ -14,13 +14,13 @@
 * Device figures below come from the sizing tables (npn13G2 at V_CE 1 V,
 * MOS at |V_DS| 1 V) at the typical corner unless another corner is named.
 
-.subckt ishrms_squarer X K AV VDD VDDD VCOL VSS VB VBN VBP VBPC VCQ T0 T1 T2 T3 T4 T5
+.subckt ishrms_squarer X K AV VDD VDDD VCOL VSS VB VBN VBF VBPC VCQ T0 T1 T2 T3 T4 T5
 
 * ---------------------------------------------------------------- folds, 2 I_B per side
 * 2.7 uA/um, gm/ID 4.6. 7.5 units, because at 1.5 V across them the folds
 * run 7% above the mirror's diode while the pair's tail runs 3% below its own.
-XMFX    X    VBP  VDD  VDD  sg13_hv_pmos w=75u  l=1u ng=8 as=21.8p ad=21.8p ps=156u pd=156u
-XMFK    K    VBP  VDD  VDD  sg13_hv_pmos w=75u  l=1u ng=8 as=21.8p ad=21.8p ps=156u pd=156u
+XMFX    X    VBF  VDD  VDD  sg13_hv_pmos w=75u  l=1u ng=8 as=21.8p ad=21.8p ps=156u pd=156u
+XMFK    K    VBF  VDD  VDD  sg13_hv_pmos w=75u  l=1u ng=8 as=21.8p ad=21.8p ps=156u pd=156u
 
 * ---------------------------------------------------------------- Q1, diode by way of Q3 and Qc1
 * Q1 12.5 uA a unit: fT 15.6 GHz, Cbe 2.9 fF, Cbc 1.8 fF. Qc1 25 uA: fT 30 GHz
@@ -95,8 +95,8 @@ XMRT    RTL  VBN  VSS  VSS  sg13_hv_nmos w=10u  l=1u ng=2 as=2.9p  ad=2.9p  ps=2
 
 * ---------------------------------------------------------------- replica folds and loop
 * The densities of the main loop: folds 2.7 uA/um, npn 12.5 to 31 uA a unit
-XMRFX   RX   VBP  VDD  VDD  sg13_hv_pmos w=18.75u l=1u ng=2 as=5.4p ad=5.4p ps=38.7u pd=38.7u
-XMRFK   RK   VBP  VDD  VDD  sg13_hv_pmos w=18.75u l=1u ng=2 as=5.4p ad=5.4p ps=38.7u pd=38.7u
+XMRFX   RX   VBF  VDD  VDD  sg13_hv_pmos w=18.75u l=1u ng=2 as=5.4p ad=5.4p ps=38.7u pd=38.7u
+XMRFK   RK   VBF  VDD  VDD  sg13_hv_pmos w=18.75u l=1u ng=2 as=5.4p ad=5.4p ps=38.7u pd=38.7u
 XQR1_0   RC1  RA   VSS  VSS  npn13G2 Nx=1 selft=0
 XQR1_1   RC1  RA   VSS  VSS  npn13G2 Nx=1 selft=0
 XQRC1_0  RK   VB   RC1  VSS  npn13G2 Nx=1 selft=0
@@ -133,7 +133,7 @@ XMPOC   AV   VBPC PS   VDD  sg13_hv_pmos w=160u l=1u ng=16 as=46.4p ad=46.4p ps=
 * copy of it, turned by a mirror of trim sink units, sinks the same current
 * at Q5C, so that the nominal die sits on code 32. It must follow XMKA in the
 * rooter.
-XMKC    KC   VBP  VDD  VDD  sg13_hv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
+XMKC    KC   VBF  VDD  VDD  sg13_hv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
 XMKD    KC   KC   VSS  VSS  sg13_hv_nmos w=1u   l=4u ng=1  as=0.29p  ad=0.29p  ps=2.6u   pd=2.6u
 XMKO    Q5C  KC   VSS  VSS  sg13_hv_nmos w=1u   l=4u ng=1  as=0.29p  ad=0.29p  ps=2.6u   pd=2.6u
 
@@ -144,10 +144,10 @@ XMKO    Q5C  KC   VSS  VSS  sg13_hv_nmos w=1u   l=4u ng=1  as=0.29p  ad=0.29p  p
 * that sets its drains at Q5C like the bits'. Sink unit 1u/4u at 0.13 uA/um,
 * gm/ID 13.5. Sources 2.7 uA/um, gm/ID 4.6, cascode 0.72 uA/um, gm/ID 13.1.
 * fixed 32 LSB source
-XMTP    TS   VBP  VDD  VDD  sg13_hv_pmos w=1.6u l=1u ng=1  as=0.46p  ad=0.46p  ps=3.8u   pd=3.8u
+XMTP    TS   VBF  VDD  VDD  sg13_hv_pmos w=1.6u l=1u ng=1  as=0.46p  ad=0.46p  ps=3.8u   pd=3.8u
 XMTPC   AV   VBPC TS   VDD  sg13_hv_pmos w=1.6u l=1u ng=1  as=0.46p  ad=0.46p  ps=3.8u   pd=3.8u
 * 32 LSB reference, a copy of the fixed source
-XMTR    TR   VBP  VDD  VDD  sg13_hv_pmos w=1.6u l=1u ng=1  as=0.46p  ad=0.46p  ps=3.8u   pd=3.8u
+XMTR    TR   VBF  VDD  VDD  sg13_hv_pmos w=1.6u l=1u ng=1  as=0.46p  ad=0.46p  ps=3.8u   pd=3.8u
 XMTRC   TG   VBPC TR   VDD  sg13_hv_pmos w=1.6u l=1u ng=1  as=0.46p  ad=0.46p  ps=3.8u   pd=3.8u
 XMTC    TG   VCQ  TD   VSS  sg13_hv_nmos w=6u   l=1u ng=1  as=1.74p  ad=1.74p  ps=12.6u  pd=12.6u
 XMTD    TD   TG   TW   VSS  sg13_hv_nmos w=32u  l=4u ng=32 as=9.28p  ad=9.28p  ps=64.6u  pd=64.6u

@@ -874,3 +874,53 @@ point only through ngspice's transient fallback, which the sign-off notes,
 and its largest V_CE there, 1.346 V against 1.035 V before the reference,
 may come from that point. Its run at slow_cold and fast_hot left no such
 note.
+
+52. Collector-emitter voltage at power-up
+=========================================
+
+The start-up bench's 1 us ramp of VDD, VDDD and IREF lifted the input
+pair's QN to 1.8296 V at tt, 1.9137 V at slow_cold and 1.7586 V at fast_hot
+(row vce_power_up, build/power_up_CORNER of commit 9cbf8eb), and the
+rooter's follower Q8F to 1.407 V at tt. The folds, copies of I_R, drove X
+and K, whose nodes hold a fraction of a picofarad, from the first
+microamperes of I_R. VB charged its own and the attenuator's 4 pF from
+10.7 uA and lagged them by about a microsecond, and without VB neither the
+pair nor Q1's cascode could sink the folds' current. K rose until Q3's
+base-collector junction held it 0.9 V above VCOL, with the pair's emitters
+at ground. Q8F's emitter stays down while IAV charges from the keep-alive
+alone, for tens of microseconds, and its collector sat on VCOL.
+
+The chain's copies of I_R, the NMOS master and the collector rail's stack
+now come from VBF, whose diode draws the VB side of a comparator of VB
+against VR. VR is VB's stack at a ninth of its density and charges in
+nanoseconds, so VBF carries no current until VB is within 0.1 V of its
+final value. The comparator's other side returns 32 times its current into
+VB, which charges VB in about 0.1 us and holds it against the base currents
+of the lines coming up. A 0.3 uA copy of I_R holds the NMOS lines at their
+threshold, so that they come up with the folds. Q8F's collector rides
+0.1 V above its base through an NMOS whose gate follows IAV. None of this
+changes a settled state: VBF stands within 0.3 mV of VBP at tt, and the
+nominal trim readings moved by under 0.2%.
+
+The designs tried on the way were run with the start-up bench on the
+extracted leaves, in scratch copies. A source follower for VB reached its
+target only above about 2.5 V of supply and left QN at 1.67 V. Gating the
+folds through an npn on VB turned them on at VB = 0.9 V and left 1.46 V at
+slow_cold. Holding VBF at VDD and switching it to VBP once VB was up
+brought the chain up abruptly: saturated cascodes pulled VB down by 0.5 V
+through their bases, the hold engaged again and the chain came up twice,
+and the trim generator's supply sweep stepped through the switch with a
+singular matrix. With only the folds gated, the pair's tail drew its
+current from VB through QC1's base-collector junction and stopped VB at
+1.03 V. With the NMOS lines gated but not held at their threshold, they
+came up some hundred nanoseconds after the folds, X's fold overdrove QR1
+through QR2, and the replica's QRP reached 1.39 V at slow_cold. A 1 um VBF
+diode ran 4% below the VBP diode's density and moved every reading by 4%,
+so it is 0.96 um.
+
+The largest V_CE over the 1 us ramp is now 1.0513 V at tt, 1.0808 V at
+slow_cold and 1.0698 V at fast_hot (signoff sim of the start-up bench,
+build/su2_tt and build/v_CORNER). Scratch runs at tt of the cases below
+read 1.051 V with the supplies and IREF falling to zero over 5 us, held
+there 5 us and back in 1 us, 1.036 V with IREF applied 15 us after VDD and
+1.024 V with a 30 us ramp (/tmp/cases, not kept).

@@ -431,3 +431,9 @@ each is fixed or listed.
        missing or older than their sources. ``.ci/run`` calls ``make check``.
      - ``make chain`` on a fresh clone with an empty HOME; the clean-clone CI
        run
+   * - W8
+     - The 1 us power-up lifted QN 1.8 to 1.9 V above its emitter, because
+       the folds ran before VB.
+     - serious
+     - The chain's copies of I_R wait for VB on the line VBF.
+     - vce_power_up row, every corner

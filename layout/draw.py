@@ -596,21 +596,24 @@ def averager(kit):
 
 # ---------------------------------------------------------------- rooter
 def rooter(kit):
-    sheet = Sheet(kit, "ishrms_rooter", ["IAV", "C8", "A8", "X9", "C10", "Y10", "VSS", "VB", "VCOL", "NG10",
-                                         "VBN", "VG10", "OD", "VDD", "P9", "OS1", "OS2", "VBP", "VBPC", "IOUT"])
+    sheet = Sheet(kit, "ishrms_rooter", ["IAV", "C8", "C8F", "A8", "X9", "C10", "Y10", "VSS", "VB", "VCOL", "NG10",
+                                         "VBN", "VG10", "VGF", "OD", "VDD", "P9", "OS1", "OS2", "VBF", "VBPC", "IOUT"])
     terminals = {"Q8": ("C8", "A8", "VSS"), "Q9": ("X9", "X9", "A8"),
                  "Q10": ("C10", "X9", "Y10"), "Q11": ("Y10", "Y10", "VSS"),
-                 "QC8": ("IAV", "VB", "C8"), "Q8F": ("VCOL", "IAV", "A8"), "QG": ("NG10", "NG10", "A8")}
+                 "QC8": ("IAV", "VB", "C8"), "Q8F": ("C8F", "IAV", "A8"), "QG": ("NG10", "NG10", "A8")}
     grid = quads(["Q8", "Q9", "Q10", "Q11"], 8, 8)
     grid.append(["QC8", "QC8", "Q8F", "Q8F", "QG"])
     top = npn_array(sheet, grid, terminals, 0.0)
     top = mos_row(sheet, "nmosHV", [("A8", "VBN", "VSS", "10u", "1u", 2),
                                     ("VG10", "VG10", "NG10", "5u", "1u", 1),
-                                    ("OD", "VG10", "C10", "5u", "1u", 1)], top + BLOCK_GAP)
-    top = mos_row(sheet, "pmosHV", [("IAV", "VBP", "VDD", "0.15u", "10u", 1),
-                                    ("P9", "VBP", "VDD", "10u", "1u", 1),
+                                    ("OD", "VG10", "C10", "5u", "1u", 1),
+                                    ("VCOL", "VGF", "C8F", "10u", "1u", 2)], top + BLOCK_GAP)
+    top = mos_row(sheet, "pmosHV", [("IAV", "VBF", "VDD", "0.15u", "10u", 1),
+                                    ("VGF", "VBF", "VDD", "1u", "4u", 1),
+                                    ("VSS", "IAV", "VGF", "1u", "1u", 1),
+                                    ("P9", "VBF", "VDD", "10u", "1u", 1),
                                     ("X9", "VBPC", "P9", "10u", "1u", 1),
-                                    ("VG10", "VBP", "VDD", "4u", "1u", 1),
+                                    ("VG10", "VBF", "VDD", "4u", "1u", 1),
                                     ("OS1", "OD", "VDD", "10u", "1u", 1),
                                     ("OD", "VBPC", "OS1", "10u", "1u", 1),
                                     ("OS2", "OD", "VDD", "10u", "1u", 1),
@@ -618,25 +621,25 @@ def rooter(kit):
                                     ("IOUT", "VBPC", "OS2", "20u", "1u", 2)], top + BLOCK_GAP)
     mim_block(sheet, [("IAV", 36.5, 1, 1)], "VSS", top + BLOCK_GAP)
     sheet.finish()
-    sheet.ports(["IAV", "IOUT", "VDD", "VCOL", "VSS", "VB", "VBN", "VBP", "VBPC"])
+    sheet.ports(["IAV", "IOUT", "VDD", "VCOL", "VSS", "VB", "VBN", "VBF", "VBPC"])
     return sheet.cell
 
 
 # ---------------------------------------------------------------- squarer
 # Each MOS group is (drain, gate, source, w, l, ng) per instance, drawn as
 # one row, so a changed group is redrawn by editing its table.
-FOLDS = [("X", "VBP", "VDD", "75u", "1u", 8), ("K", "VBP", "VDD", "75u", "1u", 8)]
+FOLDS = [("X", "VBF", "VDD", "75u", "1u", 8), ("K", "VBF", "VDD", "75u", "1u", 8)]
 SINKS = [("A", "VBN", "VSS", "45u", "1u", 9), ("Y", "VBN", "VSS", "20u", "1u", 4)]
-REPLICA_FOLDS = [("RX", "VBP", "VDD", "18.75u", "1u", 2), ("RK", "VBP", "VDD", "18.75u", "1u", 2)]
+REPLICA_FOLDS = [("RX", "VBF", "VDD", "18.75u", "1u", 2), ("RK", "VBF", "VDD", "18.75u", "1u", 2)]
 REPLICA_SINKS = [("RTL", "VBN", "VSS", "10u", "1u", 2), ("RA", "VBN", "VSS", "11.25u", "1u", 2),
                  ("RY", "VBN", "VSS", "5u", "1u", 1)]
 CASCODES = [("AV", "VCQ", "Q5C", "160u", "1u", 16), ("RD", "VCQ", "RO", "40u", "1u", 4)]
 MIRROR = [("RD", "VBPC", "RS", "40u", "1u", 4), ("RS", "RD", "VDD", "40u", "1u", 4)] \
     + [("PS", "RD", "VDD", "40u", "1u", 4)] * 4 + [("AV", "VBPC", "PS", "160u", "1u", 16)]
-KEEP_ALIVE_SOURCE = [("KC", "VBP", "VDD", "0.15u", "10u", 1)]
+KEEP_ALIVE_SOURCE = [("KC", "VBF", "VDD", "0.15u", "10u", 1)]
 KEEP_ALIVE_MIRROR = [("KC", "KC", "VSS", "1u", "4u", 1), ("Q5C", "KC", "VSS", "1u", "4u", 1)]
-TRIM_SOURCES = [("TS", "VBP", "VDD", "1.6u", "1u", 1), ("AV", "VBPC", "TS", "1.6u", "1u", 1),
-                ("TR", "VBP", "VDD", "1.6u", "1u", 1), ("TG", "VBPC", "TR", "1.6u", "1u", 1)]
+TRIM_SOURCES = [("TS", "VBF", "VDD", "1.6u", "1u", 1), ("AV", "VBPC", "TS", "1.6u", "1u", 1),
+                ("TR", "VBF", "VDD", "1.6u", "1u", 1), ("TG", "VBPC", "TR", "1.6u", "1u", 1)]
 TRIM_REFERENCE = [("TG", "VCQ", "TD", "6u", "1u", 1), ("TD", "TG", "TW", "32u", "4u", 32)]
 TRIM_SINKS = [("Q5C", "TG", f"TB{k}", f"{2 ** k}u", "4u", 2 ** k) for k in range(6)]
 TRIM_SWITCHES = [("TW", "VDDD", "VSS", "64u", "0.45u", 32)] \
@@ -655,7 +658,7 @@ SQUARER_ROWS = [
 # Loop spines sit next to the devices, main and replica nets alternating.
 # The two loops are stacked apart, so no loop spine runs beside another.
 SQUARER_SPINES = [f"T{k}" for k in range(6)] + [f"TB{k}" for k in range(6)] + [
-    "VDDD", "KC", "TW", "TD", "TG", "TR", "TS", "VBPC", "VBP", "VDD", "PS", "RS", "RD", "AV", "VCQ",
+    "VDDD", "KC", "TW", "TD", "TG", "TR", "TS", "VBPC", "VBF", "VDD", "PS", "RS", "RD", "AV", "VCQ",
     "RO", "Q5C", "RIP", "RIN", "REP", "REN", "RTL", "VBN", "VB", "VCOL", "VSS",
     "RY", "Y", "RA", "A", "RC1", "C1", "RK", "K", "RX", "X"]
 
@@ -702,7 +705,7 @@ def squarer(kit):
     for kind, group in SQUARER_ROWS:
         top = mos_row(sheet, kind, group, top + BLOCK_GAP)
     sheet.finish()
-    sheet.ports(["X", "K", "AV", "VDD", "VDDD", "VCOL", "VSS", "VB", "VBN", "VBP", "VBPC", "VCQ"]
+    sheet.ports(["X", "K", "AV", "VDD", "VDDD", "VCOL", "VSS", "VB", "VBN", "VBF", "VBPC", "VCQ"]
                 + [f"T{k}" for k in range(6)])
     return sheet.cell
 
@@ -900,9 +903,9 @@ BIAS_PMOS_AMPS = [("T1", "VBI", "VDD", "4u", "2u", 1), ("D1", "A", "T1", "8u", "
                   ("G1", "B", "T1", "8u", "2u", 1), ("T2", "VBI", "VDD", "4u", "2u", 1),
                   ("D2", "VREF", "T2", "8u", "2u", 1), ("O2", "RREF", "T2", "8u", "2u", 1),
                   ("GR", "VBI", "VDD", "4u", "2u", 1)]
-BIAS_PMOS_LINES = [("VBP", "VBP", "VDD", "4.65u", "1u", 1), ("VBD", "VBP", "VDD", "9.35u", "1u", 1),
+BIAS_PMOS_LINES = [("VBP", "VBP", "VDD", "4.65u", "1u", 1), ("VBD", "VBF", "VDD", "9.24u", "1u", 1),
                    ("VBPC", "VBPC", "VDD", "1u", "1u", 1), ("VB", "VBP", "VDD", "4u", "1u", 1),
-                   ("VCASN", "VBP", "VDD", "4u", "1u", 1), ("VGCOL", "VBP", "VDD", "4u", "1u", 1),
+                   ("VCASN", "VBP", "VDD", "4u", "1u", 1), ("VGCOL", "VBF", "VDD", "4u", "1u", 1),
                    ("VCQ", "VBP", "VDD", "4u", "1u", 1)]
 BIAS_NMOS_AMPS = [("IREF", "IREF", "VSS", "20u", "1u", 4), ("VBI", "IREF", "VSS", "1u", "8u", 1),
                   ("ST", "IREF", "VSS", "0.5u", "16u", 1), ("D1", "D1", "VSS", "2u", "4u", 1),
@@ -912,6 +915,13 @@ BIAS_NMOS_LINES = [("VBP", "GR", "RREF", "10u", "1u", 1), ("VBD", "VBD", "VSS", 
                    ("VBPC", "VBN", "VSS", "2u", "1u", 1), ("VCASN", "VCASN", "NC1", "20u", "1u", 4),
                    ("VGCOL", "VGCOL", "NG2", "2u", "1u", 1), ("VCQ", "VCQ", "NQ", "20u", "1u", 2),
                    ("VDD", "VGCOL", "VCOL", "80u", "1u", 16)]
+
+# fold line
+BIAS_PMOS_FOLD = [("VR", "VBP", "VDD", "1u", "8u", 1), ("TT", "VBP", "VDD", "1u", "1u", 1),
+                  ("VBF", "VBF", "VDD", "0.96u", "1u", 1), ("CE", "CE", "VDD", "1u", "1u", 1),
+                  ("VB", "CE", "VDD", "32u", "1u", 4), ("VBD", "VBP", "VDD", "1u", "8u", 1)]
+BIAS_NMOS_FOLD = [("TT", "TT", "VSS", "1u", "1u", 1), ("CS", "TT", "VSS", "1u", "1u", 1),
+                  ("VBF", "VB", "CS", "8u", "1u", 2), ("CE", "VR", "CS", "2u", "1u", 1)]
 
 # the reference follower XMLS, in a well of its own tied to its source GR
 BIAS_FOLLOWER = [("VSS", "O2", "GR", "4u", "2u", 1)]
@@ -932,7 +942,7 @@ BIAS_CAPS = [("GZ", 30, 2, 1), ("VB", 30, 1, 1), ("VCOL", 40, 1, 1), ("VREF", 20
 
 BIAS_SPINES = ["IREF", "VBI", "VBG", "A", "B", "B8", "T1", "D1", "G1", "GZ", "ST", "SK", "VREF", "T2", "D2",
                "O2", "GR", "RREF", "VBD", "NB1", "NC1", "NG1", "NG2", "NQ", "VSS", "VDD", "VBP", "VBPC", "VBN",
-               "VB", "VCASN", "VGCOL", "VCOL", "VCQ"]
+               "VB", "VCASN", "VGCOL", "VCOL", "VCQ", "VBF", "VR", "NV", "TT", "CS", "CE"]
 
 
 def bias(kit):
@@ -940,26 +950,29 @@ def bias(kit):
 
     # bandgap core: QA amid the eight QB units, then the line diodes
     terminals = {"QA": ("A", "A", "VSS"), "QB": ("B8", "B8", "VSS"), "QB1": ("VB", "VB", "NB1"),
-                 "QB0": ("NB1", "NB1", "VSS"), "QC": ("NC1", "NC1", "VSS"), "QG": ("NG1", "NG1", "VSS")}
+                 "QB0": ("NB1", "NB1", "VSS"), "QC": ("NC1", "NC1", "VSS"), "QG": ("NG1", "NG1", "VSS"),
+                 "QV1": ("VR", "VR", "NV"), "QV0": ("NV", "NV", "VSS")}
     core = [["QB", "QB", "QB"], ["QB", "QA", "QB"], ["QB", "QB", "QB"]]
     top = npn_array(sheet, core, terminals, 0.0, tie=True)
-    lines = [["QB1", "QB0", "QB1", "QB0", "QC", "QG"], ["QB0", "QB1", "QB0", "QB1", "QC", None]]
+    lines = [["QB1", "QB0", "QB1", "QB0", "QC", "QG", "QV1"], ["QB0", "QB1", "QB0", "QB1", "QC", None, "QV0"]]
     top = npn_array(sheet, lines, terminals, top + BLOCK_GAP, tie=True)
 
     top = resistor_bank(sheet, BIAS_RESISTORS, top + BLOCK_GAP)
     top = resistor_bank(sheet, BIAS_RPPD, top + BLOCK_GAP)
     for kind, group in (("nmosHV", BIAS_NMOS_AMPS), ("nmosHV", BIAS_NMOS_LINES), ("pmosHV", BIAS_PMOS_CORE),
-                        ("pmosHV", BIAS_PMOS_AMPS), ("pmosHV", BIAS_PMOS_LINES)):
+                        ("pmosHV", BIAS_PMOS_AMPS), ("pmosHV", BIAS_PMOS_LINES), ("nmosHV", BIAS_NMOS_FOLD),
+                        ("pmosHV", BIAS_PMOS_FOLD)):
         top = mos_row(sheet, kind, group, top + BLOCK_GAP)
     top = mos_row(sheet, "pmosHV", BIAS_FOLLOWER, top + BLOCK_GAP, bulk="GR")
 
     top = mim_block(sheet, BIAS_CAPS, "VSS", top + BLOCK_GAP)
     top = mim_block(sheet, [("VDD", 20, 1, 1)], "VBP", top + BLOCK_GAP)
+    top = mim_block(sheet, [("VDD", 20, 1, 1)], "VBF", top + BLOCK_GAP)
     # XCO2 on a sheet of its own, because one more cap in the row above
     # would widen the cell and with it the chain
     mim_block(sheet, [("O2", 20, 1, 1)], "VSS", top + BLOCK_GAP)
     sheet.finish()
-    sheet.ports(["VDD", "VSS", "IREF", "VBN", "VBP", "VBPC", "VB", "VCASN", "VCOL", "VCQ", "RREF"])
+    sheet.ports(["VDD", "VSS", "IREF", "VBN", "VBF", "VBPC", "VB", "VCASN", "VCOL", "VCQ", "RREF"])
     return sheet.cell
 
 

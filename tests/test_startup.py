@@ -76,7 +76,7 @@ def write_folder(folder, final=0.24, bias_peak=0.85):
     t = np.linspace(0, END, 2001)
     rref = first_order(t, final, 1e-6)
     write_columns(folder / "ramp", t, {"vdd_ramp": np.minimum(t / 1e-6, 1) * 3.0, "rref_ramp": rref,
-                                       "vbn_ramp": rref * 0.93 / final, "vbp_ramp": np.full_like(t, 1.9),
+                                       "vbn_ramp": rref * 0.93 / final, "vbf_ramp": np.full_like(t, 1.9),
                                        "st_ramp": np.minimum(t / 1e-6, 1) * 3.0 - 0.012})
     bias = {name: np.full_like(t, 0.6) for name in startup.BIAS_PAIRS}
     bias["vce_qa"] = np.minimum(t / 1e-6, 1) * bias_peak
@@ -130,7 +130,7 @@ def test_garbled_ramp_raises(tmp_path, monkeypatch):
 def test_short_run_raises(tmp_path, monkeypatch):
     write_folder(tmp_path)
     t = np.linspace(0, 3e-6, 301)
-    write_columns(tmp_path / "ramp", t, {name: np.ones_like(t) for name in ("vdd_ramp", "rref_ramp", "vbn_ramp", "vbp_ramp", "st_ramp")})
+    write_columns(tmp_path / "ramp", t, {name: np.ones_like(t) for name in ("vdd_ramp", "rref_ramp", "vbn_ramp", "vbf_ramp", "st_ramp")})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="too soon"):
         startup.main()

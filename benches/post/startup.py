@@ -54,7 +54,7 @@ def largest(columns, names):
 
 def main():
     folder = run_folder()
-    ramp = wrdata.read(folder / "ramp", ["vdd_ramp", "rref_ramp", "vbn_ramp", "vbp_ramp", "st_ramp"])
+    ramp = wrdata.read(folder / "ramp", ["vdd_ramp", "rref_ramp", "vbn_ramp", "vbf_ramp", "st_ramp"])
     bias = wrdata.read(folder / "bias", list(BIAS_PAIRS))
     chain = wrdata.read(folder / "chain", list(CHAIN_PAIRS))
     final_rref, final_vbn, final_ir, final_kick = read_numbers(folder / "final", 4)
