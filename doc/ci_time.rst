@@ -16,7 +16,7 @@ command process. ``scripts/signoff_all.sh`` prints the wall time of each
 configuration and ``.ci/run`` that of the whole CI, on a failure too.
 
 CI must finish within 30 minutes on 8 cores, and no run may take more than
-15 minutes. The clean-clone run of commit 75e3396 took 2633 s, which
+15 minutes. The clean-clone run of commit 9614480 took 2490 s, which
 misses the 1800 s (Section 3).
 
 1. Records outside CI
@@ -57,7 +57,7 @@ run them.
 ===================================
 
 The table below gives the minutes of every run of the detector's
-configuration in the clean-clone CI run of commit 75e3396, from the first
+configuration in the clean-clone CI run of commit 9614480, from the first
 to the last file of each run folder (``scripts/run_times.py`` on
 build/signoff/ishrms). A column holds the longest run of a bench at that
 corner, and the total holds every run, mismatch samples included. Ten runs
@@ -68,37 +68,37 @@ are up to a third above its CPU time alone.
 
    | Bench | Runs | fast_hot | slow_cold | tt | Total |
    |---|---|---|---|---|---|
-   | chain | 3 | 2.4 | 2.1 | 2.4 | 6.9 |
-   | crest | 3 | 8.1 | 7.4 | 7.7 | 23.1 |
-   | flatness | 3 | 6.3 | 6.6 | 6.7 | 19.5 |
-   | flow | 1 |  |  | 1.1 | 1.1 |
-   | load | 3 | 2.6 | 4.1 | 3.2 | 10.0 |
+   | chain | 3 | 1.6 | 1.6 | 1.5 | 4.7 |
+   | crest | 3 | 6.4 | 5.1 | 5.2 | 16.7 |
+   | flatness | 3 | 5.5 | 5.2 | 5.4 | 16.2 |
+   | flow | 1 |  |  | 1.0 | 1.0 |
+   | load | 3 | 2.0 | 3.0 | 2.4 | 7.4 |
    | logic | 1 |  |  | 0.0 | 0.0 |
-   | model | 3 | 5.9 | 4.3 | 5.6 | 15.7 |
-   | pedestal | 3 | 0.9 | 0.9 | 0.8 | 2.6 |
-   | rules | 1 |  |  | 1.3 | 1.3 |
-   | settle | 3 | 5.0 | 4.6 | 4.5 | 14.2 |
-   | stability | 3 | 10.0 | 4.1 | 4.1 | 18.2 |
-   | startup | 3 | 1.6 | 0.9 | 1.3 | 3.7 |
-   | stress | 3 | 4.5 | 4.1 | 5.3 | 13.9 |
-   | supply | 1 |  |  | 3.6 | 3.6 |
-   | transfer | 3 | 7.1 | 6.3 | 5.7 | 19.1 |
-   | trim | 30 | 10.0 | 2.9 | 7.2 | 74.3 |
+   | model | 3 | 4.7 | 2.4 | 4.1 | 11.2 |
+   | pedestal | 3 | 0.6 | 0.9 | 0.6 | 2.1 |
+   | rules | 1 |  |  | 0.9 | 0.9 |
+   | settle | 3 | 4.5 | 5.0 | 4.0 | 13.6 |
+   | stability | 3 | 10.0 | 2.6 | 2.7 | 15.4 |
+   | startup | 3 | 1.5 | 1.0 | 1.1 | 3.6 |
+   | stress | 3 | 3.6 | 3.1 | 4.1 | 10.8 |
+   | supply | 1 |  |  | 2.9 | 2.9 |
+   | transfer | 3 | 4.9 | 4.6 | 4.3 | 13.7 |
+   | trim | 30 | 10.0 | 3.5 | 10.0 | 93.9 |
    
-   67 runs, 227.3 minutes in all, 28.4 minutes on 8 cores; longest run trim at fast_hot, 10.0 minutes
+   67 runs, 214.0 minutes in all, 26.7 minutes on 8 cores; longest run stability at fast_hot, 10.0 minutes
 
-The drawn leaves' configuration (core bench, 5.9 run minutes, with drc, lvs
-and extraction of six leaves) took 250 s and the drawn chain's (chain bench,
-7.1 run minutes) 310 s, both on two cores beside the detector's.
+The drawn leaves' configuration (core bench, 4.3 run minutes, with drc, lvs
+and extraction of six leaves) took 186 s and the drawn chain's (chain bench,
+5.0 run minutes) 211 s, both on two cores beside the detector's.
 
 The critical path is the serial build (tables, drawing, extraction, hints,
-logic and model, about 2 minutes), the drive calibration and the
-nominal trim code (about 2 minutes, beside the drawn configurations), and then the detector's sign-off
-(2493 s), whose length is its runs' minutes shared over eight cores
-with the planted faults at its end. The 67 runs took 227.3 minutes, 28.4
-minutes on eight cores, and the three faults then ran one after another
-for 628 s, most of it the replica_unit_missing fault's chain run at its
-10-minute limit.
+logic and model, about 2 minutes), the drive calibration and the nominal
+trim code (about 2 minutes, beside the drawn configurations), and then the
+detector's sign-off (2374 s), whose length is its runs' minutes shared over
+eight cores with the planted faults at its end. The 67 runs took 214.0
+minutes, 26.7 minutes on eight cores, and the three faults then ran side
+by side for 541 s, the longest the replica_unit_missing fault's chain run
+(540 s), which ended without a value.
 
 3. Where the time goes
 ======================
@@ -108,7 +108,7 @@ figure still hold a core to their limit: the stability bench at fast_hot
 (design notes, 47), and the trim samples of dies far below the trim range,
 whose gain reading shoots from the zero-input rest with source stepping at
 every held operating point below 0.5 V. The reading benches (crest,
-transfer, flatness, settle) take 6 to 10 minutes a run on the loaded
+transfer, flatness, settle) take 4 to 6.5 minutes a run on the loaded
 machine. The faults rerun the chain at tt after a layout build, late in
 the run.
 
@@ -135,5 +135,5 @@ The cuts of this stage were, with their effect where it was measured:
 =======
 
 The run times above come from the clean-clone CI run of commit
-75e3396 (/tmp/ci_final2, not committed), and the single-bench figures
+9614480 (/tmp/ci_run, not committed), and the single-bench figures
 from ``signoff sim`` runs in build/ of the working tree named beside them.

@@ -918,9 +918,39 @@ through QR2, and the replica's QRP reached 1.39 V at slow_cold. A 1 um VBF
 diode ran 4% below the VBP diode's density and moved every reading by 4%,
 so it is 0.96 um.
 
-The largest V_CE over the 1 us ramp is now 1.0513 V at tt, 1.0808 V at
-slow_cold and 1.0698 V at fast_hot (signoff sim of the start-up bench,
-build/su2_tt and build/v_CORNER). Scratch runs at tt of the cases below
-read 1.051 V with the supplies and IREF falling to zero over 5 us, held
-there 5 us and back in 1 us, 1.036 V with IREF applied 15 us after VDD and
-1.024 V with a 30 us ramp (/tmp/cases, not kept).
+The largest V_CE over the 1 us ramp is now 1.0556 V at tt, 1.0808 V at
+slow_cold and 1.0698 V at fast_hot in the clean-clone CI run of commit
+9614480. Copies of the start-up deck of ``signoff sim`` runs of the same
+commit (build/su3_tt and build/su3_slow_cold) with other supply and IREF
+waveforms, run outside CI, read the figures below (largest V_CE of any
+npn13G2 of the chain and the bias block, runs in /tmp, not kept). The 10 ns
+and 10 us ramps ran with a maximum step of 2 and 5 ns, because with the
+bench's 10 ns step both stopped on a time step too small in the bandgap
+core, at 1.0 and 4.6 us, on a state of this change whose NMOS master was
+still 9.35 um wide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 14 14
+
+   * - Case
+     - tt
+     - slow_cold
+   * - supplies and IREF ramped in 10 ns
+     - 1.060 V
+     - not run
+   * - supplies and IREF ramped in 10 us
+     - 1.023 V
+     - not run
+   * - supplies and IREF ramped in 30 us
+     - 1.024 V
+     - not run
+   * - ramped in 1 us, falling to zero over 5 us at 21 us, held 5 us, back in 1 us
+     - 1.056 V
+     - 1.139 V
+   * - VDD and VDDD ramped in 1 us, IREF 15 us later
+     - 1.036 V
+     - 1.139 V
+
+The slow_cold figures are Q8's, in the zero-input state that the rooter
+settles into after tens of microseconds.

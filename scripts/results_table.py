@@ -23,6 +23,7 @@ ROWS = (
     ("stability",  "stability.phase_margin_deg", "at least 45", "deg", CORNERS),
     ("model",      "model.agreement_db",      "at most 0.2",  "dB",  CORNERS),
     ("startup",    "startup.time_us",         "at most 10",   "us",  CORNERS),
+    ("vce_power_up", "startup.vce_peak_v",    "at most 1.4",  "V",   CORNERS),
     ("pedestal",   "pedestal.lsb",            "within +-1",   "LSB", CORNERS),
     ("load",       "load.difference_db",      "within +-0.05", "dB", CORNERS),
 )

@@ -66,54 +66,73 @@ typical corner. Its drive, 0.388 V peak per side, is measured by
 The table below gives every transistor row of the specification, the model
 row and the project's own rows at each corner. Every leaf is simulated from
 its drawn and extracted layout (`make layout`). The figures come from the
-whole sign-off run of `.ci/run` on a clean clone of commit 75e3396 with an
-empty HOME, which took 2633 s, and were written by
+whole sign-off run of `.ci/run` on a clean clone of commit 9614480 with an
+empty HOME, which took 2490 s, and were written by
 `scripts/results_table.py` from that run's folder. The nominal die's trim
 code at 27 C and 3.0 V is 32 for every process.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| function | chain.error_db | within +-1 dB | 0.0139 dB | -0.042 dB | 0.0826 dB |
-| transfer | transfer.error_db | at most 1 dB | 0.0394 dB | 0.0687 dB | 0.2681 dB |
-| range17 | transfer.error17_db | at most 1 dB | 0.069 dB | 0.097 dB | 0.4749 dB |
-| crest3 | crest.cf3_error_db | within +-0.3 dB | 0.0222 dB | 0.0251 dB | 0.0266 dB |
-| crest5 | crest.cf5_error_db | within +-0.5 dB | 0.0413 dB | 0.0532 dB | 0.0483 dB |
-| flatness | flatness.error_db | within +-1 dB | -0.3612 dB | -0.2719 dB | -0.3543 dB |
-| settle | settle.time_us | at most 0.5 us | 0.2933 us | 0.2494 us | 0.3119 us |
-| supply | supply.idd_ua | at most 1200 uA | 1181 uA | not judged | not judged |
-| vce | stress.vce_max_v | at most 1.4 V | 1.346 V | 1.024 V | 1.092 V |
-| input_peak | stress.iin_peak_ratio | at most 0.8 I_B | 0.7461 I_B | 0.7704 I_B | 0.7254 I_B |
-| stability | stability.phase_margin_deg | at least 45 deg | 51.76 deg | 51.75 deg | no figure |
-| model | model.agreement_db | at most 0.2 dB | 0.018 dB | no figure | 0.0291 dB |
-| startup | startup.time_us | at most 10 us | 4.039 us | 5.521 us | 2.454 us |
-| pedestal | pedestal.lsb | within +-1 LSB | 0.1632 LSB | 0.123 LSB | 0.4701 LSB |
-| load | load.difference_db | within +-0.05 dB | -0.0212 dB | -0.0144 dB | -0.025 dB |
+| function | chain.error_db | within +-1 dB | 0.0125 dB | -0.0436 dB | 0.0825 dB |
+| transfer | transfer.error_db | at most 1 dB | 0.0371 dB | 0.0705 dB | 0.2691 dB |
+| range17 | transfer.error17_db | at most 1 dB | 0.0662 dB | 0.0988 dB | 0.4768 dB |
+| crest3 | crest.cf3_error_db | within +-0.3 dB | 0.022 dB | 0.025 dB | 0.0266 dB |
+| crest5 | crest.cf5_error_db | within +-0.5 dB | 0.0417 dB | 0.0536 dB | 0.0479 dB |
+| flatness | flatness.error_db | within +-1 dB | -0.3651 dB | -0.2902 dB | -0.344 dB |
+| settle | settle.time_us | at most 0.5 us | 0.2933 us | 0.2479 us | 0.3132 us |
+| supply | supply.idd_ua | at most 1200 uA | 1187 uA | not judged | not judged |
+| vce | stress.vce_max_v | at most 1.4 V | 0.9603 V | 1.024 V | 0.9738 V |
+| input_peak | stress.iin_peak_ratio | at most 0.8 I_B | 0.7462 I_B | 0.7767 I_B | 0.7212 I_B |
+| stability | stability.phase_margin_deg | at least 45 deg | 51.6 deg | 51.86 deg | no figure |
+| model | model.agreement_db | at most 0.2 dB | 0.0178 dB | no figure | 0.0291 dB |
+| startup | startup.time_us | at most 10 us | 4.032 us | 5.498 us | 2.498 us |
+| vce_power_up | startup.vce_peak_v | at most 1.4 V | 1.056 V | 1.081 V | 1.07 V |
+| pedestal | pedestal.lsb | within +-1 LSB | 0.1622 LSB | 0.1215 LSB | 0.4691 LSB |
+| load | load.difference_db | within +-0.05 dB | -0.0213 dB | -0.0142 dB | -0.0253 dB |
 
 Range17 and crest5 are stretch rows. The model row compares the Verilog-A
 model with the transistor chain over FS, -6, -10 and -14 dB at each corner,
-with parameters fitted from block runs at that corner. The load row reads
-the whole circuit with code 21 loaded through the register's strobe against
-the same word held on the trim inputs, and the pedestal row the nominal
-die's residual pedestal at its code. The layout rule rows of the same run
-read 13.7 um of largest tie distance (tie_distance, at most 20 um) and no wide-line spacing violation (wide_space).
+with parameters fitted from block runs at that corner. The vce row judges
+the settled states at zero input and FS, and vce_power_up every npn13G2 of
+the chain and the bias block over the 1 us ramp of VDD, VDDD and IREF. The
+load row reads the whole circuit with code 21 loaded through the register's
+strobe against the same word held on the trim inputs, and the pedestal row
+the nominal die's residual pedestal at its code. The layout rule rows of the
+same run read 13.7 um of largest tie distance (tie_distance, at most 20 um)
+and no wide-line spacing violation (wide_space).
 
-The detector's configuration ended in SIGNOFF FAIL in that run, on the planted fault replica_unit_missing alone, whose chain run reached its limit with no value (design notes, 51); the spec check itself ended OPEN, with every miss on the pending list, and the fault now stands there too. Two rows give no figure
-at one corner each, a bench fault that is not repaired and stands in
-`signoff/pending`: stability at fast_hot, where every operating point of
-the walk converges only by source stepping and the run reaches its limit
-(design notes, 47), and model at slow_cold, whose block runs lose an
-operating point at the code change (design notes, 48). The trim rows run
-over ten mismatch seeds at each corner and are out of reach, as the three
-trim attempt records show. In this run all 30 runs printed their margin, from -194.3 to +27.62 LSB with 24 outside, and 27 their trimmed gain, from -22.75 to +6.63 dB with 21 outside. At tt seeds 3 and 6 and fast_hot seed 6 the gain reading of a die far below the trim range stopped on an operating point that fell back to a transient one, so the sign-off took neither figure of those three runs (design notes, 45).
+The detector's configuration ended in SIGNOFF OPEN in that run, with every
+miss on the pending list. Two rows give no figure at one corner each, a
+bench fault that is not repaired and stands in `signoff/pending`: stability
+at fast_hot, where every operating point of the walk converges only by
+source stepping and the run reaches its limit (design notes, 47), and model
+at slow_cold, whose block runs lose an operating point at the code change
+(design notes, 48). The trim rows run over ten mismatch seeds at each
+corner and are out of reach, as the three trim attempt records show. In
+this run 27 of the 30 runs printed their margin, from -162.0 to +28.91 LSB
+with 21 outside, and 24 their trimmed gain, from -23.59 to +6.38 dB with 18
+outside. The gain reading of seed 2 at every corner, a die far below the
+trim range, lost its preset to a transient operating point, and tt seed 3
+and fast_hot seeds 3 and 4 reached their 10-minute limit with source
+stepping at every held operating point, so the sign-off took no figure of
+those six runs (design notes, 45).
 
 The drawn leaves' configuration (`signoff/ishrms_core.toml`) passes drc, lvs
 and extraction of all six leaves, its core row and its planted layout
 fault, and the drawn chain's configuration (`signoff/ishrms_chain.toml`)
 passes drc, lvs, extraction, its LEF and its chain_drawn row at every
-corner on the extracted top cell (+0.0150, -0.0414 and +0.0844 dB at tt, slow_cold and fast_hot, with the core row at +0.0202, -0.0321 and +0.0770 dB). Both end in SIGNOFF PASS.
-Of the detector's three planted faults, rooter_mirror_gain and trim_reset_code were caught. The stress bench at tt converged one operating point only by ngspice's transient fallback, so its V_CE of 1.346 V there may come from an unsettled node (design notes, 51).
+corner on the extracted top cell (+0.0138, -0.0425 and +0.0847 dB at tt,
+slow_cold and fast_hot, with the core row at +0.0192, -0.0337 and
++0.0777 dB). Both end in SIGNOFF PASS.
+Of the detector's three planted faults, rooter_mirror_gain and
+trim_reset_code were caught. replica_unit_missing was not: its chain run at
+tt failed its operating point and its transient fallback with a time step
+too small, so function_tt gave no value where a failing one was expected,
+and the fault stands in the pending list. The stress bench at tt converged
+one operating point only by ngspice's transient fallback, which the
+sign-off notes.
 
-The CI wall time, 2633 s, misses the specification's 30 minutes. The table
+The CI wall time, 2490 s, misses the specification's 30 minutes. The table
 below gives the minutes of every run of the detector's configuration in
 that run (`scripts/run_times.py`, from the first to the last file of each
 run folder), with the longest run of a bench at each corner and the total
@@ -122,30 +141,31 @@ time goes.
 
 | Bench | Runs | fast_hot | slow_cold | tt | Total |
 |---|---|---|---|---|---|
-| chain | 3 | 2.4 | 2.1 | 2.4 | 6.9 |
-| crest | 3 | 8.1 | 7.4 | 7.7 | 23.1 |
-| flatness | 3 | 6.3 | 6.6 | 6.7 | 19.5 |
-| flow | 1 |  |  | 1.1 | 1.1 |
-| load | 3 | 2.6 | 4.1 | 3.2 | 10.0 |
+| chain | 3 | 1.6 | 1.6 | 1.5 | 4.7 |
+| crest | 3 | 6.4 | 5.1 | 5.2 | 16.7 |
+| flatness | 3 | 5.5 | 5.2 | 5.4 | 16.2 |
+| flow | 1 |  |  | 1.0 | 1.0 |
+| load | 3 | 2.0 | 3.0 | 2.4 | 7.4 |
 | logic | 1 |  |  | 0.0 | 0.0 |
-| model | 3 | 5.9 | 4.3 | 5.6 | 15.7 |
-| pedestal | 3 | 0.9 | 0.9 | 0.8 | 2.6 |
-| rules | 1 |  |  | 1.3 | 1.3 |
-| settle | 3 | 5.0 | 4.6 | 4.5 | 14.2 |
-| stability | 3 | 10.0 | 4.1 | 4.1 | 18.2 |
-| startup | 3 | 1.6 | 0.9 | 1.3 | 3.7 |
-| stress | 3 | 4.5 | 4.1 | 5.3 | 13.9 |
-| supply | 1 |  |  | 3.6 | 3.6 |
-| transfer | 3 | 7.1 | 6.3 | 5.7 | 19.1 |
-| trim | 30 | 10.0 | 2.9 | 7.2 | 74.3 |
+| model | 3 | 4.7 | 2.4 | 4.1 | 11.2 |
+| pedestal | 3 | 0.6 | 0.9 | 0.6 | 2.1 |
+| rules | 1 |  |  | 0.9 | 0.9 |
+| settle | 3 | 4.5 | 5.0 | 4.0 | 13.6 |
+| stability | 3 | 10.0 | 2.6 | 2.7 | 15.4 |
+| startup | 3 | 1.5 | 1.0 | 1.1 | 3.6 |
+| stress | 3 | 3.6 | 3.1 | 4.1 | 10.8 |
+| supply | 1 |  |  | 2.9 | 2.9 |
+| transfer | 3 | 4.9 | 4.6 | 4.3 | 13.7 |
+| trim | 30 | 10.0 | 3.5 | 10.0 | 93.9 |
 
-67 runs, 227.3 minutes in all, 28.4 minutes on 8 cores; longest run trim at fast_hot, 10.0 minutes
+67 runs, 214.0 minutes in all, 26.7 minutes on 8 cores; longest run stability at fast_hot, 10.0 minutes
 
 The drawn configurations ran beside it on two cores: the drawn leaves'
-configuration in 250 s and the drawn chain's in 310 s.
+configuration in 186 s and the drawn chain's in 211 s.
 
-Outside CI, `make crossings` of commit 86a0abf ran the short benches at the
-five crossings of the ranges (Crossings of the ranges). The input peak
+Outside CI, `make crossings` of commit 86a0abf, before the bias block's
+fold line, ran the short benches at the five crossings of the ranges
+(Crossings of the ranges). The input peak
 stays between 0.727 and 0.765 I_B there, and chain, settle, vce and input
 peak hold everywhere, while flatness misses at ss, 70 C, 2.7 V with wcs
 passives (-1.81 dB). `make gain-temperature` of commit a6a0f69 gives the
