@@ -53,9 +53,17 @@ With I_B set by the reference through R_REF, the input peak stays between
 0.727 and 0.765 I_B at every crossing, against 0.617 to 0.911 I_B with the
 earlier fixed I_B, and vce, the chain and settle hold everywhere. Settle at
 ss_hot_low lies exactly on its 0.5 us limit. The vce column holds settled
-states alone. The largest V_CE of the 1 us power-up (row vce_power_up) was
-not run at the crossings, and these runs predate the fold line of the
-bias block.
+states alone, and these runs predate the fold line of the bias block.
+
+``signoff sim`` runs of commit 9614480, with the fold line, read -1.95 dB of
+flatness at ss_hot_low (build/x_flat), and the stability bench again gave
+no figure at ff_hot_low and ff_passives_wcs (build/x_stab). The start-up
+bench gave 2.88 us and 1.157 V of largest power-up V_CE at ff_cold_high,
+and stopped on a time step too small at the other four crossings as the
+fold line comes up (build/x_startup). With a 2 ns step in place of 10 ns,
+a trial that is not committed, ss_hot_low and ss_passives_bcs read 0.998
+and 1.057 V, ff_hot_low still stopped and ff_passives_wcs still found the
+bandgap's zero-current state (build/x_startup2).
 
 Flatness misses the specification's 1 dB at ss_hot_low, where I_B is lowest
 and the loop nodes X and K are slowest, and comes within 0.1 dB of it at

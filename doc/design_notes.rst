@@ -954,3 +954,10 @@ still 9.35 um wide.
 
 The slow_cold figures are Q8's, in the zero-input state that the rooter
 settles into after tens of microseconds.
+
+At the crossings of the ranges the start-up bench now stops on a time step
+too small as the fold line comes up, at four of the five (Crossings of the
+ranges). At ff_hot_low the collector rail's gate line, charged by 10 uA
+into about 1 pF, lags the folds, so Q3 and Q4 run saturated for about
+0.1 us and their bases feed VCOL. The fault is not repaired and stands in
+the pending list as startup_crossings.

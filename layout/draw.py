@@ -916,7 +916,7 @@ BIAS_NMOS_LINES = [("VBP", "GR", "RREF", "10u", "1u", 1), ("VBD", "VBD", "VSS", 
                    ("VGCOL", "VGCOL", "NG2", "2u", "1u", 1), ("VCQ", "VCQ", "NQ", "20u", "1u", 2),
                    ("VDD", "VGCOL", "VCOL", "80u", "1u", 16)]
 
-# fold line
+# fold line, VB charger and the NMOS master's threshold hold (XMPK)
 BIAS_PMOS_FOLD = [("VR", "VBP", "VDD", "1u", "8u", 1), ("TT", "VBP", "VDD", "1u", "1u", 1),
                   ("VBF", "VBF", "VDD", "0.96u", "1u", 1), ("CE", "CE", "VDD", "1u", "1u", 1),
                   ("VB", "CE", "VDD", "32u", "1u", 4), ("VBD", "VBP", "VDD", "1u", "8u", 1)]
