@@ -948,12 +948,20 @@ still 9.35 um wide.
    * - ramped in 1 us, falling to zero over 5 us at 21 us, held 5 us, back in 1 us
      - 1.056 V
      - 1.139 V
-   * - VDD and VDDD ramped in 1 us, IREF 15 us later
-     - 1.036 V
-     - 1.139 V
 
-The slow_cold figures are Q8's, in the zero-input state that the rooter
+The slow_cold figure is Q8's, in the zero-input state that the rooter
 settles into after tens of microseconds.
+
+IREF must come with VDD. A run of the extracted chain at fast_hot with IREF
+held at zero for the first 15 us, made outside the project's records and
+not repeated here, lifted QN above 1.4 V during the ramp. With no IREF, VB
+stays below VR and the comparator passes no current to VBF, but VBF is held
+only by its diode XMPF and XCPF and stands some tenths of a volt below VDD,
+which at ff and 70 C is enough for the folds to conduct. They lift K, QN's
+collector, while the pair's emitters are at ground. An earlier version of
+this note gave IREF-late figures at tt and slow_cold that were taken from
+the moment IREF arrived and missed the ramp before it; they are withdrawn,
+and the port tables say that IREF is applied together with VDD.
 
 At the crossings of the ranges the start-up bench now stops on a time step
 too small as the fold line comes up, at four of the five (Crossings of the

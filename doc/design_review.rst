@@ -437,3 +437,9 @@ each is fixed or listed.
      - serious
      - The chain's copies of I_R wait for VB on the line VBF.
      - vce_power_up row, every corner
+   * - W9
+     - With IREF applied after VDD, QN exceeds 1.4 V during the VDD ramp at
+       the fast corner.
+     - serious
+     - None in the circuit: the port tables require IREF together with VDD.
+     - none; the start-up bench ramps IREF with VDD

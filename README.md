@@ -55,7 +55,7 @@ typical corner. Its drive, 0.388 V peak per side, is measured by
 | VDDD | supply | 1.08 to 1.32 V | trim register supply, also holds the trim reference's switch on |
 | VSS | ground | 0 V | ground and substrate |
 | RFP, RFN | input | 0.388 V peak per side at FS | RF tap, AC coupled inside |
-| IREF | input | 100 uA into the pin | bias of the reference's amplifiers and start-up |
+| IREF | input | 100 uA into the pin, applied together with VDD | bias of the reference's amplifiers and start-up |
 | D0 to D5 | input | 0 or VDDD | trim word, taken by the register on the rising edge of LOAD |
 | LOAD | input | 0 or VDDD | load strobe |
 | RESETN | input | 0 or VDDD | asynchronous reset, active low, to code 32, which adds nothing |
