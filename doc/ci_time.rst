@@ -17,7 +17,8 @@ configuration and ``.ci/run`` that of the whole CI, on a failure too.
 
 CI must finish within 30 minutes on 8 cores, and no run may take more than
 15 minutes. The clean-clone run of commit 9614480 took 2490 s, which
-misses the 1800 s (Section 3).
+misses the 1800 s (Section 3). The clean-clone run of commit f89f4cb, which
+changed documents alone, took 2435 s.
 
 1. Records outside CI
 =====================
